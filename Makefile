@@ -5,7 +5,7 @@ BENCH ?= trim
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup typical test pytest signoff bench netlists gmid
+.PHONY: setup typical test pytest signoff bench crossings netlists gmid
 
 # Install ngspice, NumPy and pytest where they are missing
 setup:
@@ -30,6 +30,10 @@ signoff: setup
 # One bench at one corner while designing: make bench BENCH=settle CORNER=ss_cold
 bench:
 	signoff sim signoff/isotrim.toml $(BENCH) --corner $(CORNER)
+
+# Short benches at the sixteen crossings, outside CI; writes doc/crossings.md
+crossings: setup
+	$(PYTHON) tools/crossings.py -j 8
 
 # Generated netlists and tables
 netlists:
