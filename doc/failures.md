@@ -4,7 +4,7 @@ Each entry gives what failed, the cause and the fix. Figures come from the schem
 
 ## Filtered sink bias starved the amplifier at start-up
 
-The output-stage sink of isotrim_ea was first biased from vbn through an RC low-pass, as the architecture plans. During a power-up the filter held the sink off while vg had to fall, and the cold operating point of the closed loop did not converge. The sink is now three res_high_po units (about 680 kohm) from vg to vssa. It works from the first microsecond and only adds positive conductance at vg, so no sink current can follow vg through the bias path, which was the reason for the filter. This departs from the architecture's filtered sink. The buffer keeps its filtered sink (vbnslow), where it is outside the core loop.
+The output-stage sink of isotrim_ea was first biased from vbn through an RC low-pass, as the architecture plans. During a power-up the filter held the sink off while vg had to fall, and the cold operating point of the closed loop did not converge. The sink is now three res_high_po units (about 680 kohm) from vg to vssa. It works from the first microsecond and only adds positive conductance at vg, so no sink current can follow vg through the bias path, which was the reason for the filter. The architecture now takes this resistor sink as its design. The buffer keeps its filtered sink (vbnslow), where it is outside the core loop.
 
 ## Start from the high state latched
 
