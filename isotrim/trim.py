@@ -12,7 +12,9 @@ HALF_BOW_V = 0.0008
 VAIM_V = TARGET_V + HALF_BOW_V
 
 # Switch tree
-STEP_V = 3.0e-3
+# The step measured at 27 C on the typical part (trim bench, tt), not the nominal 3.0 mV.
+# Dividing by 3.0 mV placed a part 15 codes from the centre 0.75 mV off at 27 C.
+STEP_V = 2.95e-3
 NOMINAL_CODE = 16
 CODES = range(32)
 

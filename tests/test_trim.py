@@ -28,7 +28,7 @@ def half_away(value):
 
 def test_aim_constants():
     assert TARGET_V == 1.200
-    assert STEP_V == 3.0e-3
+    assert STEP_V == 2.95e-3
     assert NOMINAL_CODE == 16
     assert list(CODES) == list(range(32))
     assert VAIM_V == TARGET_V + HALF_BOW_V
@@ -66,6 +66,14 @@ def test_aim_between_codes():
 )
 def test_code_from_offset(offset_v, code):
     assert trim_code(VAIM_V + offset_v) == code
+
+
+@pytest.mark.parametrize("steps_off, code", [(14.6, 31), (-14.6, 1), (14.4, 30), (-14.4, 2)])
+def test_far_reading_uses_measured_step(steps_off, code):
+    # 14.6 measured steps under the aim: dividing by the nominal 3.0 mV would give 14.36 and code 30
+    reading = VAIM_V - steps_off * 2.95e-3
+    assert trim_code(reading) == code
+    assert trim_code(reading, step_v=3.0e-3) != code or abs(steps_off) < 14.5
 
 
 def test_explicit_aim_and_step():
