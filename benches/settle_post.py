@@ -32,6 +32,9 @@ def main():
           f"transient end {trace['vref'][-1]:.6f} V")
     print(f"end_error_pct = {abs(measure.error_pct(trace['vref'][-1], final)):.5f}")
 
+    # Report the overshoot over the whole power-up
+    print(f"peak_v = {measure.peak_value(trace['vref']):.5f}")
+
     # Settle against the DC solution; a trace that ends outside the band stops here
     try:
         settle = measure.settling_time_us(time, trace["vref"], start, final, 1e-3)

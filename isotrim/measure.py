@@ -192,6 +192,11 @@ def settling_time_us(times_s, volts, start_s, final_v, tolerance=1e-3):
     return max(0.0, entry - start) * 1e6
 
 
+def peak_value(values):
+    values = _curve(values, "values")
+    return float(values.max())
+
+
 def code_steps(codes, volts, target_v):
     codes, volts = _curves((codes, "codes"), (volts, "volts"))
     target = _nonzero(target_v, "target")

@@ -12,6 +12,7 @@ from isotrim.measure import (
     code_steps,
     deviation_pct,
     error_pct,
+    peak_value,
     read_table,
     rounding_curves,
     rising_crossing_s,
@@ -443,3 +444,18 @@ def test_rising_crossing_takes_the_first():
 def test_rising_crossing_refuses_bad_input(times, values, level):
     with pytest.raises(MeasureError):
         rising_crossing_s(times, values, level)
+
+
+# Peak
+
+def test_peak_value_of_overshoot():
+    times, volts = exponential(1.2, -1.0)
+    assert peak_value(volts) == pytest.approx(2.4, rel=1e-9)
+    assert peak_value(volts[::-1]) == pytest.approx(2.4, rel=1e-9)
+    assert peak_value([-0.3, -0.1, -0.2]) == pytest.approx(-0.1)
+
+
+@pytest.mark.parametrize("values", [[], [1.2, NAN], [[1.2, 2.3]], ["2.3x", 1.2]])
+def test_peak_value_bad_input(values):
+    with pytest.raises(MeasureError):
+        peak_value(values)

@@ -1,0 +1,57 @@
+"""Settle bench figures from a known power-up trace."""
+import os
+import pathlib
+import shutil
+import subprocess
+import sys
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+
+
+def run_post(folder):
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
+    print(f"running settle_post.py in {folder}")
+    return subprocess.run(
+        [sys.executable, str(ROOT / "benches" / "settle_post.py")],
+        env=environment, capture_output=True, text=True,
+    )
+
+
+def figures(stdout):
+    result = {}
+    for line in stdout.splitlines():
+        name, equals, value = line.partition(" = ")
+        if equals:
+            result[name] = float(value)
+    return result
+
+
+def stage(folder, trace):
+    shutil.copy(CASES / "settle_dc.txt", folder / "settle_dc.dat")
+    if trace:
+        shutil.copy(CASES / trace, folder / "settle.dat")
+
+
+def test_known_trace(tmp_path):
+    stage(tmp_path, "settle_run.txt")
+    done = run_post(tmp_path)
+    assert done.returncode == 0, done.stderr
+    result = figures(done.stdout)
+
+    # Check the overshoot, the entry into the band and the idle currents
+    assert result["peak_v"] == pytest.approx(2.31)
+    assert result["settle_us"] == pytest.approx(25.0 + 5.0 * 0.0088 / 0.0095 - 10.0, abs=1e-3)
+    assert result["end_error_pct"] == pytest.approx(0.0)
+    assert result["idd_ua"] == pytest.approx(20.0)
+    assert result["startup_na"] == pytest.approx(0.001)
+
+
+@pytest.mark.parametrize("trace", ["settle_run_garbled.txt", None])
+def test_bad_trace_fails(tmp_path, trace):
+    stage(tmp_path, trace)
+    done = run_post(tmp_path)
+    assert done.returncode != 0
+    assert "peak_v" not in figures(done.stdout)
