@@ -46,7 +46,7 @@ xmpcasn mirror casp topn vdda sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 nf=2 ad=2.56 
 * load mirror
 * two L 10 in series at the density of the replica below. The mirror gate wakes at vdda after a
 * supply ramp, and stage1 is pulled low until the fold sink brings the gate down. Two L 20 (960 um2
-* of gate) left a 47 us settling tail at ss, -40 C; 240 um2 gives 36 us for 0.51 mV offset sigma, not 0.44.
+* of gate) left a 47 us settling tail at ss, -40 C; 240 um2 gives 39 us for 0.51 mV offset sigma, not 0.44.
 xmptopp1 topp1 mirror vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=6 l=10 nf=3 ad=2.56 as=2.56 pd=10.56 ps=10.56
 * upper half of the load device
 xmptopp2 topp mirror topp1 vdda sky130_fd_pr__pfet_g5v0d10v5 w=6 l=10 nf=3 ad=2.56 as=2.56 pd=10.56 ps=10.56
@@ -112,9 +112,11 @@ xcmiller4 zero out sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * ramp balance
 * In a supply ramp vg follows vdda at 1.00 and stage1 at 0.94 (ac run at tt), so the
-* Miller capacitor drives 0.06 x 7.2 pF x dV/dt into stage1. 0.5 pF from stage1 to
-* vssa draws it back out; without it vref stood 1.4 mV high through a 1 ms power-up.
-xcramp stage1 vssa sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+* Miller capacitor drives 0.06 x 7.2 pF x dV/dt into stage1. 0.65 pF from stage1 to
+* vssa draws it back out and a little more, which offsets the buffer's own lag. vref stood
+* 1.4 mV high through a 1 ms power-up without it, and 1.2 mV high at ff, -40 C with 0.5 pF,
+* at the edge of the band. More capacitance slows stage1's recovery at ss, -40 C.
+xcramp stage1 vssa sky130_fd_pr__cap_mim_m3_1 w=18 l=18
 
 * estimated wiring
 ctail tail vssa 20f
