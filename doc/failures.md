@@ -49,3 +49,7 @@ With the output stage of the third attempt above, 7 of 30 ss samples did not com
 On the 10 us ramp, settling at ss, -40 C took up to 47.4 us of 50 us over 20 samples (settle bench, ss_cold, sample 2). vref rose to about 2 V while the kick acted, fell to about 1.02 V and stayed there for some 10 us before it crept in. The buffer was not the cause, because vref followed vtap times G within its offset from 22 us on. The core itself sat at half its current. The amplifier's pmos bias (pbias) rides up with vdda during the ramp, so every current in isotrim_ea is off until the ramp ends. Its load mirror gate then wakes at vdda, and the fold sink (0.36 uA) had to pull 960 um2 of gate down by 1.3 V. In those 6 us the output side's sink discharged stage1 from 1.70 to 1.53 V with nothing to oppose it. The output device turned fully on, its pull-up limit held vg at the limit current times the sink resistor (1.74 V against 1.70 V final), and the first stage, at half bias with only 0.1 uA of differential current, took 20 us to walk stage1 back through the 7.7 pF of Miller and ramp capacitance.
 
 The load mirror is now two W 6 L 10 devices per side at the same density, a quarter of the gate area, and the offset sigma rises from 0.44 to 0.51 mV. On the 1 ms ramp at ff, -40 C, vref already stood 1.1 to 1.2 mV above its final value while vdda rose, against a band of 1.2 mV, and the smaller mirror pushed one sample over, so that it settled only when the ramp ended (167 us). The ramp balance capacitor from stage1 to vssa is now 0.65 pF instead of 0.5 pF, which leaves 0.7 to 0.8 mV. A 0.8 pF capacitor left 0.4 mV but slowed stage1's recovery, and the worst sample at ss, -40 C rose from 36 to 42 us. Settling on the 10 us ramp is now at most 38.8 us over the 20 samples at every corner (ss_cold the worst), and the 1 ms ramp settles as vdda passes 3.0 V. The smaller gate also raises the mirror pole, and the core loop's phase margin (stability bench) rises from 47.1 to 64.2 deg at ss_hot and from 51.1 to 67.5 deg at ff_hot. A stronger kick, a weaker kick, a wider or narrower pull-up limit, and a short pull-up limit that loads pbias less each moved sample 2 by -1.4 to +12 us or left it unsettled. A pbias feed four times stronger gave 37.6 us but costs 1.5 uA.
+
+## Core-loop phase margin when hot with low passives
+
+The core loop read 47.1 deg at ss, 3.0 V, 125 C with passives low and 46.1 deg at ff with the same supply, temperature and passives (stability bench, schematic). The output stage's gm falls with temperature while the low cap corner raises the unity-gain frequency. Raising the output-stage current was tried first. A sink of 4.2 uA (three units of l 167) with the old pull-up limit gained 9 deg hot but fell to 36 deg at ss, -40 C, 3.6 V, passives high, where the limit device neared saturation. With a shorter limit device (W 56 L 4, about 9 uA) every corner and crossing held at least 59 deg, but the worst ff, -40 C sample on the 10 us ramp grew from 44.2 to 45.8 us and supply current rose by 1.4 uA. The load mirror change of the settling repair above moves the first stage's mirror pole up instead, and the whole loop keeps its 3 uA output stage. The core loop then holds at least 63.4 deg at the five corners and the sixteen crossings (doc/crossings.md), so the output stage was left as it was.
