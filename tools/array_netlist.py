@@ -3,15 +3,20 @@
 import pathlib
 import sys
 
-# Unit resistor of R1, the ladder and R2: 964 ohm at 27 C, one 3 mV trim step at 3.1 uA
+# Unit resistor of R1 and R2, 964 ohm at 27 C
 UNIT = "w=1.41 l=2.98"
-# Long unit of R1': 7.4 kohm, twenty of them match R1 within 1%
+# Ladder unit of 1241 ohm, 1.29 units, puts the typical trim step on 3.0 mV at the 2.5 uA branch current
+LADDER_UNIT = "w=1.41 l=4.18"
+# Long unit of R1', 7.4 kohm
 LONG_UNIT = "w=1.41 l=31"
-R2_UNITS = 20
-# 127 units put code 16 on the trim aim at tt: with 123 the typical reading sat 3.7 codes low
-R1_BASE_UNITS = 127
+# 25 units hold the branch current near 2.5 uA, which keeps Q1 further below its knee current
+# and cuts the pull of the resistor corner on V0
+R2_UNITS = 25
+# 165 units put code 16 on the trim aim at tt
+R1_BASE_UNITS = 165
 LADDER_UNITS = 31
-R1_PRIME_UNITS = 20
+# 26 long units hold vt2 within 2% of vt1
+R1_PRIME_UNITS = 26
 Q2_UNITS = 8
 DUMMIES = 4
 
@@ -54,7 +59,7 @@ def netlist():
     ladder_nets = taps + ["vt1"]
     for k in range(LADDER_UNITS):
         lines.append(f"xrl{k} {ladder_nets[k]} {ladder_nets[k + 1]} vssa "
-                     f"sky130_fd_pr__res_high_po {UNIT}")
+                     f"sky130_fd_pr__res_high_po {LADDER_UNIT}")
     lines.append("")
 
     lines.append(f"* R1', {R1_PRIME_UNITS} long units, holds vt2 at the level of vt1")
