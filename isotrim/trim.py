@@ -6,10 +6,11 @@ import sys
 
 # Trim aim
 TARGET_V = 1.200
-# The typical trimmed curve (trim bench, tt, schematic) peaks 0.05 mV above its 27 C value
-# and falls 1.62 mV below it, so a 27 C value 0.8 mV above target centres it on 1.200 V
-HALF_BOW_V = 0.0008
-VAIM_V = TARGET_V + HALF_BOW_V
+# The aim sits where the trimmed deviation of ss parts with low passives, which rises
+# towards 125 C, equals that of ff parts with high passives, which falls (trim bench at
+# the crossings, schematic). It lies above half the typical bow, 1.2 mV at tt.
+AIM_OFFSET_V = 0.0029
+VAIM_V = TARGET_V + AIM_OFFSET_V
 
 # Switch tree
 STEP_V = 3.0e-3

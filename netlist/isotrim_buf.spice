@@ -94,10 +94,10 @@ xcmiller1 zero out sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcmiller2 zero out sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * feedback divider
-* G = 1 + 1/132 maps the core's zero-TC voltage, 1.192 V at vtap (trim bench, tt), onto
-* the 1.201 V aim. G is a count of identical units, so head resistance and corners cancel;
+* G = 1 + 1/200 maps the core's zero-TC voltage, 1.19 to 1.21 V at vtap over the corners
+* (trim bench), onto 1.200 V. G is a count of identical units, so head resistance and corners cancel;
 * change it by a count, never by one unit's length. A 1% error of one unit moves G by
-* under 0.01%, so the units are narrow: 133 of about 19 kohm draw 0.5 uA from vref.
+* under 0.01%, so the units are narrow: 201 of about 19 kohm draw 0.3 uA from vref.
 xrtop sense fb vssa sky130_fd_pr__res_high_po w=0.35 l=20
 xrbot1 fb bot1 vssa sky130_fd_pr__res_high_po w=0.35 l=20
 xrbot2 bot1 bot2 vssa sky130_fd_pr__res_high_po w=0.35 l=20
@@ -230,7 +230,75 @@ xrbot128 bot127 bot128 vssa sky130_fd_pr__res_high_po w=0.35 l=20
 xrbot129 bot128 bot129 vssa sky130_fd_pr__res_high_po w=0.35 l=20
 xrbot130 bot129 bot130 vssa sky130_fd_pr__res_high_po w=0.35 l=20
 xrbot131 bot130 bot131 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot132 bot131 vssa vssa sky130_fd_pr__res_high_po w=0.35 l=20
+xrbot132 bot131 bot132 vssa sky130_fd_pr__res_high_po w=0.35 l=20
+xrbot133 bot132 bot133 vssa sky130_fd_pr__res_high_po w=0.35 l=20
+xrbot134 bot133 bot134 vssa sky130_fd_pr__res_high_po w=0.35 l=20
+xrbot135 bot134 bot135 vssa sky130_fd_pr__res_high_po w=0.35 l=20
+xrbot136 bot135 bot136 vssa sky130_fd_pr__res_high_po w=0.35 l=20
+xrbot137 bot136 bot137 vssa sky130_fd_pr__res_high_po w=0.35 l=20
+xrbot138 bot137 bot138 vssa sky130_fd_pr__res_high_po w=0.35 l=20
+xrbot139 bot138 bot139 vssa sky130_fd_pr__res_high_po w=0.35 l=20
+xrbot140 bot139 bot140 vssa sky130_fd_pr__res_high_po w=0.35 l=20
+xrbot141 bot140 bot141 vssa sky130_fd_pr__res_high_po w=0.35 l=20
+xrbot142 bot141 bot142 vssa sky130_fd_pr__res_high_po w=0.35 l=20
+xrbot143 bot142 bot143 vssa sky130_fd_pr__res_high_po w=0.35 l=20
+xrbot144 bot143 bot144 vssa sky130_fd_pr__res_high_po w=0.35 l=20
+xrbot145 bot144 bot145 vssa sky130_fd_pr__res_high_po w=0.35 l=20
+xrbot146 bot145 bot146 vssa sky130_fd_pr__res_high_po w=0.35 l=20
+xrbot147 bot146 bot147 vssa sky130_fd_pr__res_high_po w=0.35 l=20
+xrbot148 bot147 bot148 vssa sky130_fd_pr__res_high_po w=0.35 l=20
+xrbot149 bot148 bot149 vssa sky130_fd_pr__res_high_po w=0.35 l=20
+xrbot150 bot149 bot150 vssa sky130_fd_pr__res_high_po w=0.35 l=20
+xrbot151 bot150 bot151 vssa sky130_fd_pr__res_high_po w=0.35 l=20
+xrbot152 bot151 bot152 vssa sky130_fd_pr__res_high_po w=0.35 l=20
+xrbot153 bot152 bot153 vssa sky130_fd_pr__res_high_po w=0.35 l=20
+xrbot154 bot153 bot154 vssa sky130_fd_pr__res_high_po w=0.35 l=20
+xrbot155 bot154 bot155 vssa sky130_fd_pr__res_high_po w=0.35 l=20
+xrbot156 bot155 bot156 vssa sky130_fd_pr__res_high_po w=0.35 l=20
+xrbot157 bot156 bot157 vssa sky130_fd_pr__res_high_po w=0.35 l=20
+xrbot158 bot157 bot158 vssa sky130_fd_pr__res_high_po w=0.35 l=20
+xrbot159 bot158 bot159 vssa sky130_fd_pr__res_high_po w=0.35 l=20
+xrbot160 bot159 bot160 vssa sky130_fd_pr__res_high_po w=0.35 l=20
+xrbot161 bot160 bot161 vssa sky130_fd_pr__res_high_po w=0.35 l=20
+xrbot162 bot161 bot162 vssa sky130_fd_pr__res_high_po w=0.35 l=20
+xrbot163 bot162 bot163 vssa sky130_fd_pr__res_high_po w=0.35 l=20
+xrbot164 bot163 bot164 vssa sky130_fd_pr__res_high_po w=0.35 l=20
+xrbot165 bot164 bot165 vssa sky130_fd_pr__res_high_po w=0.35 l=20
+xrbot166 bot165 bot166 vssa sky130_fd_pr__res_high_po w=0.35 l=20
+xrbot167 bot166 bot167 vssa sky130_fd_pr__res_high_po w=0.35 l=20
+xrbot168 bot167 bot168 vssa sky130_fd_pr__res_high_po w=0.35 l=20
+xrbot169 bot168 bot169 vssa sky130_fd_pr__res_high_po w=0.35 l=20
+xrbot170 bot169 bot170 vssa sky130_fd_pr__res_high_po w=0.35 l=20
+xrbot171 bot170 bot171 vssa sky130_fd_pr__res_high_po w=0.35 l=20
+xrbot172 bot171 bot172 vssa sky130_fd_pr__res_high_po w=0.35 l=20
+xrbot173 bot172 bot173 vssa sky130_fd_pr__res_high_po w=0.35 l=20
+xrbot174 bot173 bot174 vssa sky130_fd_pr__res_high_po w=0.35 l=20
+xrbot175 bot174 bot175 vssa sky130_fd_pr__res_high_po w=0.35 l=20
+xrbot176 bot175 bot176 vssa sky130_fd_pr__res_high_po w=0.35 l=20
+xrbot177 bot176 bot177 vssa sky130_fd_pr__res_high_po w=0.35 l=20
+xrbot178 bot177 bot178 vssa sky130_fd_pr__res_high_po w=0.35 l=20
+xrbot179 bot178 bot179 vssa sky130_fd_pr__res_high_po w=0.35 l=20
+xrbot180 bot179 bot180 vssa sky130_fd_pr__res_high_po w=0.35 l=20
+xrbot181 bot180 bot181 vssa sky130_fd_pr__res_high_po w=0.35 l=20
+xrbot182 bot181 bot182 vssa sky130_fd_pr__res_high_po w=0.35 l=20
+xrbot183 bot182 bot183 vssa sky130_fd_pr__res_high_po w=0.35 l=20
+xrbot184 bot183 bot184 vssa sky130_fd_pr__res_high_po w=0.35 l=20
+xrbot185 bot184 bot185 vssa sky130_fd_pr__res_high_po w=0.35 l=20
+xrbot186 bot185 bot186 vssa sky130_fd_pr__res_high_po w=0.35 l=20
+xrbot187 bot186 bot187 vssa sky130_fd_pr__res_high_po w=0.35 l=20
+xrbot188 bot187 bot188 vssa sky130_fd_pr__res_high_po w=0.35 l=20
+xrbot189 bot188 bot189 vssa sky130_fd_pr__res_high_po w=0.35 l=20
+xrbot190 bot189 bot190 vssa sky130_fd_pr__res_high_po w=0.35 l=20
+xrbot191 bot190 bot191 vssa sky130_fd_pr__res_high_po w=0.35 l=20
+xrbot192 bot191 bot192 vssa sky130_fd_pr__res_high_po w=0.35 l=20
+xrbot193 bot192 bot193 vssa sky130_fd_pr__res_high_po w=0.35 l=20
+xrbot194 bot193 bot194 vssa sky130_fd_pr__res_high_po w=0.35 l=20
+xrbot195 bot194 bot195 vssa sky130_fd_pr__res_high_po w=0.35 l=20
+xrbot196 bot195 bot196 vssa sky130_fd_pr__res_high_po w=0.35 l=20
+xrbot197 bot196 bot197 vssa sky130_fd_pr__res_high_po w=0.35 l=20
+xrbot198 bot197 bot198 vssa sky130_fd_pr__res_high_po w=0.35 l=20
+xrbot199 bot198 bot199 vssa sky130_fd_pr__res_high_po w=0.35 l=20
+xrbot200 bot199 vssa vssa sky130_fd_pr__res_high_po w=0.35 l=20
 
 * estimated wiring
 ctail tail vssa 30f

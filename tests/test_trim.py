@@ -8,7 +8,7 @@ import pytest
 
 from isotrim.trim import (
     CODES,
-    HALF_BOW_V,
+    AIM_OFFSET_V,
     NOMINAL_CODE,
     STEP_V,
     TARGET_V,
@@ -31,31 +31,33 @@ def test_aim_constants():
     assert STEP_V == 3.0e-3
     assert NOMINAL_CODE == 16
     assert list(CODES) == list(range(32))
-    assert VAIM_V == TARGET_V + HALF_BOW_V
+    assert VAIM_V == TARGET_V + AIM_OFFSET_V
 
 
 def test_reading_at_aim_keeps_nominal():
     assert trim_code(VAIM_V) == 16
 
 
-def test_reading_at_target_counts_half_bow():
-    assert trim_code(TARGET_V) == 16 + half_away(HALF_BOW_V / STEP_V)
+def test_reading_at_target_counts_aim_offset():
+    assert trim_code(TARGET_V) == 16 + half_away(AIM_OFFSET_V / STEP_V)
 
 
-def test_aim_is_bow_corrected():
+def test_aim_offset_moves_codes():
     # Scan readings a hundredth of a step apart, so a code boundary falls between the two aims
     readings = [TARGET_V + (index - 1500) * STEP_V / 100 for index in range(3001)]
-    readings = [reading for reading in readings if abs(reading - TARGET_V) < 15 * STEP_V]
+    # Keep readings that both aims can trim
+    readings = [reading for reading in readings
+                if max(abs(reading - TARGET_V), abs(reading - VAIM_V)) < 15 * STEP_V]
     codes = [trim_code(reading) for reading in readings]
-    assert codes == [trim_code(reading, vaim_v=TARGET_V + HALF_BOW_V) for reading in readings]
-    if HALF_BOW_V != 0.0:
+    assert codes == [trim_code(reading, vaim_v=TARGET_V + AIM_OFFSET_V) for reading in readings]
+    if AIM_OFFSET_V != 0.0:
         assert codes != [trim_code(reading, vaim_v=TARGET_V) for reading in readings]
 
 
 def test_aim_between_codes():
     reading = VAIM_V - 0.75 * STEP_V
     assert trim_code(reading) == 17
-    assert trim_code(reading, vaim_v=TARGET_V) == 16 + half_away(0.75 - HALF_BOW_V / STEP_V)
+    assert trim_code(reading, vaim_v=TARGET_V) == 16 + half_away(0.75 - AIM_OFFSET_V / STEP_V)
 
 
 # Known answers
