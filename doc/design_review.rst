@@ -24,18 +24,18 @@ First review
      - high
      - At 2 uA a branch the PNP card puts V0 near 1.21 V at ss, so a part trimmed to
        1.200 V reads 0.55% low at 125 C.
-     - Branches run near 3 uA. The trim bench prints V0 at every corner and sample:
-       1.1918 V at tt, 1.1951 V at ss and 1.1844 V at ff, so the buffer keeps a gain of
-       1 + 1/132. Mismatch spreads V0 from 1.1745 to 1.2096 V, which the trim absorbs
-       (output_27c and tc_mismatch are met).
+     - Branches run near 2.5 uA, where high injection in Q1 follows the resistor
+       corner less (doc/failures.md). The trim bench prints V0 at every corner and
+       sample: 1.2005 V at tt and 1.1915 to 1.2054 V over the crossings, so the buffer
+       has a gain of 1 + 1/200 and the aim balances the crossings.
      - bench trim, figure v0_v; rows function_corners and function_half_step
    * - 2
      - The trim aims at the top of the curvature bow
      - high
      - A 27 C trim to 1.200 V puts the whole bow below target, so the 0.5% rows bind
        before tc_box.
-     - The procedure aims at 1.200 V plus half the typical bow. The measured bow is
-       1.4 mV at tt, so the aim is 1.2008 V.
+     - The procedure aims above 1.200 V. The aim of 1.2029 V balances the trimmed
+       deviation of ss parts with low passives against ff parts with high passives.
      - tests/test_trim.py (aim and rounding); rows function_tt, function_corners,
        output_27c
    * - 3

@@ -2,7 +2,7 @@
 
 Isotrim is a trimmed 1.2 V bandgap reference hard macro in SKY130 for an automotive sensor-interface chip. It runs from 3.0 to 3.6 V on g5v0d10v5 devices and drives 4 pF in parallel with 1 Mohm. A single production trim at 27 C selects a tap on the PTAT resistor, so one code corrects the output level and the PTAT slope together, and the output then holds within ±0.5% of 1.200 V from -40 to 125 C.
 
-The core is an amplifier-forced loop around two pnp_05v5 branches at 1:8, each near 3 uA. The error amplifier drives a PMOS mirror, a 5-bit NMOS tree picks the tap, and a buffer with a gain of 1 + 1/132 carries the tap to vref.
+The core is an amplifier-forced loop around two pnp_05v5 branches at 1:8, each near 2.5 uA. The error amplifier drives a PMOS mirror, a 5-bit NMOS tree picks the tap, and a buffer with a gain of 1 + 1/200 carries the tap to vref.
 
 ```
                       vdda
@@ -13,7 +13,7 @@ The core is an amplifier-forced loop around two pnp_05v5 branches at 1:8, each n
    |  bias   |  vt1 |     | vt2
    +---------+    +-+-----+----------------+    +---------+  vtap  +---------+
     vbn, vbp      | array: R1 ladder, R1', |--->| trimsel |------->|   buf   |---> vref
-                  | R2, Q1 (1x), Q2 (8x)   |t0..|  5-bit  |        | 1+1/132 |  4 pF || 1 Mohm
+                  | R2, Q1 (1x), Q2 (8x)   |t0..|  5-bit  |        | 1+1/200 |  4 pF || 1 Mohm
                   +------------------------+ t30+---------+        +---------+
                                                   ^ trim4..trim0
 ```
@@ -67,16 +67,16 @@ You need the SKY130 kit under PDK_ROOT, Python 3.11 and `signoff`, the sign-off 
 | `make test` | runs the unit tests, then `signoff run` on every configuration in signoff/ |
 | `make bench BENCH=settle CORNER=ss_cold` | runs one bench at one corner while designing |
 
-The production procedure is `python3 -m isotrim.trim VREF`, which takes the reading at code 16, 27 C and 3.3 V and prints the code. It aims at 1.2008 V, which is 1.200 V plus half the typical bow, and stops with an error that names the reading when the reading is not a finite number or needs a code outside 0 to 31.
+The production procedure is `python3 -m isotrim.trim VREF`, which takes the reading at code 16, 27 C and 3.3 V and prints the code. It aims at 1.2029 V, which balances the trimmed deviation of slow parts with low passives against fast parts with high passives (doc/failures.md), and stops with an error that names the reading when the reading is not a finite number or needs a code outside 0 to 31.
 
 ## Blocks
 
 | Block | File | Contents |
 |---|---|---|
 | isotrim_array | netlist/isotrim_array.spice | Q1 and Q2 (1:8) in a 3 by 3 array, R1 with its trim ladder, R1' and R2 of res_high_po units (written by tools/array_netlist.py) |
-| isotrim_mirror | netlist/isotrim_mirror.spice | MP1, MP2 and the bias leg, W 96 L 20 each for a ratio sigma of 0.38% |
+| isotrim_mirror | netlist/isotrim_mirror.spice | MP1 and MP2 at W 64 L 20 for a ratio sigma near 0.42%, and a bias leg of 1.25 times their width |
 | isotrim_ea | netlist/isotrim_ea.spice | folded-cascode first stage with a 2304 um2 PMOS pair, PMOS output stage, resistor sink, Miller compensation |
-| isotrim_buf | netlist/isotrim_buf.spice | the same topology with a filtered sink and the 1 + 1/132 divider |
+| isotrim_buf | netlist/isotrim_buf.spice | the same topology with a filtered sink and the 1 + 1/200 divider |
 | isotrim_bias | netlist/isotrim_bias.spice | vbn and vbp from the mirror's bias leg |
 | isotrim_startup | netlist/isotrim_startup.spice | DC-acting injector on vg that turns itself off |
 | isotrim_trimsel | netlist/isotrim_trimsel.spice | five inverters and a binary NMOS tree (written by tools/trimsel_netlist.py) |

@@ -43,3 +43,36 @@ On the 1 ms ramp vref stood about 2.5 mV (0.2%) above its final value while vdda
 ## ss parts oscillated after power-up
 
 With the output stage of the third attempt above, 7 of 30 ss samples did not come up in the trim bench's power-up seed at 27 C and 3.3 V. vg swung between 1.8 and 2.3 V near 600 kHz for the whole 200 us. Each undershoot of the core current let the start-up kick fire again, and the kick's pull on vg drove the next overshoot. The kick was released near 10% of the bias current. The kill device is now five times wider, so the kick releases near 2%, and all 7 samples settle. Settling of the 10 us ramp at ss, -40 C grew from 42 to 44 us.
+
+## V0 followed the resistor corner
+
+The trimmed output came within 0.489% of target at ss, 3.0 V with low passives, against the design aim of 0.45% at every crossing of the specification's ranges. The zero-TC voltage V0 moved with the resistor corner. At tt and 3.3 V the trim bench read V0 = 1.1843 V with passives low and 1.1975 V with passives high, while Q1's emitter current at 27 C fell from 3.56 to 2.66 uA, so V0 moved 14.6 mV per uA. After the 27 C trim a V0 error d leaves G d (1 - T / 300 K) at T, which at 125 C adds to the half-step residue and the bow.
+
+The cause is high injection in Q1. A deck of one unit and eight units at forced PTAT currents (3.56 and 2.66 uA at 27 C, the kit's card at tt with each resistor corner) splits the shift of 11.7 mV as follows.
+
+| Term removed from the card | V0 shift between the two currents |
+|---|---|
+| none | 11.7 mV |
+| IKF (high injection) | 0.1 mV |
+| RE (emitter resistance) | 12.0 mV |
+| RB and RBM (base resistance) | 11.9 mV |
+| VAR (Early effect) | 11.3 mV |
+| BF and ISE (base current) | 11.6 mV |
+| forced current shaped by the poly body's TC | 10.8 mV |
+
+The knee term NF Vt I / IKF enters VBE1 and, through the 1:8 pair, dVBE at 7/8 of that size, and dVBE is scaled by K (about 7). Its total of about 17 mV at 27 C grows faster than T, because the current is PTAT and IKF falls by 36% from 27 to 125 C. Removing the trimmed line leaves a V0 shift near 17 mV per uA of branch current, and with IKF removed V0 sits at 1.243 V at both currents. The saturation current also follows the resistor corner through the p+ diffusion sheet resistance, but at a fixed current it moves V0 by only 0.8 mV.
+
+The spread is therefore proportional to the branch current, and a lower current raises V0 towards the 1.243 V that the card gives without high injection. At about 3.1 uA (tt) the crossings put V0 between 1.1819 and 1.1974 V. Centring G and the aim alone on those runs, recomputed from the trim bench's untrimmed curves, left 0.467% at best.
+
+R2 is now 25 units, so the branches run near 2.5 uA at tt. R1 below the ladder is 165 units, the ladder unit is w 1.41 l 4.18 (1.29 units), so the typical step stays 3.0 mV, and R1' is 26 long units. The buffer's divider is 1 + 1/200 and the aim is 1.2029 V. The crossings now put V0 between 1.1915 and 1.2054 V with a bow of 1.6 to 3.1 mV. Note that V0 lies above 1.200 V / G at the high-passive corners. The aim and G sit on the bench's optimum, where the deviation at ss with low passives (rising towards 125 C) equals the deviation at ff with high passives (falling towards 125 C).
+
+The mirror changes with the branch current. A larger R2 raises the core loop's gain, and a bias leg that simply follows the branch current slows the amplifiers by 20%, so the mirror devices are W 64 L 20 (gm/ID near 9) and the bias leg is ten fingers against their eight, which keeps the amplifier biases near 3.1 uA.
+
+| Attempt | Change | ss_hot | ff_cold | Worst crossing | Core phase margin, ss_hot and ff_hot |
+|---|---|---|---|---|---|
+| first circuit | R2 20 units, R1 127, G = 1 + 1/132, aim 1.2008 V | 0.489% | 0.444% | 0.489% (ss, 3.0 V, low) | 47.1 and 51.1 deg |
+| 1 | R2 25, R1 165, ladder unit l 4.18, R1' 26, G = 1 + 1/200, aim 1.2029 V, mirror W 96 L 20 with a bias leg of W 120 | 0.434% | 0.430% | 0.434% (ss, 3.0 V, low) | 42.5 and 46.4 deg |
+| 2 | as 1, bias leg back to W 96, so the amplifier biases fall with the branches | 0.437% | 0.430% | 0.437% (ss, 3.0 V, low) | 50.9 and 54.7 deg |
+| 3 | as 1, mirror W 64 L 20 with a bias leg of W 80 | 0.432% | 0.432% | 0.432% (ss, 3.0 V, low) | 54.9 and 58.8 deg |
+
+Attempt 1 met every function row, but the higher loop gain cost the core loop 4.7 deg of phase margin. Attempt 2 recovered it, but the slower amplifiers settled the 10 us ramp in 52.2 us at ss_cold and 53.0 us at ff_cold, and the 1 ms ramp in 167 us at ff_cold. Attempt 3 settles the 10 us ramp in 45.7 us at ss_cold and 41.1 us at ff_cold, and the 1 ms ramp as the supply passes 3.0 V at every locked corner. Figures are from the schematic, with the trim bench at the eight combinations of process, supply and passives (the bench sweeps -40 to 125 C itself, so the sixteen crossings read as eight), and the stability and settle benches without mismatch at the locked corners.
