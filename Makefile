@@ -5,14 +5,18 @@ BENCH ?= trim
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup typical test pytest signoff bench crossings netlists gmid
+.PHONY: setup layout typical test pytest signoff bench crossings netlists picture gmid
 
 # Install ngspice, NumPy and pytest where they are missing
 setup:
 	PYTHON=$(PYTHON) bash tools/setup.sh
 
+# Draw the core array; the GDS stays in build/ and is never committed
+layout: setup
+	$(PYTHON) tools/array_layout.py
+
 # Trim the whole circuit at the typical corner and print its output against temperature
-typical: setup
+typical: layout
 	$(PYTHON) tools/typical.py
 
 # Unit tests, then every sign-off configuration
@@ -21,24 +25,28 @@ test: pytest signoff
 pytest: setup
 	$(PYTHON) -m pytest -v tests
 
-signoff: setup
+signoff: layout
 	@set -e; for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config; \
 	done
 
 # One bench at one corner while designing: make bench BENCH=settle CORNER=ss_cold
-bench:
+bench: layout
 	signoff sim signoff/isotrim.toml $(BENCH) --corner $(CORNER)
 
 # Short benches at the sixteen crossings, outside CI; writes doc/crossings.md
-crossings: setup
+crossings: layout
 	$(PYTHON) tools/crossings.py -j 8
 
 # Generated netlists and tables
 netlists:
 	$(PYTHON) tools/array_netlist.py
 	$(PYTHON) tools/trimsel_netlist.py
+
+# Picture of the drawn array for the documents
+picture: layout
+	$(PYTHON) tools/array_picture.py
 
 gmid:
 	$(PYTHON) tools/gmid_tables.py

@@ -12,9 +12,9 @@ if ! command -v ngspice >/dev/null 2>&1 || ! command -v make >/dev/null 2>&1; th
 fi
 
 # Install the Python packages the project imports
-if ! "$PYTHON" -c "import numpy, pytest" >/dev/null 2>&1; then
-  echo "setup: installing numpy and pytest"
-  "$PYTHON" -m pip install -q numpy pytest
+if ! "$PYTHON" -c "import numpy, pytest, gdstk, matplotlib" >/dev/null 2>&1; then
+  echo "setup: installing numpy, pytest, gdstk and matplotlib"
+  "$PYTHON" -m pip install -q numpy pytest gdstk matplotlib
 fi
 
 # Check the tools the benches call
