@@ -119,3 +119,92 @@ Second review
        PTAT, and reports the worse of the two curves.
      - bench trim, figure vref_dev_half_step_pct; rows function_half_step,
        function_tt and function_corners
+
+Review of the first circuit
+---------------------------
+
+The first circuit was reviewed with its waveforms and with runs at crossings of the
+specification's ranges. The rows keep the review's numbering.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 26 24 16
+
+   * - #
+     - Fault
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 9
+     - Core-loop phase margin below 50 deg when hot with low passives
+     - high
+     - 47.1 deg at ss, 3.0 V, 125 C with passives low, 46.1 deg at ff with the same
+       supply, temperature and passives.
+     - The amplifier's load mirror is a quarter of its old gate area, which moves the
+       first stage's mirror pole up. The core loop holds at least 63 deg at every
+       locked corner and crossing. A higher output-stage current, the alternative, cost
+       settling time (doc/failures.md).
+     - row phase_margin at five corners; stability at the sixteen crossings
+       (doc/crossings.md)
+   * - 10
+     - V0 follows the resistor corner
+     - high
+     - 0.489% at ss, 3.0 V, passives low, against the 0.45% aim. High injection in Q1
+       gives V0 about 15 mV per uA of branch current.
+     - Branches near 2.5 uA (R2 of 25 units), the ladder unit lengthened to keep a
+       3.0 mV step, G = 1 + 1/200 and an aim of 1.2029 V. Three attempts are recorded
+       in doc/failures.md.
+     - rows function_corners and function_half_step at ss_hot and ff_cold; the trim
+       bench at the crossings
+   * - 11
+     - Slow settling tail after the start-up kick
+     - medium
+     - 47.4 us at ss_cold, sample 2, 10 us ramp.
+     - The amplifier's biases come up late and its load mirror gate woke at vdda.
+       The smaller load mirror and a 0.65 pF ramp capacitor cut the worst sample to
+       38.8 us. The settle bench prints the power-up peak under the stretch row
+       settle_peak.
+     - row settling with 20 samples at five corners; stretch row settle_peak
+   * - 12
+     - Filtered sink of the amplifier starved the loop at power-up
+     - medium
+     - The filter held the sink off while vg had to fall.
+     - A resistor of about 680 kohm from vg to vssa, the architecture's design.
+     - rows phase_margin and settling at every corner
+   * - 13
+     - The CI budget assumed a 2-core machine
+     - low
+     - 14 minutes and 111 CPU-minutes on 8 cores against 40 CPU-minutes.
+     - The budget is 30 minutes on this 8-core machine. The README gives each bench's
+       run count and time per run.
+     - CI wall time in the README
+   * - 14
+     - CI could not see the corners where two rows bind
+     - high
+     - The worst phase margin and deviation lay at ss, 3.0 V, 125 C, passives low.
+     - The locked corners ss_hot and ff_cold, and settling with samples at five
+       corners.
+     - every row without its own corner list
+   * - 15
+     - The error model has no PNP or resistor-ratio mismatch
+     - high
+     - PNP mismatch is the largest term of the budget and is not PTAT on this card.
+     - Not built yet: the model and its sample row stand in signoff/pending.
+     - signoff/pending (model, isotrim:spec:model_match)
+   * - 16
+     - The procedure divided by 3.0 mV, not the measured step
+     - medium
+     - A part 15 codes from the centre was placed 0.75 to 1.2 mV off at 27 C.
+     - The procedure divides by the typical step measured at 27 C on the extracted
+       array (isotrim/trim.py).
+     - tests/test_trim.py, a reading 14.6 steps off; row output_27c over samples
+   * - 17
+     - LVS would not see a wrong unit in a merged series string
+     - medium
+     - One wrong unit in R1 or R2 passes LVS, and a 10% slip of a ladder unit gives a
+       0.27% step.
+     - Unit sizes and counts come from tools/array_plan.py, which both the netlist
+       writer and the layout script read. The planted layout fault shorts R1 to R2
+       across a skipped unit, which LVS catches.
+     - lvs of isotrim_array; fault tests/faults/array_skip_short.patch

@@ -13,9 +13,9 @@ AIM_OFFSET_V = 0.0029
 VAIM_V = TARGET_V + AIM_OFFSET_V
 
 # Switch tree
-# The step measured at 27 C on the typical part (trim bench, tt), not the nominal 3.0 mV.
-# Dividing by 3.0 mV placed a part 15 codes from the centre 0.75 mV off at 27 C.
-STEP_V = 2.95e-3
+# The step measured at 27 C on the typical part (trim bench, tt, extracted array: 3.001 mV).
+# A step 2% off places a part 15 codes from the centre 0.9 mV off at 27 C.
+STEP_V = 3.0e-3
 NOMINAL_CODE = 16
 CODES = range(32)
 

@@ -28,7 +28,7 @@ def half_away(value):
 
 def test_aim_constants():
     assert TARGET_V == 1.200
-    assert STEP_V == 2.95e-3
+    assert STEP_V == 3.0e-3
     assert NOMINAL_CODE == 16
     assert list(CODES) == list(range(32))
     assert VAIM_V == TARGET_V + AIM_OFFSET_V
@@ -72,10 +72,11 @@ def test_code_from_offset(offset_v, code):
 
 @pytest.mark.parametrize("steps_off, code", [(14.6, 31), (-14.6, 1), (14.4, 30), (-14.4, 2)])
 def test_far_reading_uses_measured_step(steps_off, code):
-    # 14.6 measured steps under the aim: dividing by the nominal 3.0 mV would give 14.36 and code 30
-    reading = VAIM_V - steps_off * 2.95e-3
+    # 14.6 measured steps under the aim: a step 2% too large gives 14.31 and the wrong code
+    reading = VAIM_V - steps_off * STEP_V
     assert trim_code(reading) == code
-    assert trim_code(reading, step_v=3.0e-3) != code or abs(steps_off) < 14.5
+    if abs(steps_off) > 14.5:
+        assert trim_code(reading, step_v=1.02 * STEP_V) != code
 
 
 def test_explicit_aim_and_step():

@@ -11,7 +11,8 @@ import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CONFIG = "tools/crossings.toml"
-BENCHES = ["trim", "stability", "psrr", "settle"]
+# The settle bench runs apart, because only it takes the ramp
+RUNS = [("short", ["trim", "stability", "psrr"], []), ("settle", ["settle"], ["--at", "ramp=10u"])]
 OUT = ROOT / "build" / "crossings"
 DOC = ROOT / "doc" / "crossings.md"
 
@@ -45,12 +46,14 @@ def read_values(path):
                 value = float(record["value"])
             except (TypeError, ValueError):
                 sys.exit(f"crossings: unreadable value in {path}: {record}")
-            values.setdefault((record["row"], record["where"]), []).append(value)
+            # A row run at a ramp or temperature names it after the corner
+            where = record["where"].split()[0] if record["where"] else ""
+            values.setdefault((record["row"], where), []).append(value)
     return values
 
 
 def trim_figures(corner):
-    log = OUT / "spec" / "trim" / corner / "command.log"
+    log = OUT / "short" / "spec" / "trim" / corner / "command.log"
     figures = {}
     if log.is_file():
         for key in ("code", "v0_v", "step_mv"):
@@ -59,19 +62,19 @@ def trim_figures(corner):
     return figures
 
 
-def write_doc(corners, values, bounds, command, status, date):
+def write_doc(corners, values, bounds, commands, status, date):
     names = sorted({row for row, _ in values})
     lines = [
         "# Crossings",
         "",
         "The short benches run at the sixteen corners where the specification's ranges cross:",
         "ss and ff transistors, -40 and 125 C, 3.0 and 3.6 V, and passives (res and cap together) low and high.",
-        "The settle bench runs the 10 us ramp without mismatch samples. Every figure comes from the schematic",
-        "unless the table of results in the README says the array is extracted.",
+        "The settle bench runs the 10 us ramp without mismatch samples. The core array is simulated as its",
+        "extracted layout and every other block as its schematic.",
         "",
         f"This file is written by tools/crossings.py (`make crossings`). Run of {date}:",
         "",
-        f"    {command}",
+        *[f"    {command}" for command in commands],
         "",
         f"signoff sim exited with {status}.",
         "",
@@ -130,15 +133,19 @@ def main():
     if len(corners) != 16:
         sys.exit(f"crossings: {CONFIG} holds {len(corners)} crossings, not 16")
     names = ",".join(corner["name"] for corner in corners)
-    command = ["signoff", "sim", CONFIG, *BENCHES, "--corner", names, "--samples", "0",
-               "--at", "ramp=10u", "-j", str(jobs), "--out", str(OUT.relative_to(ROOT))]
-    print("crossings: " + " ".join(command), flush=True)
     date = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d")
-    status = subprocess.run(command, cwd=ROOT).returncode
+    statuses, shown, values = [], [], {}
+    for folder, benches, extra in RUNS:
+        command = ["signoff", "sim", CONFIG, *benches, "--corner", names, "--samples", "0", *extra,
+                   "-j", str(jobs), "--out", str((OUT / folder).relative_to(ROOT))]
+        print("crossings: " + " ".join(command), flush=True)
+        statuses.append(subprocess.run(command, cwd=ROOT).returncode)
+        shown.append(" ".join(command).replace(names, "<the sixteen x_ corners>"))
+        values.update(read_values(OUT / folder / "spec" / "values.csv"))
 
     # Record every figure, misses too
-    shown = " ".join(command[:5]) + " --corner <the sixteen x_ corners> " + " ".join(command[7:])
-    misses = write_doc(corners, read_values(OUT / "spec" / "values.csv"), rows(), shown, status, date)
+    status = max(statuses)
+    misses = write_doc(corners, values, rows(), shown, status, date)
     if status != 0 or misses:
         sys.exit(1)
 
