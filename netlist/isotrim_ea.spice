@@ -98,7 +98,8 @@ xrsink2 rsink1 rsink2 vssa sky130_fd_pr__res_high_po w=0.35 l=250
 xrsink3 rsink2 vssa vssa sky130_fd_pr__res_high_po w=0.35 l=250
 
 * output pull-up limit
-* 8 uA limit on the pull-up, so a start from the high state cannot latch
+* Limits the pull-up near 8 uA at tt (4.5 to 6.7 uA at -40 C, 3.6 V), so a start from the
+* high state cannot latch. It follows pbias, so early in a power-up it limits near 2 uA.
 xmplim outtop pbias vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=96 l=8 nf=8 ad=30.72 as=38.4 pd=101.12 ps=126.4
 
 * miller compensation

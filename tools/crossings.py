@@ -3,6 +3,7 @@
 import argparse
 import csv
 import datetime
+import json
 import pathlib
 import re
 import subprocess
@@ -52,6 +53,24 @@ def read_values(path):
     return values
 
 
+def settle_figures(corners):
+    """Rows with samples are left out of a run without them, so the settling figures
+    are read from each run's own post-processing log."""
+    values = {}
+    for corner in corners:
+        log = OUT / "settle" / "spec" / "settle" / f"{corner['name']}_ramp_10u" / "post.log"
+        if not log.is_file():
+            continue
+        for row, figure in (("settling", "settle_us"), ("settle_end_error", "end_error_pct")):
+            match = re.search(rf"^{figure} = (\S+)$", log.read_text(), re.MULTILINE)
+            if match:
+                try:
+                    values[(row, corner["name"])] = [float(match.group(1))]
+                except ValueError:
+                    sys.exit(f"crossings: unreadable {figure} in {log}")
+    return values
+
+
 def trim_figures(corner):
     log = OUT / "short" / "spec" / "trim" / corner / "command.log"
     figures = {}
@@ -81,7 +100,8 @@ def write_doc(corners, values, bounds, commands, status, date):
         "## Figures",
         "",
         "Each cell is the worst figure of its row at that crossing. A figure outside its limit is marked MISS,",
-        "and one inside its limit but outside the design aim is marked aim.",
+        "one outside a stretch row's bound (which gates nothing) is marked over, and one inside its limit",
+        "but outside the design aim is marked aim.",
         "",
     ]
     header = ["crossing", "code", "V0 (V)"] + [f"{name} ({bounds[name][2]})" if name in bounds else name
@@ -104,7 +124,9 @@ def write_doc(corners, values, bounds, commands, status, date):
             text = f"{worst:.4g}"
             outside = worst < limit if side == "min" else worst > limit
             aim = AIMS.get(name)
-            if outside and not stretch:
+            if outside and stretch:
+                text += " over (stretch)"
+            elif outside:
                 text += " MISS"
                 misses.append(f"{where}: {name} {worst:.4g} against {side} {limit}")
             elif aim is not None and (worst < aim if side == "min" else worst > aim):
@@ -125,6 +147,8 @@ def write_doc(corners, values, bounds, commands, status, date):
 def main():
     parser = argparse.ArgumentParser(description="Run the short benches at the sixteen crossings.")
     parser.add_argument("-j", type=int, default=8, help="ngspice runs at once (at most 8)")
+    parser.add_argument("--write-only", action="store_true",
+                        help="rewrite doc/crossings.md from the last run, without simulating")
     arguments = parser.parse_args()
     jobs = max(1, min(arguments.j, 8))
 
@@ -133,6 +157,18 @@ def main():
     if len(corners) != 16:
         sys.exit(f"crossings: {CONFIG} holds {len(corners)} crossings, not 16")
     names = ",".join(corner["name"] for corner in corners)
+    record = OUT / "run.json"
+    if arguments.write_only:
+        if not record.is_file():
+            sys.exit(f"crossings: {record} is missing; run without --write-only first")
+        last = json.loads(record.read_text())
+        values = {}
+        for folder, _, _ in RUNS:
+            values.update(read_values(OUT / folder / "spec" / "values.csv"))
+        values.update(settle_figures(corners))
+        misses = write_doc(corners, values, rows(), last["commands"], last["status"], last["date"])
+        sys.exit(1 if last["status"] != 0 or misses else 0)
+
     date = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d")
     statuses, shown, values = [], [], {}
     for folder, benches, extra in RUNS:
@@ -143,8 +179,11 @@ def main():
         shown.append(" ".join(command).replace(names, "<the sixteen x_ corners>"))
         values.update(read_values(OUT / folder / "spec" / "values.csv"))
 
+    values.update(settle_figures(corners))
+
     # Record every figure, misses too
     status = max(statuses)
+    record.write_text(json.dumps({"date": date, "commands": shown, "status": status}))
     misses = write_doc(corners, values, rows(), shown, status, date)
     if status != 0 or misses:
         sys.exit(1)
