@@ -26,9 +26,10 @@ xmpcasout stage1 casp loadout vdda sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 nf=2 ad
 xmpcasmir mirror casp loadmir vdda sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 nf=2 ad=6.4 as=12.8 pd=21.28 ps=42.56
 
 * load mirror
-* 0.7 uA each at gm/ID 9, L 8 keeps the mirror pole fast, 64 um2 each for 0.6 mV
-xmploadout loadout mirror vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=8 l=8 nf=2 ad=2.56 as=5.12 pd=9.28 ps=18.56
-xmploadmir loadmir mirror vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=8 l=8 nf=2 ad=2.56 as=5.12 pd=9.28 ps=18.56
+* 0.7 uA each at gm/ID 9. 256 um2 each: at 64 um2 the load's offset, which reaches vref
+* unscaled by the trim, put a mismatch sample's trimmed curve at 95 ppm/C.
+xmploadout loadout mirror vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=16 l=16 nf=2 ad=5.12 as=10.24 pd=21.28 ps=42.56
+xmploadmir loadmir mirror vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=16 l=16 nf=2 ad=5.12 as=10.24 pd=21.28 ps=42.56
 
 * fold sink bias
 * 0.5 uA at 0.083 uA/um from vbp, so the fold current tracks the tail

@@ -86,3 +86,9 @@ The mirror changes with the branch current. A larger R2 raises the core loop's g
 | 3 | as 1, mirror W 64 L 20 with a bias leg of W 80 | 0.432% | 0.432% | 0.432% (ss, 3.0 V, low) | 54.9 and 58.8 deg |
 
 Attempt 1 met every function row, but the higher loop gain cost the core loop 4.7 deg of phase margin. Attempt 2 recovered it, but the slower amplifiers settled the 10 us ramp in 52.2 us at ss_cold and 53.0 us at ff_cold, and the 1 ms ramp in 167 us at ff_cold. Attempt 3 settles the 10 us ramp in 45.7 us at ss_cold and 41.1 us at ff_cold, and the 1 ms ramp as the supply passes 3.0 V at every locked corner. Figures are from the schematic, with the trim bench at the eight combinations of process, supply and passives (the bench sweeps -40 to 125 C itself, so the sixteen crossings read as eight), and the stability and settle benches without mismatch at the locked corners.
+
+## Mismatch sample over the box TC limit
+
+The whole sign-off run with the repaired core read 95.4 ppm/C against 90 ppm/C for tt sample 15 (tc_mismatch, extracted array). The sample's core V0 was 1.2235 V, 23 mV above the typical part, and its buffer added about 3.8 mV of offset, so the trim left the full error G d (1 - T / 300 K) at both ends of the range. Runs of the first 16 samples with copies of the circuit split it. Doubling W and L of the amplifier's input pair and load mirror moved the sample's V0 by 4.6 mV and gave 80.8 ppm/C; the input pair alone moved it 1.9 mV (88.3 ppm/C). Doubling W and L of the buffer's input pair and load mirror gave 86.9 ppm/C. The smaller load mirror of the settling repair had raised the amplifier's offset, and the buffer's 64 um2 load devices carried the largest share of its own.
+
+The amplifier's load mirror is now two W 6 L 20 per side (480 um2), and the buffer's load mirror W 16 L 16 (256 um2 each). Sample 15 reads 81.8 ppm/C. The lower mirror poles cost phase margin (core and buffer at least 57.5 deg at ss_hot, from 69.9), and the worst of 20 samples on the 10 us ramp settles in 44.6 us at ss_cold, against 38.8 us.
