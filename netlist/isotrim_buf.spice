@@ -11,9 +11,12 @@ xmpin foldout in tail tail sky130_fd_pr__pfet_g5v0d10v5 w=96 l=4 nf=8 ad=30.72 a
 xmpfb foldmir fb tail tail sky130_fd_pr__pfet_g5v0d10v5 w=96 l=4 nf=8 ad=30.72 as=38.4 pd=101.12 ps=126.4
 
 * fold sinks
-* 1.6 uA each at gm/ID 6, L 20 keeps their offset share near 0.4 mV
-xmnfoldout foldout sinkbias vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=6 l=20 nf=1 ad=3.84 as=3.84 pd=13.28 ps=13.28
-xmnfoldmir foldmir sinkbias vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=6 l=20 nf=1 ad=3.84 as=3.84 pd=13.28 ps=13.28
+* 1.6 uA each at gm/ID 6, two W 12 L 20 in series (480 um2) so that their share of the
+* offset stays below the load's; one W 6 L 20 left a mismatch sample at 89.6 ppm/C
+xmnfoldout foldout sinkbias foldoutlow vssa sky130_fd_pr__nfet_g5v0d10v5 w=12 l=20 nf=2 ad=3.84 as=7.68 pd=13.28 ps=26.56
+xmnfoldout2 foldoutlow sinkbias vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=12 l=20 nf=2 ad=3.84 as=7.68 pd=13.28 ps=26.56
+xmnfoldmir foldmir sinkbias foldmirlow vssa sky130_fd_pr__nfet_g5v0d10v5 w=12 l=20 nf=2 ad=3.84 as=7.68 pd=13.28 ps=26.56
+xmnfoldmir2 foldmirlow sinkbias vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=12 l=20 nf=2 ad=3.84 as=7.68 pd=13.28 ps=26.56
 
 * nmos cascodes
 * 0.7 uA each at 0.07 uA/um, L 2 for fast fold nodes
@@ -26,8 +29,8 @@ xmpcasout stage1 casp loadout vdda sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 nf=2 ad
 xmpcasmir mirror casp loadmir vdda sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 nf=2 ad=6.4 as=12.8 pd=21.28 ps=42.56
 
 * load mirror
-* 0.7 uA each at gm/ID 9. 256 um2 each: at 64 um2 the load's offset, which reaches vref
-* unscaled by the trim, put a mismatch sample's trimmed curve at 95 ppm/C.
+* 0.7 uA each at gm/ID 9. 256 um2 each: at 64 um2 the load's offset, which the trim turns
+* into a slope error, put a mismatch sample's trimmed curve at 95 ppm/C.
 xmploadout loadout mirror vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=16 l=16 nf=2 ad=5.12 as=10.24 pd=21.28 ps=42.56
 xmploadmir loadmir mirror vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=16 l=16 nf=2 ad=5.12 as=10.24 pd=21.28 ps=42.56
 

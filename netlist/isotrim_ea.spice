@@ -44,17 +44,16 @@ xmpcasp stage1 casp topp vdda sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 nf=2 ad=2.56 
 xmpcasn mirror casp topn vdda sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 nf=2 ad=2.56 as=5.12 pd=9.28 ps=18.56
 
 * load mirror
-* two W 6 L 20 in series. The mirror gate wakes at vdda after a supply ramp, and stage1 is pulled
-* low until the fold sink brings the gate down. Two W 12 L 20 (960 um2 of gate) left a 47 us settling
-* tail at ss, -40 C. W 6 L 10 (240 um2) gave 39 us, but its offset put a mismatch sample's trimmed
-* curve at 95 ppm/C; 480 um2 at lower gm/ID halves the load's share of the offset.
-xmptopp1 topp1 mirror vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=6 l=20 nf=3 ad=2.56 as=2.56 pd=10.56 ps=10.56
+* two L 10 in series at the density of the replica below. The mirror gate wakes at vdda after a
+* supply ramp, and stage1 is pulled low until the fold sink brings the gate down. Two L 20 (960 um2
+* of gate) left a 47 us settling tail at ss, -40 C; 240 um2 gives 39 us for 0.51 mV offset sigma, not 0.44.
+xmptopp1 topp1 mirror vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=6 l=10 nf=3 ad=2.56 as=2.56 pd=10.56 ps=10.56
 * upper half of the load device
-xmptopp2 topp mirror topp1 vdda sky130_fd_pr__pfet_g5v0d10v5 w=6 l=20 nf=3 ad=2.56 as=2.56 pd=10.56 ps=10.56
+xmptopp2 topp mirror topp1 vdda sky130_fd_pr__pfet_g5v0d10v5 w=6 l=10 nf=3 ad=2.56 as=2.56 pd=10.56 ps=10.56
 * diode side of the load mirror, matched to xmptopp1
-xmptopn1 topn1 mirror vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=6 l=20 nf=3 ad=2.56 as=2.56 pd=10.56 ps=10.56
+xmptopn1 topn1 mirror vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=6 l=10 nf=3 ad=2.56 as=2.56 pd=10.56 ps=10.56
 * upper half of the diode side
-xmptopn2 topn mirror topn1 vdda sky130_fd_pr__pfet_g5v0d10v5 w=6 l=20 nf=3 ad=2.56 as=2.56 pd=10.56 ps=10.56
+xmptopn2 topn mirror topn1 vdda sky130_fd_pr__pfet_g5v0d10v5 w=6 l=10 nf=3 ad=2.56 as=2.56 pd=10.56 ps=10.56
 
 * sink bias
 * 0.67 uA into the sink reference, half a fold sink
