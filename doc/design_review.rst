@@ -142,9 +142,9 @@ specification's ranges. The rows keep the review's numbering.
      - 47.1 deg at ss, 3.0 V, 125 C with passives low, 46.1 deg at ff with the same
        supply, temperature and passives.
      - The amplifier's load mirror is a quarter of its old gate area, which moves the
-       first stage's mirror pole up. The core loop holds at least 63 deg at every
-       locked corner and crossing. A higher output-stage current, the alternative, cost
-       settling time (doc/failures.md).
+       first stage's mirror pole up. The core loop holds at least 70.7 deg and the
+       buffer loop at least 58.4 deg at every locked corner and crossing. A higher
+       output-stage current, the alternative, cost settling time (doc/failures.md).
      - row phase_margin at five corners; stability at the sixteen crossings
        (doc/crossings.md)
    * - 10
@@ -154,7 +154,8 @@ specification's ranges. The rows keep the review's numbering.
        gives V0 about 15 mV per uA of branch current.
      - Branches near 2.5 uA (R2 of 25 units), the ladder unit lengthened to keep a
        3.0 mV step, G = 1 + 1/200 and an aim of 1.2029 V. Three attempts are recorded
-       in doc/failures.md.
+       in doc/failures.md. The worst crossing reads 0.432%. The higher V0 costs margin
+       on tc_mismatch (87.3 of 90 ppm/C, after larger buffer load devices).
      - rows function_corners and function_half_step at ss_hot and ff_cold; the trim
        bench at the crossings
    * - 11
@@ -163,8 +164,9 @@ specification's ranges. The rows keep the review's numbering.
      - 47.4 us at ss_cold, sample 2, 10 us ramp.
      - The amplifier's biases come up late and its load mirror gate woke at vdda.
        The smaller load mirror and a 0.65 pF ramp capacitor cut the worst sample to
-       38.8 us. The settle bench prints the power-up peak under the stretch row
-       settle_peak.
+       38.8 us, and 42.4 us (ff_cold, sample 17) once the buffer's load grew for
+       tc_mismatch. The settle bench prints the power-up peak (2.62 V at worst) under
+       the stretch row settle_peak.
      - row settling with 20 samples at five corners; stretch row settle_peak
    * - 12
      - Filtered sink of the amplifier starved the loop at power-up

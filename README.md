@@ -20,33 +20,37 @@ The core is an amplifier-forced loop around two pnp_05v5 branches at 1:8, each n
 
 ## Results
 
-Every figure below comes from the schematic (no layout is extracted yet), from the sign-off run `signoff run signoff/isotrim.toml` of this revision. A row with samples is the worst of its mismatch run.
+Every figure below comes from the sign-off run `signoff run signoff/isotrim.toml` of this revision (2026-12-25). The core array is simulated as its extracted layout (capacitance only); every other block is its schematic. A row with samples is the worst of its mismatch run.
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
-| function_tt, deviation after trim, -40 to 125 C | 0.5% | 0.219% | tt |
-| function_corners | 0.5% | 0.409% | ff, 3.6 V, 125 C |
-| function_half_step, rounding at either half step | 0.5% | 0.409% | ff, 3.6 V, 125 C |
-| output_27c, 30 samples a corner | ±0.5% | 0.190% | tt, sample 26 |
-| tc_box | 50 ppm/C | 27.1 ppm/C | ff, 3.6 V, 125 C |
-| tc_mismatch, 30 samples | 90 ppm/C | 44.8 ppm/C | tt, sample 16 |
-| trim_span at 27 C | at least 7.5% | 7.56% | ss, 3.0 V |
-| trim_step_min at 27 C | at least 0.2% | 0.243% | ss, 3.0 V |
-| trim_step_max at 27 C | 0.3% | 0.247% | ff, 3.6 V |
-| psrr_dc | at least 50 dB | 71.0 dB | ss, 3.0 V, -40 C |
-| settling, 10 us and 1 ms ramps, 20 samples | 50 us | 47.4 us | ss, 10 us ramp, sample 2 |
-| settle_end_error against the DC solution | 0.1% | 0.0074% | ss, 1 ms ramp, sample 6 |
-| phase_margin, core loop and buffer | at least 50 deg | 51.1 deg (core) | ff, 3.6 V, 125 C |
-| supply_current | 60 uA | 25.7 uA | tt |
-| startup_off | 10 nA | 0.021 nA | ff, 3.6 V, 125 C |
-| offset_sigma, 30 samples | 1.0 mV | 0.44 mV | tt |
+| function_tt, deviation after trim, -40 to 125 C | 0.5% | 0.372% | tt |
+| function_corners | 0.5% | 0.432% | ff_cold (0.425% at ss_hot) |
+| function_half_step, rounding at either half step | 0.5% | 0.432% | ff_cold |
+| output_27c, 30 samples a corner | ±0.5% | 0.363% | ff_hot, sample 19 |
+| tc_box | 50 ppm/C | 35.5 ppm/C | ff_cold |
+| tc_mismatch, 30 samples | 90 ppm/C | 87.3 ppm/C | tt, sample 15 |
+| trim_span at 27 C | at least 7.5% | 7.70% | ff_cold |
+| trim_step_min at 27 C | at least 0.2% | 0.248% | ss_cold |
+| trim_step_max at 27 C | 0.3% | 0.251% | ss_hot |
+| psrr_dc | at least 50 dB | 70.8 dB | ss_cold |
+| settling, 10 us and 1 ms ramps, 20 samples, five corners | 50 us | 42.4 us | ff_cold, 10 us ramp, sample 17 |
+| settle_end_error against the DC solution | 0.1% | 0.0104% | ss_cold, 1 ms ramp, sample 5 |
+| phase_margin, core loop and buffer | at least 50 deg | 58.6 deg (buffer) | ff_hot |
+| supply_current | 60 uA | 23.9 uA | tt |
+| startup_off | 10 nA | 0.021 nA | ff_hot |
+| offset_sigma, 30 samples | 1.0 mV | 0.51 mV | tt |
 | model_match | 2.0 mV | not built | |
-| noise (stretch), 10 Hz to 100 kHz | 60 uVrms | 136 uVrms | tt |
-| noise_corners (stretch) | 60 uVrms | 154 uVrms | ff, 3.6 V, 125 C (124 uVrms at ss) |
+| noise (stretch), 10 Hz to 100 kHz | 60 uVrms | 144 uVrms | tt |
+| noise_corners (stretch) | 60 uVrms | 169 uVrms | ss_hot |
+| settle_peak (stretch), highest vref during power-up | 1.32 V | 2.62 V | ff_cold, 10 us ramp |
+| dvbe_27c, the array alone (signoff/isotrim_array.toml) | 54 to 60 mV | 57.6 to 58.4 mV | ss_low (ss, res low) at 27 C |
 
-The untrimmed zero-TC voltage V0 is 1.1918 V at tt, 1.1951 V at ss and 1.1844 V at ff, and over the mismatch samples it spans 1.1745 to 1.2096 V. The mirror ratio error spans -0.74 to +0.43% over the same samples. The trimmed output at typical is drawn in doc/typical_curve.png (written by `python3 tools/typical.py --plot doc/typical_curve.png`).
+The trimmed output at typical is drawn in doc/typical_curve.png (written by `python3 tools/typical.py --plot doc/typical_curve.png`). The untrimmed zero-TC voltage V0 is 1.2005 V at tt, 1.1918 V at ss_hot and 1.2054 V at ff_cold; the sixteen crossings span 1.1918 to 1.2054 V.
 
-The noise rows are stretch goals and gate nothing. The open items, model_match among them, are listed in signoff/pending, so the run ends SIGNOFF OPEN, not SIGNOFF PASS.
+The noise rows and settle_peak are stretch rows and gate nothing. vref rises to 2.62 V during a power-up, well above the stretch bound of 1.32 V, while the start-up kick acts and before the buffer's sink is up. A load that must not see more than the reference during power-up needs its own clamp. The open items, model_match among them, are listed in signoff/pending, so the run ends SIGNOFF OPEN, not SIGNOFF PASS. signoff/isotrim_array.toml, which judges the drawn array alone, ends SIGNOFF PASS.
+
+The sixteen crossings of the specification's ranges are recorded in doc/crossings.md (`make crossings`, outside CI, schematic blocks around the extracted array): every binding row holds at each of them, with a worst deviation of 0.432% (aim 0.45%) and a worst phase margin of 58.4 deg in the buffer loop (70.7 deg in the core loop at the same crossing, ff, 3.0 V, 125 C, passives low). Settling misses the 40 us aim at one crossing (40.2 us at ss, 3.6 V, -40 C, passives high), well inside the 50 us limit.
 
 ## Pins
 
@@ -59,21 +63,37 @@ The noise rows are stretch goals and gate nothing. The open items, model_match a
 
 ## Use
 
-You need the SKY130 kit under PDK_ROOT, Python 3.11 and `signoff`, the sign-off tool that this project needs and does not ship. Only SIGNOFF PASS, the last line of `signoff run`, means signed off. Both commands below first run tools/setup.sh, which installs ngspice, NumPy and pytest where they are missing.
+You need the SKY130 kit under PDK_ROOT, Python 3.11 and `signoff`, the sign-off tool that this project needs and does not ship. Only SIGNOFF PASS, the last line of `signoff run`, means signed off. Both commands below first run tools/setup.sh, which installs ngspice, NumPy, pytest, gdstk and matplotlib where they are missing, and then draw the core array.
 
 | Command | What it does |
 |---|---|
-| `make typical` | trims the whole circuit at the typical corner and prints the code and the trimmed output against temperature |
+| `make typical` | trims the whole circuit at the typical corner through `signoff sim` (about a minute) and prints the code and the trimmed output against temperature |
 | `make test` | runs the unit tests, then `signoff run` on every configuration in signoff/ |
 | `make bench BENCH=settle CORNER=ss_cold` | runs one bench at one corner while designing |
+| `make crossings` | runs the trim, stability, psrr and settle benches at the sixteen crossings and writes doc/crossings.md (about 4 minutes) |
+| `make layout`, `make picture` | draws the core array into build/gds, and its picture into doc/array_layout.png |
 
-The production procedure is `python3 -m isotrim.trim VREF`, which takes the reading at code 16, 27 C and 3.3 V and prints the code. It aims at 1.2029 V, which balances the trimmed deviation of slow parts with low passives against fast parts with high passives (doc/failures.md), and stops with an error that names the reading when the reading is not a finite number or needs a code outside 0 to 31.
+The production procedure is `python3 -m isotrim.trim VREF`, which takes the reading at code 16, 27 C and 3.3 V and prints the code. It divides by the step measured at 27 C on the typical part, 3.00 mV, and aims at 1.2029 V, which balances the trimmed deviation of slow parts with low passives against fast parts with high passives (doc/failures.md), and stops with an error that names the reading when the reading is not a finite number or needs a code outside 0 to 31.
+
+## Layout
+
+The core array is the first drawn block. tools/array_layout.py draws it with gdstk into build/gds/isotrim_array.gds, which is built in CI and never committed, and doc/array_layout.png (written by tools/array_picture.py) shows it. The array measures about 97 by 136 um.
+
+| Part | Arrangement |
+|---|---|
+| Q1, Q2 | the kit's drawn pnp_05v5 W0p68L0p68 cell in a 3 by 3 block, Q1 at the centre; the cells overlap so their collector taps merge, and each emitter leaves on its own metal 2 track; Q2's eight join on metal 3 outside the block |
+| R1 below the ladder, R2 | five rows of 40 res_high_po units (w 1.41, l 2.98) at a 2.2 um pitch: 33 of R1, 5 of R2 in fixed columns, so R1 and R2 share a centroid, and a dummy at each end |
+| ladder | its own row of 31 units (w 1.41, l 4.18) above, a dummy at each end, each tap one unit from the next |
+| R1' | a row of 26 long units (w 1.41, l 31) with a dummy at each end |
+| ring | a substrate tap ring on vssa around the whole array |
+
+Every port is labelled on metal in the top cell, and the taps t0 to t30 and vt1 leave on metal 3 through the top edge, which faces the trim selector. tools/array_plan.py holds the unit sizes, counts and order, and both tools/array_netlist.py and tools/array_layout.py read it, so the schematic lists every drawn dummy. signoff/isotrim_array.toml judges the array alone: DRC (KLayout and Magic), LVS (Magic and Netgen), capacitance extraction, and the array bench (dVBE at the current that balances the two branches, row dvbe_27c). signoff/isotrim.toml gives the array its layout, so every bench of the macro simulates the extracted array.
 
 ## Blocks
 
 | Block | File | Contents |
 |---|---|---|
-| isotrim_array | netlist/isotrim_array.spice | Q1 and Q2 (1:8) in a 3 by 3 array, R1 with its trim ladder, R1' and R2 of res_high_po units (written by tools/array_netlist.py) |
+| isotrim_array | netlist/isotrim_array.spice | Q1 and Q2 (1:8) in a 3 by 3 array, R1 with its trim ladder, R1' and R2 of res_high_po units and every drawn dummy (written by tools/array_netlist.py from tools/array_plan.py); drawn by tools/array_layout.py |
 | isotrim_mirror | netlist/isotrim_mirror.spice | MP1 and MP2 at W 64 L 20 for a ratio sigma near 0.42%, and a bias leg of 1.25 times their width |
 | isotrim_ea | netlist/isotrim_ea.spice | folded-cascode first stage with a 2304 um2 PMOS pair, PMOS output stage, resistor sink, Miller compensation |
 | isotrim_buf | netlist/isotrim_buf.spice | the same topology with a filtered sink and the 1 + 1/200 divider |
@@ -81,24 +101,34 @@ The production procedure is `python3 -m isotrim.trim VREF`, which takes the read
 | isotrim_startup | netlist/isotrim_startup.spice | DC-acting injector on vg that turns itself off |
 | isotrim_trimsel | netlist/isotrim_trimsel.spice | five inverters and a binary NMOS tree (written by tools/trimsel_netlist.py) |
 
-The top level netlist/isotrim.spice joins them with estimated wire loads. Sizes come from the gm/ID tables in doc/gmid, which tools/gmid_tables.py makes at the typical corner.
+The top level netlist/isotrim.spice joins them with estimated wire loads. The array's schematic has no estimated wiring, because every bench simulates its extracted layout. Sizes come from the gm/ID tables in doc/gmid, which tools/gmid_tables.py makes at the typical corner.
 
 ## Benches
 
 Each bench loads vref with 4 pF in parallel with 1 Mohm and feeds the code pins through 1 kohm. The operating points of the command benches are solved one temperature at a time, each seeded by its neighbour (isotrim/continuation.py), because a cold operating point of the closed loop can fail.
 
-| Bench | Kind | Runs | Time per run |
+| Bench | Kind | Runs in CI | Time per run |
 |---|---|---|---|
-| trim | command: reading, production trim, -40 to 125 C at the corner supply | 93 (3 corners and 90 samples) | 55 s |
-| trimsweep | command: all 32 codes at 27 C | 3 | 24 s |
-| settle | deck: vdda ramped from 0 V, run until 100 us after the ramp ends | 123 (2 ramps, 3 corners, 20 samples, and the plain runs) | 3.5 s |
-| psrr | deck: AC on vdda | 3 | 2.4 s |
-| stability | deck: each loop broken in turn with its bias path inside | 3 | 5.7 s |
-| offset | deck: the amplifier alone at the core's common mode | 30 | 0.3 s |
-| noise | command: .noise from a solved point | 3 | 6.7 s |
+| trim | command: reading, production trim, -40 to 125 C at the corner supply | 95 (5 corners and 90 samples) | 64 s |
+| trimsweep | command: all 32 codes at 27 C | 5 | 31 s |
+| settle | deck: vdda ramped from 0 V, run until 100 us after the ramp ends | 210 (2 ramps, 5 corners, 20 samples, and the plain runs) | 6.2 s |
+| psrr | deck: AC on vdda | 5 | 3.4 s |
+| stability | deck: each loop broken in turn with its bias path inside | 5 | 9.6 s |
+| offset | deck: the amplifier alone at the core's common mode | 30 | 0.2 s |
+| noise | command: .noise from a solved point | 5 | 2.9 s |
+| array | deck: the extracted array alone, equal currents into both branches | 3 | about 1 s |
 
-The whole `signoff run signoff/isotrim.toml` took 12 minutes on 8 cores and 88 CPU-minutes (user and system). The times per run are wall times inside that run, with eight runs in parallel. This exceeds the plan's 40 CPU-minutes and stands in signoff/pending.
+The times per run are wall times inside the run, with eight runs in parallel. The whole CI (`.ci/run` on a fresh clone: set-up, unit tests, layout, both configurations and their planted faults) took 16.4 minutes on this 8-core machine and 128 CPU-minutes, against the aim of 30 minutes.
+
+## Planted faults
+
+| Fault | Patch | Caught by |
+|---|---|---|
+| the amplifier's Miller capacitors bypass the nulling resistor | tests/faults/ea_miller_bypass.patch | phase_margin (45.0 deg at ss_hot, stability bench on the patched copy) |
+| a layout join that skips one unit is drawn as an adjacent bar, shorting R1 to R2 | tests/faults/array_skip_short.patch | lvs of isotrim_array |
+
+Each patch begins with a line that says it is a deliberate test bug. signoff applies it to a copy of the project; the product has no switch for it.
 
 ## Documents
 
-doc/design_review.rst holds the review of the plan and the run that covers each fault. doc/failures.md records each design failure with its cause and fix.
+doc/design_review.rst holds the review of the plan and of the first circuit, and the run that covers each fault. doc/failures.md records each design failure with its cause and fix. doc/crossings.md holds the crossings run.

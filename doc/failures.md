@@ -52,7 +52,7 @@ The load mirror is now two W 6 L 10 devices per side at the same density, a quar
 
 ## Core-loop phase margin when hot with low passives
 
-The core loop read 47.1 deg at ss, 3.0 V, 125 C with passives low and 46.1 deg at ff with the same supply, temperature and passives (stability bench, schematic). The output stage's gm falls with temperature while the low cap corner raises the unity-gain frequency. Raising the output-stage current was tried first. A sink of 4.2 uA (three units of l 167) with the old pull-up limit gained 9 deg hot but fell to 36 deg at ss, -40 C, 3.6 V, passives high, where the limit device neared saturation. With a shorter limit device (W 56 L 4, about 9 uA) every corner and crossing held at least 59 deg, but the worst ff, -40 C sample on the 10 us ramp grew from 44.2 to 45.8 us and supply current rose by 1.4 uA. The load mirror change of the settling repair above moves the first stage's mirror pole up instead, and the whole loop keeps its 3 uA output stage. The core loop then holds at least 63.4 deg at the five corners and the sixteen crossings (doc/crossings.md), so the output stage was left as it was.
+The core loop read 47.1 deg at ss, 3.0 V, 125 C with passives low and 46.1 deg at ff with the same supply, temperature and passives (stability bench, schematic). The output stage's gm falls with temperature while the low cap corner raises the unity-gain frequency. Raising the output-stage current was tried first. A sink of 4.2 uA (three units of l 167) with the old pull-up limit gained 9 deg hot but fell to 36 deg at ss, -40 C, 3.6 V, passives high, where the limit device neared saturation. With a shorter limit device (W 56 L 4, about 9 uA) every corner and crossing held at least 59 deg, but the worst ff, -40 C sample on the 10 us ramp grew from 44.2 to 45.8 us and supply current rose by 1.4 uA. The load mirror change of the settling repair above moves the first stage's mirror pole up instead, and the whole loop keeps its 3 uA output stage. The core loop then held at least 63.4 deg at the five corners and the sixteen crossings, so the output stage was left as it was. With the later changes it holds at least 70.7 deg (doc/crossings.md).
 
 ## V0 followed the resistor corner
 
