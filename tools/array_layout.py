@@ -15,7 +15,6 @@ PNP_CELL = "sky130_fd_pr__rf_pnp_05v5_W0p68L0p68"
 OUT = pathlib.Path("build/gds/isotrim_array.gds")
 
 # Layers
-NWELL = (64, 20)
 TAP = (65, 44)
 POLY = (66, 20)
 POLYRES = (66, 13)
@@ -81,8 +80,14 @@ def via_stack(cell, x, y, top):
     rect(cell, VIA1, x - 0.075, y - 0.075, x + 0.075, y + 0.075)
     rect(cell, MET2, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
     if top >= 3:
-        rect(cell, VIA2, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
-        rect(cell, MET3, x - 0.25, y - 0.25, x + 0.25, y + 0.25)
+        via_up(cell, x, y, top)
+
+
+def via_up(cell, x, y, top):
+    """Vias from metal 2 up to metal `top` (3 or 4), centred on (x, y)."""
+    rect(cell, VIA2, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+    rect(cell, MET2, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+    rect(cell, MET3, x - 0.25, y - 0.25, x + 0.25, y + 0.25)
     if top >= 4:
         rect(cell, VIA3, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
         rect(cell, MET4, x - 0.25, y - 0.25, x + 0.25, y + 0.25)
@@ -114,9 +119,6 @@ class Field:
     def head(self, row, side, depth):
         """y at `depth` into the head of `side` (+1 top, -1 bottom), 0 at the body's end."""
         return self.y(row) + side * (self.half + depth)
-
-    def width(self):
-        return (len(self.rows[0]) - 1) * PITCH
 
     def top(self):
         return self.y(len(self.rows) - 1) + self.half + HEAD
@@ -153,7 +155,7 @@ def join(cell, field, row, column, other, side, junction, taps):
         rect(cell, MET2, field.x(left), y_outer - 0.16, field.x(right), y_outer + 0.16)
         tap_y = y_outer
     if junction in taps:
-        taps[junction] = (field.x(left) + PITCH / 2, tap_y, side)
+        taps[junction] = (field.x(left) + PITCH / 2, tap_y)
 
 
 def climb(cell, field, row, column, other):
@@ -192,7 +194,7 @@ def string(cell, field, positions, nets, taps):
                 raise plan.PlanError(f"unit {k} at row {row} leaves on its bottom head but the next climbs")
             x, y = climb(cell, field, row, column, next_column)
             if junction in taps:
-                taps[junction] = (x, y, 0)
+                taps[junction] = (x, y)
             entry[k + 1] = -1
         elif next_row == row - 1:
             if leave != -1 or next_column != column:
@@ -334,7 +336,7 @@ def layout():
     y_from = short_field.head(row, 1, 0.5)
     y_to = ladder_field.head(0, -1, 0.5)
     wire(top, MET1, [(x, y_from), (x, y_to)], TRACK)
-    taps["t0"] = (x, y_to - 1.6, 0)
+    taps["t0"] = (x, y_to - 1.6)
     ladder_nets = [plan.r1_top_net(plan.R1_BASE_UNITS + k) for k in range(plan.LADDER_UNITS)]
     _, r1_last = string(top, ladder_field, ladder_units, ladder_nets, taps)
 
@@ -372,11 +374,11 @@ def layout():
     previous_row, previous_column = ladder_units[-2]
     away = -1 if previous_row == row and previous_column > column else 1
     x_end = ladder_field.x(column) + 0.4 * away
-    taps["vt1"] = (x_end, ladder_field.head(row, side, INNER), side)
+    taps["vt1"] = (x_end, ladder_field.head(row, side, INNER))
     for name, place in taps.items():
         if place is None:
             raise plan.PlanError(f"tap {name} was not placed")
-        x, y, _ = place
+        x, y = place
         via_stack(top, x, y, 3)
         rect(top, MET3, x - 0.15, y, x + 0.15, edge)
         label(top, MET3, name, x, edge - 0.3)
@@ -386,15 +388,10 @@ def layout():
     bus_y = pnp_y + 3 * PNP_PITCH + 1.0
     q2 = [exits[f"q2_{k}"] for k in range(plan.Q2_UNITS)]
     for x, y in q2:
-        rect(top, VIA2, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
-        rect(top, MET2, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+        via_up(top, x, y, 3)
     rect(top, MET3, min(x for x, _ in q2) - 0.25, bus_y - 0.25, max(x for x, _ in q2) + 0.25, bus_y + 0.25)
     q1x, q1y = exits["q1"]
-    rect(top, VIA2, q1x - 0.1, q1y - 0.1, q1x + 0.1, q1y + 0.1)
-    rect(top, MET2, q1x - 0.2, q1y - 0.2, q1x + 0.2, q1y + 0.2)
-    rect(top, MET3, q1x - 0.25, q1y - 0.25, q1x + 0.25, q1y + 0.25)
-    rect(top, VIA3, q1x - 0.1, q1y - 0.1, q1x + 0.1, q1y + 0.1)
-    rect(top, MET4, q1x - 0.25, q1y - 0.25, q1x + 0.25, q1y + 0.25)
+    via_up(top, q1x, q1y, 4)
     e2x = max(x for x, _ in q2) + 1.0
     rect(top, MET3, e2x - 1.25, bus_y - 0.25, e2x + 0.25, bus_y + 0.25)
     rect(top, VIA3, e2x - 0.1, bus_y - 0.1, e2x + 0.1, bus_y + 0.1)

@@ -92,3 +92,7 @@ Attempt 1 met every function row, but the higher loop gain cost the core loop 4.
 The whole sign-off run with the repaired core read 95.4 ppm/C against 90 ppm/C for tt sample 15 (tc_mismatch, extracted array). The sample's core V0 was 1.2235 V, 23 mV above the typical part, and its buffer added about 3.8 mV of offset, so the trim left the full error G d (1 - T / 300 K) at both ends of the range. Runs of the first 16 samples with copies of the circuit split it. Doubling W and L of the amplifier's input pair and load mirror moved the sample's V0 by 4.6 mV and gave 80.8 ppm/C; the input pair alone moved it 1.9 mV (88.3 ppm/C). Doubling W and L of the buffer's input pair and load mirror gave 86.9 ppm/C. The smaller load mirror of the settling repair had raised the amplifier's offset, and the buffer's 64 um2 load devices carried the largest share of its own.
 
 Two ways out were tried on the same 16 samples. A longer amplifier load mirror (two W 6 L 20 per side) with a buffer load of W 16 L 16 gave 81.8 ppm/C, but it moved the amplifier's own offset at ss, so V0 fell 2.4 mV at ss_hot and function_corners read 0.511% there (whole sign-off run). Two W 6 L 15 gave 85.6 ppm/C and 0.470% at ss_hot. A buffer input pair of W 192 L 8 gave 86.9 ppm/C, but its gate capacitance on the divider node cut the buffer's phase margin to 40.6 deg at ss_hot. The amplifier therefore keeps its W 6 L 10 load, and the buffer takes a W 16 L 16 load mirror (256 um2 each, 89.6 ppm/C alone) and fold sinks of two W 12 L 20 in series (480 um2 each side). Sample 15 then reads 87.3 ppm/C and ss_hot 0.426%, and the buffer loop holds at least 58.6 deg at the locked corners.
+
+## First drawn array failed DRC
+
+The first GDS of tools/array_layout.py matched its schematic but failed the kit's DRC. Separate implant regions around each resistor unit broke the 0.84 um RPM spacing (rpm.2), so RPM is now one rectangle over each row block. Kit PNP cells placed at their 3.98 um size left collector taps 0.26 um apart (difftap.3), so the cells now overlap at a 3.72 um pitch and their collector taps merge. Via pads of 0.32 um gave metal 2 too little enclosure of via2 on two adjacent edges (via2.5), and the pads are now 0.4 um. A wire helper that drew a leftward segment with its ends swapped made metal 4 narrower than 0.3 um and opened the va and vb wires, which LVS reported; the helper now orders each segment's corners.
