@@ -1,0 +1,202 @@
+#!/usr/bin/env python3
+"""Isotrim error model against the transistors."""
+import json
+import pathlib
+import re
+import sys
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from isotrim import blocks, continuation, fixture, model, netlist, transistors, trim  # noqa: E402
+
+ARRAY = "xi.xarray"
+BUFFER = "xi.xbuf"
+PRINT_CHUNK = 40
+
+
+def mismatch_on(header):
+    """Tell from the corner's header whether this run is a mismatch sample."""
+    text = pathlib.Path(header).read_text()
+    switches = re.findall(r"^\s*\.param\s+mc_mm_switch\s*=\s*(\S+)", text, re.IGNORECASE | re.MULTILINE)
+    if len(switches) != 1 or switches[0] not in ("0", "1"):
+        sys.exit(f"model: the header sets MC_MM_SWITCH {switches}, not once to 0 or 1")
+    return switches[0] == "1"
+
+
+def read_draws(macro, part, array, divider, pnp, nominal_units):
+    """Read the part's own PNP parameters and resistor values from a run of the whole macro."""
+    strings = {"r2": array.r2, "r1": array.r1, "top": divider.top, "bottom": divider.bottom}
+    for index, segment in enumerate(array.ladder):
+        strings[f"ladder{index}"] = segment
+    names = {}
+    for key, devices in strings.items():
+        path = BUFFER if key in ("top", "bottom") else ARRAY
+        names[key] = [device.resistor_name(path) for device in devices]
+    vectors = [f"@{name}[resistance]" for pair in (pair for values in names.values() for pair in values)
+               for name in pair]
+    prints = "\n".join(f"print {' '.join(vectors[start:start + PRINT_CHUNK])}"
+                       for start in range(0, len(vectors), PRINT_CHUNK))
+    terms = list(model.PNP_TERMS)
+    log = macro.run("draws", transistors.READING_TEMP,
+                    fixture.supply_and_code(trim.NOMINAL_CODE, transistors.READING_VDD), part.reading_seed,
+                    f"op\nshowmod q : {' '.join(terms)}\n{prints}")
+    values = blocks.printed(log, vectors)
+    models = blocks.showmod(log, terms)
+
+    # PNP units by instance path
+    def unit(device):
+        path = f"{ARRAY}.{device.name}"
+        if path not in models:
+            sys.exit(f"model: the run lists no PNP model for {path}")
+        return models[path]
+
+    # Resistor units as (head, body) ratios to the nominal unit of their kind
+    def ratios(key, kind):
+        head, body = nominal_units[kind]
+        return [(values[f"@{pair[1]}[resistance]"] / head, values[f"@{pair[0]}[resistance]"] / body)
+                for pair in names[key]]
+
+    return model.Part.read(pnp, unit(array.q1[0]), [unit(device) for device in array.q2],
+                           ratios("r2", "core"), ratios("r1", "core"),
+                           [ratios(f"ladder{index}", "ladder") for index in range(model.LADDER_UNITS)],
+                           ratios("top", "divider"), ratios("bottom", "divider"))
+
+
+def levels(curve, r1p):
+    """Node levels of the model's operating points, for the loop blocks."""
+    return {"i1": curve["i1"], "vb": curve["vb"], "vt1": curve["vt1"], "vt2": curve["vb"] + curve["i2"] * r1p,
+            "taps": curve["taps"]}
+
+
+def zero_loop(temps):
+    count = np.size(temps)
+    zeros = np.zeros(count)
+    return model.Loop(np.atleast_1d(temps), zeros, zeros, zeros, np.zeros((count, model.TAPS)))
+
+
+def solve_with_loop(env, folder, name, core, part, temps, code, vdd, r1p, offsets, gm_id_reading):
+    """Solve the core with ideal amplifiers, run the loop blocks at its levels, and solve again."""
+    first = core.curve(code, part, zero_loop(temps), offsets=None)
+    run = blocks.loop_tables(env, folder, name, temps, levels(first, r1p), code, vdd)
+    gain = first["gain"]
+    loop = model.Loop(temps, run["vos_ea"], run["mp1"] / run["mp2"] - 1.0, run["vref"] / gain - run["vtap"],
+                      run["leak"], run["mirror_gm_id"] / gm_id_reading)
+    return core.curve(code, part, loop, offsets=offsets), loop, run
+
+
+def main():
+    env = fixture.environment("model")
+    vdd = float(env["SIGNOFF_VDD"])
+    folder = pathlib.Path(env["SIGNOFF_DIR"])
+    sample = mismatch_on(env["SIGNOFF_HEADER"])
+    try:
+        array = netlist.Array(*netlist.read(env["SIGNOFF_NETLIST"], "isotrim_array"))
+        divider = netlist.Divider(*netlist.read(env["SIGNOFF_NETLIST"], "isotrim_buf"))
+    except netlist.NetlistError as error:
+        sys.exit(f"model: {error}")
+
+    # Transistors, trimmed as production does
+    macro = continuation.Macro(folder, fixture.deck("Isotrim model bench", env), transistors.PROBES)
+    try:
+        part_run = transistors.trim_part(macro, vdd, "model")
+
+        # Blocks alone at the corner
+        print("model: PNP units, resistor units", flush=True)
+        pnp = blocks.pnp_tables(env, folder, array)
+        units, nominal_units = blocks.unit_tables(env, folder, array, divider)
+        part = read_draws(macro, part_run, array, divider, pnp, nominal_units)
+    except (continuation.SolveError, blocks.BlockError, model.ModelError) as error:
+        sys.exit(f"model: {error}")
+    core = model.Core(pnp, units["core"], units["ladder"], units["divider"])
+    temps = blocks.temperatures(blocks.LOOP_TEMPS)
+    # The transistors' sweep holds 27 C besides the 5 C grid of the block tables
+    common = np.isin(part_run.temps, temps)
+    if not np.array_equal(part_run.temps[common], temps):
+        sys.exit("model: the transistor sweep lacks temperatures of the block tables")
+    transistor_vref = part_run.vref[common]
+    r1p_all = units["r1p"].string(np.array([len(array.r1p), len(array.r1p)], dtype=float), slice(None))
+    r1p = r1p_all[[pnp.index(temp) for temp in temps]]
+
+    try:
+        # The reading at code 16, 27 C and 3.3 V, for the model's own code
+        print("model: loop blocks at the reading", flush=True)
+        reading27 = transistors.READING_TEMP
+        offsets = {}
+        reading, loop16, run16 = solve_reading(env, folder, core, part, reading27,
+                                               r1p_all[pnp.index(reading27)])
+
+        # A sample's own offsets, from its own reading: its draw less the nominal blocks'
+        transistor = part_run.reading
+        insitu = {
+            "vos_ea": float(transistor["va"][0] - transistor["vb"][0] - loop16.vos_ea[0]),
+            "mirror_error": float(transistor["mp1"][0] / transistor["mp2"][0] - 1.0 - loop16.mirror_error[0]),
+            "vos_buf": float(transistor["vref"][0] / reading["gain"][0] - transistor["vtap"][0] - loop16.vos_buf[0]),
+        }
+        if sample:
+            offsets = insitu
+            reading, loop16, run16 = solve_reading(env, folder, core, part, reading27,
+                                                   r1p_all[pnp.index(reading27)], offsets)
+        model_code = trim.trim_code(float(reading["vref"][0]))
+
+        # The trimmed curve at the transistors' code and the corner supply
+        print(f"model: loop blocks over temperature at code {part_run.code}", flush=True)
+        curve, loop, run = solve_with_loop(env, folder, "loop", core, part, temps, part_run.code, vdd, r1p,
+                                           offsets, run16["mirror_gm_id"][0])
+    except (blocks.BlockError, model.ModelError, trim.TrimError) as error:
+        sys.exit(f"model: {error}")
+
+    error_mv = model.max_error_mv(curve["vref"], transistor_vref)
+    hot = int(np.argmax(temps))
+    cold = int(np.argmin(temps))
+
+    # Curves for the documents
+    np.savetxt(folder / "model.csv", np.column_stack([temps, transistor_vref, curve["vref"]]), delimiter=",",
+               header="temp_c,transistors_v,model_v", comments="", fmt="%.7f")
+    (folder / "model.json").write_text(json.dumps({
+        "code": part_run.code, "model_code": model_code, "sample": sample, "offsets": insitu,
+        "temps_c": temps.tolist(), "vos_ea_v": loop.vos_ea.tolist(), "mirror_error": loop.mirror_error.tolist(),
+        "vos_buf_v": loop.vos_buf.tolist(), "leak_a": loop.leak_a.sum(axis=1).tolist()}, indent=1))
+
+    print(f"model: transistors' code {part_run.code}, model's own code {model_code}")
+    for temp, transistor_v, model_v in zip(temps, transistor_vref, curve["vref"]):
+        print(f"model: {temp:6.1f} C  transistors {transistor_v:.6f} V  model {model_v:.6f} V"
+              f"  difference {(model_v - transistor_v) * 1e3:+.3f} mV")
+    print(f"code = {part_run.code}")
+    print(f"model_code = {model_code}")
+    print(f"vref16_model_v = {float(reading['vref'][0]):.6f}")
+    print(f"vref16_transistors_v = {part_run.vref16:.6f}")
+    # Parameters at the reading: code 16, 27 C, 3.3 V
+    point = {key: float(np.ravel(value)[0]) for key, value in reading.items() if np.size(value) == 1}
+    print(f"i2_27c_ua = {point['i2'] * 1e6:.5f}")
+    print(f"dvbe_27c_mv = {(point['va'] - point['vbe2']) * 1e3:.4f}")
+    print(f"vbe1_27c_v = {point['va']:.6f}")
+    print(f"r2_27c_kohm = {point['r2'] / 1e3:.5f}")
+    print(f"rtap16_27c_kohm = {point['rtap'] / 1e3:.5f}")
+    print(f"ladder_27c_kohm = {point['ladder'] / 1e3:.5f}")
+    print(f"gain = {point['gain']:.6f}")
+    print(f"vos_ea_27c_mv = {(loop16.vos_ea[0] + offsets.get('vos_ea', 0.0)) * 1e3:.5f}")
+    print(f"mirror_error_27c_pct = {(loop16.mirror_error[0] + offsets.get('mirror_error', 0.0)) * 100:.5f}")
+    print(f"vos_buf_27c_mv = {(loop16.vos_buf[0] + offsets.get('vos_buf', 0.0)) * 1e3:.5f}")
+    print(f"leak_125c_na = {loop.leak_a[hot].sum() * 1e9:.5f}")
+    print(f"vos_ea_span_mv = {(loop.vos_ea[hot] - loop.vos_ea[cold]) * 1e3:.5f}")
+    print(f"insitu_vos_ea_mv = {insitu['vos_ea'] * 1e3:.5f}")
+    print(f"insitu_mirror_error_pct = {insitu['mirror_error'] * 100:.5f}")
+    print(f"insitu_vos_buf_mv = {insitu['vos_buf'] * 1e3:.5f}")
+    print(f"max_error_mv = {error_mv:.4f}")
+
+
+def solve_reading(env, folder, core, part, temp, r1p, offsets=None):
+    """The model at the production reading: code 16, 27 C, 3.3 V."""
+    first = core.curve(trim.NOMINAL_CODE, part, zero_loop([temp]))
+    run = blocks.loop_tables(env, folder, "loop16", [temp], levels(first, r1p), trim.NOMINAL_CODE,
+                             transistors.READING_VDD)
+    loop = model.Loop([temp], run["vos_ea"], run["mp1"] / run["mp2"] - 1.0,
+                      run["vref"] / first["gain"] - run["vtap"], run["leak"])
+    return core.curve(trim.NOMINAL_CODE, part, loop, offsets=offsets), loop, run
+
+
+if __name__ == "__main__":
+    main()
