@@ -5,7 +5,7 @@ BENCH ?= trim
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup layout typical test pytest signoff bench crossings netlists picture gmid
+.PHONY: setup layout typical test pytest signoff bench crossings netlists picture gmid records
 
 # Install ngspice, NumPy and pytest where they are missing
 setup:
@@ -50,3 +50,7 @@ picture: layout
 
 gmid:
 	$(PYTHON) tools/gmid_tables.py
+
+# Trimmed yield of 10,000 model parts at each locked corner, outside CI; writes doc/records.md
+records: layout
+	$(PYTHON) tools/records.py

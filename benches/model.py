@@ -152,7 +152,8 @@ def main():
     hot = int(np.argmax(temps))
     cold = int(np.argmin(temps))
 
-    # Curves for the documents
+    # Tables and curves for the long records and the documents
+    model.save(folder / "model_tables.npz", pnp, units, loop, loop16)
     np.savetxt(folder / "model.csv", np.column_stack([temps, transistor_vref, curve["vref"]]), delimiter=",",
                header="temp_c,transistors_v,model_v", comments="", fmt="%.7f")
     (folder / "model.json").write_text(json.dumps({

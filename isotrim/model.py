@@ -113,8 +113,8 @@ class Pnp:
         if len(draws) != Q2_UNITS:
             raise ModelError(f"Q2 has {len(draws)} units read, not {Q2_UNITS}")
         share = np.asarray(current, dtype=float) / Q2_UNITS
-        shift = sum(self.shift(index, share, unit) for unit in draws) / Q2_UNITS
-        return self._at(self.vbe2, index, current) + shift
+        mean = {term: sum(unit[term] for unit in draws) / Q2_UNITS for term in PNP_TERMS}
+        return self._at(self.vbe2, index, current) + self.shift(index, share, mean)
 
 
 class Unit:
@@ -290,3 +290,38 @@ def max_error_mv(model_vref, transistor_vref):
     if model.shape != transistors.shape or model.ndim != 1:
         raise ModelError(f"curves of shapes {model.shape} and {transistors.shape} do not pair")
     return float(np.max(np.abs(model - transistors)) * 1e3)
+
+
+def save(path, pnp, units, loop, reading):
+    """Write a corner's tables, as the model bench used them, into one .npz file."""
+    arrays = {"temps_c": pnp.temps_c, "currents_a": pnp.currents_a, "vbe1": pnp.vbe1, "vbe2": pnp.vbe2}
+    for term in PNP_TERMS:
+        arrays[f"sensitivity_{term}"] = pnp.sensitivity[term]
+        arrays[f"nominal_{term}"] = np.array(pnp.nominal[term])
+    for kind, unit in units.items():
+        arrays[f"unit_{kind}_head"] = unit.head
+        arrays[f"unit_{kind}_body"] = unit.body
+    for name, item in (("loop", loop), ("reading", reading)):
+        for field in ("temps_c", "vos_ea", "mirror_error", "vos_buf", "leak_a", "mirror_scale"):
+            arrays[f"{name}_{field}"] = getattr(item, field)
+    np.savez(path, **arrays)
+
+
+def load(path):
+    """Read a corner's tables: returns (Pnp, {kind: Unit}, Loop over temperature, Loop at the reading)."""
+    try:
+        data = np.load(path)
+    except (OSError, ValueError) as error:
+        raise ModelError(f"{path}: cannot read the tables ({error})") from None
+    try:
+        pnp = Pnp(data["temps_c"], data["currents_a"], data["vbe1"], data["vbe2"],
+                  {term: data[f"sensitivity_{term}"] for term in PNP_TERMS},
+                  {term: data[f"nominal_{term}"] for term in PNP_TERMS})
+        kinds = sorted({key.split("_")[1] for key in data.files if key.startswith("unit_")})
+        units = {kind: Unit(data[f"unit_{kind}_head"], data[f"unit_{kind}_body"]) for kind in kinds}
+        loops = [Loop(*(data[f"{name}_{field}"] for field in ("temps_c", "vos_ea", "mirror_error", "vos_buf",
+                                                               "leak_a", "mirror_scale")))
+                 for name in ("loop", "reading")]
+    except KeyError as error:
+        raise ModelError(f"{path}: the tables lack {error}") from None
+    return pnp, units, loops[0], loops[1]

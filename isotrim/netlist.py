@@ -30,7 +30,9 @@ class Device:
 
     def resistor_name(self, path):
         """Return ngspice's names of the body and head resistors of a res_high_po unit."""
-        inner = f"{path}.{self.name}" if self.model == RESISTOR else f"{path}.{self.name}.x0"
+        inner = f"{path}.{self.name}" if path else self.name
+        if self.model != RESISTOR:
+            inner += ".x0"
         return f"r.{inner}.rbody", f"r.{inner}.rhead"
 
 
