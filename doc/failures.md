@@ -96,3 +96,7 @@ Two ways out were tried on the same 16 samples. A longer amplifier load mirror (
 ## First drawn array failed DRC
 
 The first GDS of tools/array_layout.py matched its schematic but failed the kit's DRC. Separate implant regions around each resistor unit broke the 0.84 um RPM spacing (rpm.2), so RPM is now one rectangle over each row block. Kit PNP cells placed at their 3.98 um size left collector taps 0.26 um apart (difftap.3), so the cells now overlap at a 3.72 um pitch and their collector taps merge. Via pads of 0.32 um gave metal 2 too little enclosure of via2 on two adjacent edges (via2.5), and the pads are now 0.4 um. A wire helper that drew a leftward segment with its ends swapped made metal 4 narrower than 0.3 um and opened the va and vb wires, which LVS reported; the helper now orders each segment's corners.
+
+## Model missed mismatch samples by a slope
+
+The first model bench held each mismatch sample's mirror error, read at the 27 C reading, constant over temperature. At tt it met the transistors within 0.01 mV, but three fixed-seed samples read 0.91, 1.61 and 2.15 mV, the last above the 2 mV limit. The error was a straight slope through 27 C that grew with the sample's mirror error. The transistors showed why: a sample whose MP1 and MP2 differ by -0.97% at 27 C differ by -1.21% at -40 C and -0.76% at 125 C, close to 1/T, because a threshold mismatch gives a ratio error of gm/ID times the mismatch and the mirror runs near weak inversion. The loop block run now prints the mirror's gm/ID at each temperature, and the model scales the sample's own draw by gm/ID against its 27 C value. The same samples then read 0.17 to 0.29 mV (model bench at tt, extracted array). The amplifier and buffer offsets still move by about 5% over temperature and are held constant.
