@@ -5,7 +5,7 @@ BENCH ?= trim
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup layout typical test pytest signoff bench crossings netlists picture gmid records
+.PHONY: setup layout typical test pytest signoff bench crossings netlists picture plots gmid records
 
 # Install ngspice, NumPy and pytest where they are missing
 setup:
@@ -47,6 +47,10 @@ netlists:
 # Picture of the drawn array for the documents
 picture: layout
 	$(PYTHON) tools/array_picture.py
+
+# Datasheet pictures in doc/ from fresh runs of the benches, outside CI (about 7 minutes)
+plots: layout
+	$(PYTHON) tools/plots.py
 
 gmid:
 	$(PYTHON) tools/gmid_tables.py

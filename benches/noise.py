@@ -10,7 +10,8 @@ from isotrim import continuation, fixture, trim  # noqa: E402
 
 # the output must sit within 10% of 1.2 V, or the noise is that of a core that did not start
 VREF_WINDOW = (1.08, 1.32)
-NOISE = "noise v(vref) vvdd dec 20 10 100k\nsetplot noise2\nlet vn = onoise_total*1e6\necho \"vn_uvrms = $&vn\""
+NOISE = ("noise v(vref) vvdd dec 20 10 100k\nsetplot noise1\nwrdata noise.dat onoise_spectrum\n"
+         "setplot noise2\nlet vn = onoise_total*1e6\necho \"vn_uvrms = $&vn\"")
 
 
 def main():

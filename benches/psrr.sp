@@ -30,6 +30,10 @@ let psrr_10k = -gain_10k_db
 set psrr_dc = "$&psrr"
 set psrr_hf = "$&psrr_10k"
 
+* write the rejection against frequency for the datasheet
+let rejection_db = -vdb(vref)
+wrdata psrr.dat rejection_db
+
 * print only around a started core, whose zero-current state would pass as rejection
 op
 let vdc = v(vref)

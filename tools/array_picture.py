@@ -27,10 +27,11 @@ LAYERS = [
 ]
 
 
-def main():
-    if not GDS.is_file():
-        sys.exit(f"array_picture: {GDS} is missing; run tools/array_layout.py first")
-    library = gdstk.read_gds(str(GDS))
+def draw(gds=GDS, out=OUT, description="written by tools/array_picture.py"):
+    """Draw the array's layers from the GDS into a PNG."""
+    if not gds.is_file():
+        sys.exit(f"array_picture: {gds} is missing; run tools/array_layout.py first")
+    library = gdstk.read_gds(str(gds))
     top = next(cell for cell in library.top_level() if cell.name == "isotrim_array")
     polygons = top.get_polygons()
     (x0, y0), (x1, y1) = top.bounding_box()
@@ -51,8 +52,13 @@ def main():
     axes.set_title(f"isotrim_array, {x1 - x0:.0f} by {y1 - y0:.0f} um", fontsize=9)
     axes.legend(fontsize=6, loc="upper left", bbox_to_anchor=(1.0, 1.0))
     figure.tight_layout()
-    figure.savefig(OUT, bbox_inches="tight", metadata={"Description": "written by tools/array_picture.py"})
-    print(f"array_picture: wrote {OUT}")
+    figure.savefig(out, bbox_inches="tight", metadata={"Description": description})
+    pyplot.close(figure)
+    print(f"array_picture: wrote {out}")
+
+
+def main():
+    draw()
 
 
 if __name__ == "__main__":
