@@ -162,7 +162,7 @@ def montecarlo(tables, spreads, offsets, counts, seed):
     check = measure.box_tc_ppm(loop.temps_c, vref[0])
     if not np.isclose(check, tc[0], rtol=1e-9):
         sys.exit("records: the vectorised box TC differs from isotrim.measure.box_tc_ppm")
-    return codes, reachable, deviation, tc
+    return codes, reachable, deviation, tc, point["vref"]
 
 
 def summary(name, codes, reachable, deviation, tc):
@@ -178,7 +178,7 @@ def summary(name, codes, reachable, deviation, tc):
             "tc_over_90": int(np.sum(tc[reachable] > 90))}
 
 
-def write_doc(results, spreads, offsets, samples, command):
+def write_doc(results, spreads, offsets, samples, transistors, command):
     lines = ["# Long records from the error model", "",
              "These records use the Python error model (isotrim/model.py), with its block tables taken from"
              " the model bench at each locked corner. They are too long for CI and are rerun with"
@@ -218,6 +218,11 @@ def write_doc(results, spreads, offsets, samples, command):
                      f" | {item['dev_p50']:.3f}, {item['dev_p99']:.3f}, {item['dev_p999']:.3f},"
                      f" {item['dev_max']:.3f}% | {item['tc_p50']:.1f}, {item['tc_p99']:.1f},"
                      f" {item['tc_max']:.1f} ppm/C | {item['tc_over_50']} |")
+    typical = results[0]
+    lines += ["", f"As a check of the drawn spreads, the untrimmed reading at code 16 has a sigma of"
+              f" {typical['reading_sigma_mv']:.2f} mV over the model's parts at {typical['corner']}, against"
+              f" {transistors['reading_sigma_mv']:.2f} mV over the {len(samples)} transistor samples, whose codes run"
+              f" from {transistors['codes'][0]} to {transistors['codes'][1]}."]
     DOC.write_text("\n".join(lines) + "\n")
     print(f"records: wrote {DOC}")
 
@@ -253,14 +258,17 @@ def main():
     results = []
     for index, name in enumerate(names):
         print(f"records: {PARTS} parts at {name}", flush=True)
-        codes, reachable, deviation, tc = montecarlo(runs / name / "model_tables.npz", spreads, offsets, counts,
-                                                     PARTS_SEED + index)
+        codes, reachable, deviation, tc, reading = montecarlo(runs / name / "model_tables.npz", spreads, offsets,
+                                                              counts, PARTS_SEED + index)
         results.append(summary(name, codes, reachable, deviation, tc))
+        results[-1]["reading_sigma_mv"] = float(np.std(reading, ddof=1) * 1e3)
         print(f"records: {name}: yield {results[-1]['yield_pct']:.2f}%, worst deviation"
               f" {results[-1]['dev_max']:.3f}%, worst box TC {results[-1]['tc_max']:.1f} ppm/C", flush=True)
     (OUT / "records.json").write_text(json.dumps({"results": results, "spreads": spreads,
                                                   "offsets": offsets}, indent=1))
-    write_doc(results, spreads, offsets, [item["max_error_mv"] for item in samples], "make records")
+    transistors = {"reading_sigma_mv": float(np.std([item["vref16_transistors_v"] for item in samples], ddof=1) * 1e3),
+                   "codes": (int(min(item["code"] for item in samples)), int(max(item["code"] for item in samples)))}
+    write_doc(results, spreads, offsets, [item["max_error_mv"] for item in samples], transistors, "make records")
 
 
 if __name__ == "__main__":
