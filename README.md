@@ -40,7 +40,8 @@ Every figure below comes from the sign-off run `signoff run signoff/isotrim.toml
 | supply_current | 60 uA | 23.9 uA | tt |
 | startup_off | 10 nA | 0.021 nA | ff_hot |
 | offset_sigma, 30 samples | 1.0 mV | 0.51 mV | tt |
-| model_match | 2.0 mV | not built | |
+| model_match, the error model against the transistors | 2.0 mV | 0.100 mV | ss_hot |
+| model_match_mismatch, 5 samples | 2.0 mV | 0.291 mV | tt, sample 2 |
 | noise (stretch), 10 Hz to 100 kHz | 60 uVrms | 144 uVrms | tt |
 | noise_corners (stretch) | 60 uVrms | 169 uVrms | ss_hot |
 | settle_peak (stretch), highest vref during power-up | 1.32 V | 2.62 V | ff_cold, 10 us ramp |
@@ -48,7 +49,7 @@ Every figure below comes from the sign-off run `signoff run signoff/isotrim.toml
 
 The trimmed output at typical is drawn in doc/typical_curve.png (written by `python3 tools/typical.py --plot doc/typical_curve.png`). The untrimmed zero-TC voltage V0 is 1.2005 V at tt, 1.1918 V at ss_hot and 1.2054 V at ff_cold; the sixteen crossings span 1.1918 to 1.2054 V.
 
-The noise rows and settle_peak are stretch rows and gate nothing. vref rises to 2.62 V during a power-up, well above the stretch bound of 1.32 V, while the start-up kick acts and before the buffer's sink is up. A load that must not see more than the reference during power-up needs its own clamp. The open items, model_match among them, are listed in signoff/pending, so the run ends SIGNOFF OPEN, not SIGNOFF PASS. signoff/isotrim_array.toml, which judges the drawn array alone, ends SIGNOFF PASS.
+The noise rows and settle_peak are stretch rows and gate nothing. vref rises to 2.62 V during a power-up, well above the stretch bound of 1.32 V, while the start-up kick acts and before the buffer's sink is up. A load that must not see more than the reference during power-up needs its own clamp. The open items are listed in signoff/pending, so the run ends SIGNOFF OPEN, not SIGNOFF PASS. signoff/isotrim_array.toml, which judges the drawn array alone, ends SIGNOFF PASS.
 
 The sixteen crossings of the specification's ranges are recorded in doc/crossings.md (`make crossings`, outside CI, schematic blocks around the extracted array): every binding row holds at each of them, with a worst deviation of 0.432% (aim 0.45%) and a worst phase margin of 58.4 deg in the buffer loop (70.7 deg in the core loop at the same crossing, ff, 3.0 V, 125 C, passives low). Settling misses the 40 us aim at one crossing (40.2 us at ss, 3.6 V, -40 C, passives high), well inside the 50 us limit.
 
@@ -72,6 +73,8 @@ You need the SKY130 kit under PDK_ROOT, Python 3.11 and `signoff`, the sign-off 
 | `make bench BENCH=settle CORNER=ss_cold` | runs one bench at one corner while designing |
 | `make crossings` | runs the trim, stability, psrr and settle benches at the sixteen crossings and writes doc/crossings.md (about 4 minutes) |
 | `make layout`, `make picture` | draws the core array into build/gds, and its picture into doc/array_layout.png |
+| `make plots` | runs the benches and draws the datasheet's curves into doc/ (about 7 minutes) |
+| `make records` | runs the model bench at every corner and over 30 samples, then trims 10,000 model parts at each corner and writes doc/records.md (about 10 minutes) |
 
 The production procedure is `python3 -m isotrim.trim VREF`, which takes the reading at code 16, 27 C and 3.3 V and prints the code. It divides by the step measured at 27 C on the typical part, 3.00 mV, and aims at 1.2029 V, which balances the trimmed deviation of slow parts with low passives against fast parts with high passives (doc/failures.md), and stops with an error that names the reading when the reading is not a finite number or needs a code outside 0 to 31.
 
@@ -116,19 +119,28 @@ Each bench loads vref with 4 pF in parallel with 1 Mohm and feeds the code pins 
 | stability | deck: each loop broken in turn with its bias path inside | 5 | 9.6 s |
 | offset | deck: the amplifier alone at the core's common mode | 30 | 0.2 s |
 | noise | command: .noise from a solved point | 5 | 2.9 s |
+| model | command: the transistors trimmed as in trim, block runs, the error model at the transistors' code | 10 (5 corners and 5 samples) | 70 s |
 | array | deck: the extracted array alone, equal currents into both branches | 3 | about 1 s |
 
 The times per run are wall times inside the run, with eight runs in parallel. The whole CI (`.ci/run` on a fresh clone: set-up, unit tests, layout, both configurations and their planted faults) took 16.4 minutes on this 8-core machine and 128 CPU-minutes, against the aim of 30 minutes.
+
+## Error model
+
+isotrim/model.py computes the trimmed output from the core's equations (branch currents from VBE1, VBE2, R2 and the amplifier's offset, the mirror ratio, the tap resistance, the buffer gain and offset, and the selector's leakage). isotrim/blocks.py makes its tables at the corner: the PNP units alone with forced emitter currents and their sensitivity to each mismatch term, the resistor units over temperature, and the mirror, amplifiers and selector at the model's own operating point. The model bench trims the transistors as the trim bench does, reads the part's own unit draws from that run, evaluates the model at the transistors' code, and prints max_error_mv with every parameter it used. At a mismatch sample the amplifier and buffer offsets and the mirror error come from the sample's own 27 C reading, and the mirror's draw is scaled with its gm/ID over temperature (doc/failures.md).
+
+The long records use the model: `make records` trims 10,000 parts at each locked corner and records yield, deviation and box TC in doc/records.md. At tt, 94.1% of parts stay within ±0.5% from -40 to 125 C and the worst box TC is 95.1 ppm/C; doc/datasheet.md explains the spread that a one-point trim cannot remove.
 
 ## Planted faults
 
 | Fault | Patch | Caught by |
 |---|---|---|
 | the amplifier's Miller capacitors bypass the nulling resistor | tests/faults/ea_miller_bypass.patch | phase_margin (45.0 deg at ss_hot, stability bench on the patched copy) |
+| the buffer divider's top leg is two units, so G is 1 + 2/200; the model bench reads the same units and prints the wrong gain with the transistors | tests/faults/buf_divider_top.patch | function_corners (0.612% at ff_cold, trim bench on the patched copy) |
 | a layout join that skips one unit is drawn as an adjacent bar, shorting R1 to R2 | tests/faults/array_skip_short.patch | lvs of isotrim_array |
+| the gates of the selector's code 16 and 17 switch pair take trim0 and its complement swapped | tests/faults/trimsel_decode.patch | trim_step_min (-0.25% at every corner, trimsweep on the patched copy) |
 
 Each patch begins with a line that says it is a deliberate test bug. signoff applies it to a copy of the project; the product has no switch for it.
 
 ## Documents
 
-doc/design_review.rst holds the review of the plan and of the first circuit, and the run that covers each fault. doc/failures.md records each design failure with its cause and fix. doc/crossings.md holds the crossings run.
+doc/datasheet.md is the macro's datasheet for integration. doc/records.md holds the long records of the error model, and doc/design_review.rst holds the review of the plan and of the first circuit, and the run that covers each fault. doc/failures.md records each design failure with its cause and fix. doc/crossings.md holds the crossings run.
