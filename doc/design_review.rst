@@ -192,8 +192,14 @@ specification's ranges. The rows keep the review's numbering.
      - The error model has no PNP or resistor-ratio mismatch
      - high
      - PNP mismatch is the largest term of the budget and is not PTAT on this card.
-     - Not built yet: the model and its sample row stand in signoff/pending.
-     - signoff/pending (model, isotrim:spec:model_match)
+     - The model carries each PNP unit's IS, XTI, BF and ISE, every resistor unit of
+       R1, R2, the ladder and the buffer divider, both offsets and the mirror error. A
+       sample's unit draws are read from its own transistor run, and its offsets from
+       its own 27 C reading. ngspice draws IS and XTI of a unit independently, although
+       the card writes both from one parameter (correlation -0.02 over 200 units).
+     - model_match at five corners (0.100 mV worst, ss_hot); model_match_mismatch over
+       5 samples at tt (0.291 mV); 30 samples in `make records` (0.423 mV); fault
+       tests/faults/buf_divider_top.patch, caught by function_corners
    * - 16
      - The procedure divided by 3.0 mV, not the measured step
      - medium
