@@ -5,7 +5,7 @@ BENCH ?= trim
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup layout typical test pytest signoff bench crossings netlists picture gmid
+.PHONY: setup layout typical test pytest signoff bench crossings noise-spectrum netlists picture gmid
 
 # Install ngspice, NumPy and pytest where they are missing
 setup:
@@ -38,6 +38,11 @@ bench: layout
 # Short benches at the sixteen crossings, outside CI; writes doc/crossings.md
 crossings: layout
 	$(PYTHON) tools/crossings.py -j 8
+
+# Noise of the transistors and the model at typical, 0.1 Hz to 1 MHz, outside CI;
+# writes doc/noise_spectrum.md and build/records/noise_spectrum.csv
+noise-spectrum: layout
+	$(PYTHON) tools/noise_spectrum.py
 
 # Generated netlists and tables
 netlists:

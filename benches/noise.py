@@ -7,6 +7,7 @@ import sys
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from isotrim import continuation, fixture, trim  # noqa: E402
+from isotrim import noise as noise_model  # noqa: E402
 
 # the output must sit within 10% of 1.2 V, or the noise is that of a core that did not start
 VREF_WINDOW = (1.08, 1.32)
@@ -36,6 +37,16 @@ def main():
         sys.exit(f"noise: integrated noise {values[0]} uVrms is not a positive number")
     print(f"noise: vref {vref:.6f} V at the operating point")
     print(f"vn_uvrms = {noise:.4f}")
+
+    # Add the error model's figure over the same band, from the blocks' own .noise runs
+    try:
+        estimate = noise_model.estimate(env, trim.NOMINAL_CODE)
+    except noise_model.NoiseError as error:
+        sys.exit(f"noise: model: {error}")
+    for line in estimate.report(*noise_model.BENCH_BAND):
+        print(f"noise: {line}")
+    print(f"model_vn_uvrms = {estimate.integrated(*noise_model.BENCH_BAND) * 1e6:.4f}")
+    print(f"model_flat_vn_uvrms = {estimate.integrated(*noise_model.BENCH_BAND, flat=True) * 1e6:.4f}")
 
 
 if __name__ == "__main__":

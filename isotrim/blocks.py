@@ -135,12 +135,13 @@ def showmod(log, terms):
     return found
 
 
-def pnp_tables(env, folder, array):
-    """Simulate the array's PNPs alone with forced emitter currents over temperature."""
+def pnp_tables(env, folder, array, span=TEMPS):
+    """Simulate the array's PNPs alone with forced emitter currents over temperature
+    (span is low, high and step in C)."""
     folder = pathlib.Path(folder)
-    temps, grid = temperatures(), currents()
+    temps, grid = temperatures(span), currents()
     low, high, step = CURRENTS
-    sweep = f"dc iq1 {low:.6g} {high:.6g} {step:.6g} temp {TEMPS[0]} {TEMPS[1]} {TEMPS[2]}"
+    sweep = f"dc iq1 {low:.6g} {high:.6g} {step:.6g} temp {span[0]} {span[1]} {span[2]}"
     sweep2 = sweep.replace("iq1", "iq2")
     units = "\n".join(f"xq2_{index} 0 0 e2 {array.q1[0].call()}" for index in range(model.Q2_UNITS))
     circuit = (f"* Isotrim PNP units alone\n{nominal_header(env)}"
@@ -181,11 +182,11 @@ def _unit_kinds(array, divider):
     return {"core": array.r2[0], "ladder": array.ladder[0][0], "r1p": array.r1p[0], "divider": divider.top[0]}
 
 
-def unit_tables(env, folder, array, divider):
+def unit_tables(env, folder, array, divider, span=TEMPS):
     """Simulate one unit of each kind alone over temperature; return {kind: model.Unit}
     and the nominal body and head resistance of each kind as ngspice prints them."""
     folder = pathlib.Path(folder)
-    temps = temperatures()
+    temps = temperatures(span)
     kinds = _unit_kinds(array, divider)
     lines, vectors, names = [], [], []
     for kind, device in kinds.items():
@@ -195,7 +196,7 @@ def unit_tables(env, folder, array, divider):
         names += [f"@r.{inner}.rbody[resistance]", f"@r.{inner}.rhead[resistance]"]
     circuit = f"* Isotrim resistor units alone\n{nominal_header(env)}" + "\n".join(lines) + "\n"
     commands = (f"op\nprint {' '.join(names)}\n"
-                f"dc temp {TEMPS[0]} {TEMPS[1]} {TEMPS[2]}\nwrdata units.dat {' '.join(vectors)}")
+                f"dc temp {span[0]} {span[1]} {span[2]}\nwrdata units.dat {' '.join(vectors)}")
     log = run(folder, "units", circuit + control(commands))
     values = printed(log, names)
     data = table(folder / "units.dat", temps.size, 1 + len(vectors))

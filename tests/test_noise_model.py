@@ -1,0 +1,247 @@
+"""Output noise model tests."""
+import math
+
+import numpy as np
+import pytest
+
+from isotrim import noise
+from isotrim.noise import NoiseError
+
+KT_300 = 1.380649e-23 * 300.15
+GRID = noise.frequencies((20, 10.0, 100e3))
+
+
+def parts_of(**given):
+    sources = {name: np.zeros(GRID.size) for name in noise.SOURCES}
+    sources.update(given)
+    return sources
+
+
+def unit_gains():
+    return {name: 1.0 for name in noise.SOURCES}
+
+
+# Thermal noise
+
+def test_resistor_gives_4ktr():
+    density = noise.thermal_density(1e3, 27.0)
+    print(f"1 kohm at 27 C: {density * 1e9:.4f} nV/rtHz")
+    assert density == pytest.approx(math.sqrt(4 * KT_300 * 1e3), rel=1e-12)
+    assert density == pytest.approx(4.070e-9, rel=1e-3)
+
+
+def test_thermal_noise_follows_resistance_and_temperature():
+    assert noise.thermal_density(4e3, 27.0) == pytest.approx(2 * noise.thermal_density(1e3, 27.0))
+    hot, cold = noise.thermal_density(1e3, 125.0), noise.thermal_density(1e3, -40.0)
+    assert hot / cold == pytest.approx(math.sqrt(398.15 / 233.15))
+
+
+@pytest.mark.parametrize("resistance, temp", [(-1.0, 27.0), ("garbled", 27.0), (1e3, float("nan")), (1e3, -300.0)])
+def test_thermal_noise_rejects_bad_input(resistance, temp):
+    with pytest.raises(NoiseError):
+        noise.thermal_density(resistance, temp)
+
+
+def test_resistor_alone_reaches_vref_as_4ktr():
+    thermal = noise.thermal_density(180e3, 27.0)
+    total, parts = noise.combine(GRID, parts_of(rtap=np.full(GRID.size, thermal)), unit_gains(), 1.0,
+                                 np.zeros(GRID.size))
+    assert np.allclose(total, thermal, rtol=1e-12)
+    assert np.allclose(parts["rtap"], thermal, rtol=1e-12)
+
+
+# Integration
+
+def test_flat_density_integrates_to_its_bandwidth():
+    density = np.full(GRID.size, 100e-9)
+    print(f"flat 100 nV/rtHz over 10 Hz to 100 kHz: {noise.integrate(GRID, density, 10, 100e3) * 1e6:.4f} uVrms")
+    assert noise.integrate(GRID, density, 10, 100e3) == pytest.approx(100e-9 * math.sqrt(100e3 - 10), rel=1e-12)
+    assert noise.integrate(GRID, density, 15, 1.5e3) == pytest.approx(100e-9 * math.sqrt(1.5e3 - 15), rel=1e-12)
+
+
+def test_flicker_density_integrates_to_its_log_span():
+    density = 1e-6 / np.sqrt(GRID)
+    expected = math.sqrt(1e-12 * math.log(100e3 / 10))
+    assert noise.integrate(GRID, density, 10, 100e3) == pytest.approx(expected, rel=1e-9)
+    assert noise.integrate(GRID, density, 20, 2e3) == pytest.approx(math.sqrt(1e-12 * math.log(100)), rel=1e-9)
+
+
+def test_integral_takes_only_its_band():
+    density = np.where(GRID < 1e3, 1e-6, 1e-9)
+    upper = noise.integrate(GRID, density, 2e3, 100e3)
+    assert upper == pytest.approx(1e-9 * math.sqrt(98e3), rel=1e-12)
+
+
+def test_integral_of_zero_density_is_zero():
+    assert noise.integrate(GRID, np.zeros(GRID.size), 10, 100e3) == 0.0
+
+
+@pytest.mark.parametrize("band", [(1.0, 100e3), (10.0, 1e6), (1e3, 1e3), (1e3, 10.0)])
+def test_integral_rejects_band_outside_grid(band):
+    with pytest.raises(NoiseError):
+        noise.integrate(GRID, np.ones(GRID.size), *band)
+
+
+@pytest.mark.parametrize("density", [np.full(GRID.size, np.nan), -np.ones(GRID.size), np.ones(GRID.size - 1),
+                                     ["garbled"] * GRID.size, np.ones((2, GRID.size))])
+def test_integral_rejects_garbled_density(density):
+    with pytest.raises(NoiseError):
+        noise.integrate(GRID, density, 10, 100e3)
+
+
+@pytest.mark.parametrize("grid", [GRID[::-1], np.zeros(GRID.size), [10.0], "garbled"])
+def test_integral_rejects_garbled_grid(grid):
+    with pytest.raises(NoiseError):
+        noise.integrate(grid, np.ones(np.size(grid)), 10, 100e3)
+
+
+def test_sweep_matches_ngspice_decades():
+    assert GRID.size == 81
+    assert GRID[0] == 10.0 and GRID[-1] == pytest.approx(100e3)
+    assert noise.frequencies((20, 0.1, 1e6)).size == 141
+    assert noise.sweep_text((20, 0.1, 1e6)) == "dec 20 0.1 1e+06"
+
+
+@pytest.mark.parametrize("sweep", [(0, 10, 100), (2.5, 10, 100), (20, 100, 10), (20, -1, 10), (20, 10), None])
+def test_sweep_rejects_garbled_input(sweep):
+    with pytest.raises(NoiseError):
+        noise.frequencies(sweep)
+
+
+# Gains of the core's equations
+
+def test_gains_of_a_balanced_core():
+    gains = noise.coefficients(10e3, 10e3, 20e3, 180e3)
+    print({name: complex(gain).real for name, gain in gains.items()})
+    assert complex(gains["q1"]) == pytest.approx(10.5)
+    assert complex(gains["q2"]) == pytest.approx(-9.5)
+    assert complex(gains["r2"]) == pytest.approx(-9.5)
+    assert complex(gains["ea"]) == pytest.approx(-9.5)
+    assert complex(gains["rtap"]) == pytest.approx(1.0)
+    assert complex(gains["selector"]) == pytest.approx(1.0)
+    assert complex(gains["mp1"]) == pytest.approx(285e3)
+    assert complex(gains["mp2"]) == pytest.approx(-285e3)
+
+
+def test_gains_tell_q1_from_q2_slopes():
+    # r_e1 12k and r_e2 11k: R2 + r_e2 - r_e1 is 23k, and 25k if the two were swapped
+    gains = noise.coefficients(12e3, 11e3, 24e3, 180e3)
+    assert complex(gains["q1"]) == pytest.approx(1 + 192 / 23)
+    assert complex(gains["mp1"]) == pytest.approx(192e3 * (1 + 12 / 23))
+    assert complex(gains["mp2"]) == pytest.approx(-192e3 / 23e3 * 35e3)
+    swapped = noise.coefficients(11e3, 12e3, 24e3, 180e3)
+    assert complex(swapped["q1"]) == pytest.approx(1 + 191 / 25)
+
+
+def test_gains_without_loop_leave_only_direct_paths():
+    gains = noise.coefficients(10e3, 10e3, 20e3, 180e3, loop=0.0)
+    assert complex(gains["ea"]) == 0 and complex(gains["r2"]) == 0 and complex(gains["mp2"]) == 0
+    assert complex(gains["q1"]) == pytest.approx(1.0)
+    assert complex(gains["mp1"]) == pytest.approx(190e3)
+
+
+def test_gains_follow_the_loop_factor():
+    loop = np.array([1.0, 0.5, 0.5j])
+    gains = noise.coefficients(10e3, 10e3, 20e3, 180e3, loop=loop)
+    assert np.allclose(gains["ea"], -9.5 * loop)
+    assert np.allclose(gains["q1"], 1 + 9.5 * loop)
+
+
+@pytest.mark.parametrize("values", [(30e3, 10e3, 15e3, 180e3), (10e3, 10e3, 0.0, 180e3),
+                                    (10e3, float("nan"), 20e3, 180e3), (-10e3, 10e3, 20e3, 180e3),
+                                    (10e3, 10e3, 20e3, "garbled")])
+def test_gains_reject_bad_points(values):
+    with pytest.raises(NoiseError):
+        noise.coefficients(*values)
+
+
+# Combining the sources
+
+def test_gain_path_doubles_with_its_gain():
+    sources = parts_of(ea=np.full(GRID.size, 50e-9), q1=np.full(GRID.size, 10e-9))
+    gains = unit_gains()
+    single, _ = noise.combine(GRID, sources, gains, 1.0, np.zeros(GRID.size))
+    double, _ = noise.combine(GRID, sources, gains, 2.0, np.zeros(GRID.size))
+    assert np.allclose(double, 2 * single)
+    gains["ea"] = 2.0
+    _, parts = noise.combine(GRID, sources, gains, 1.0, np.zeros(GRID.size))
+    assert np.allclose(parts["ea"], 100e-9) and np.allclose(parts["q1"], 10e-9)
+
+
+def test_sources_add_in_power_and_buffer_noise_skips_the_gain():
+    sources = parts_of(r2=np.full(GRID.size, 3e-9))
+    gains = unit_gains()
+    gains["r2"] = -1.0
+    total, parts = noise.combine(GRID, sources, gains, 1.0, np.full(GRID.size, 4e-9))
+    assert np.allclose(total, 5e-9)
+    total, _ = noise.combine(GRID, parts_of(), gains, 10.0, np.full(GRID.size, 4e-9))
+    assert np.allclose(total, 4e-9)
+
+
+def test_combine_takes_complex_gains_by_magnitude():
+    gains = unit_gains()
+    gains["ea"] = np.full(GRID.size, 3 + 4j)
+    total, _ = noise.combine(GRID, parts_of(ea=np.full(GRID.size, 1e-9)), gains, 1.0, np.zeros(GRID.size))
+    assert np.allclose(total, 5e-9)
+
+
+def test_combine_names_a_missing_source():
+    sources = parts_of()
+    del sources["mp2"]
+    with pytest.raises(NoiseError, match="mp2"):
+        noise.combine(GRID, sources, unit_gains(), 1.0, np.zeros(GRID.size))
+
+
+@pytest.mark.parametrize("garble", ["short", "nan", "negative", "text"])
+def test_combine_rejects_garbled_density(garble):
+    bad = {"short": np.ones(GRID.size - 3), "nan": np.full(GRID.size, np.nan),
+           "negative": -np.ones(GRID.size), "text": ["x"] * GRID.size}[garble]
+    with pytest.raises(NoiseError, match="R2 string"):
+        noise.combine(GRID, parts_of(r2=bad), unit_gains(), 1.0, np.zeros(GRID.size))
+
+
+def test_combine_rejects_garbled_buffer():
+    with pytest.raises(NoiseError, match="buffer"):
+        noise.combine(GRID, parts_of(), unit_gains(), np.full(GRID.size, np.inf), np.zeros(GRID.size))
+    with pytest.raises(NoiseError, match="buffer"):
+        noise.combine(GRID, parts_of(), unit_gains(), 1.0, np.zeros(GRID.size - 1))
+
+
+# Selector, slopes and loop
+
+def test_selector_path_of_code_16_and_5():
+    assert noise.selector_path(16) == ["xs0_16", "xs1_8", "xs2_4", "xs3_2", "xs4_1"]
+    assert noise.selector_path(5) == ["xs0_5", "xs1_2", "xs2_1", "xs3_0", "xs4_0"]
+    assert noise.selector_path(np.int64(31)) == ["xs0_31", "xs1_15", "xs2_7", "xs3_3", "xs4_1"]
+
+
+@pytest.mark.parametrize("code", [-1, 32, 16.5, "16", None, True])
+def test_selector_path_rejects_bad_codes(code):
+    with pytest.raises(NoiseError):
+        noise.selector_path(code)
+
+
+def test_slope_of_a_diode_is_vt_over_current():
+    thermal = 0.025865
+    slope = noise.slope(lambda current: thermal * math.log(current / 1e-17), 2.5e-6)
+    assert slope == pytest.approx(thermal / 2.5e-6, rel=1e-3)
+    with pytest.raises(NoiseError):
+        noise.slope(lambda current: current, 0.0)
+
+
+def test_unity_gain_of_an_integrator():
+    crossing = noise.unity_gain(GRID, 20e3 / (1j * GRID))
+    assert crossing == pytest.approx(20e3, rel=1e-6)
+    assert noise.unity_gain(GRID, np.full(GRID.size, 10.0)) is None
+
+
+def test_estimate_names_missing_environment_and_netlist(tmp_path):
+    with pytest.raises(NoiseError, match="SIGNOFF_NETLIST"):
+        noise.estimate({"SIGNOFF_DIR": str(tmp_path)}, 16)
+    env = {"SIGNOFF_HEADER": str(tmp_path / "header.spice"), "SIGNOFF_NETLIST": str(tmp_path / "none.spice"),
+           "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "3.3", "SIGNOFF_TEMP": "27"}
+    with pytest.raises(NoiseError, match="cannot read"):
+        noise.estimate(env, 16)
+    env["SIGNOFF_VDD"] = "garbled"
+    with pytest.raises(NoiseError, match="SIGNOFF_VDD"):
+        noise.estimate(env, 16)

@@ -71,6 +71,7 @@ You need the SKY130 kit under PDK_ROOT, Python 3.11 and `signoff`, the sign-off 
 | `make test` | runs the unit tests, then `signoff run` on every configuration in signoff/ |
 | `make bench BENCH=settle CORNER=ss_cold` | runs one bench at one corner while designing |
 | `make crossings` | runs the trim, stability, psrr and settle benches at the sixteen crossings and writes doc/crossings.md (about 4 minutes) |
+| `make noise-spectrum` | runs .noise on the transistors and the error model's noise at typical from 0.1 Hz to 1 MHz and writes doc/noise_spectrum.md (about 15 s) |
 | `make layout`, `make picture` | draws the core array into build/gds, and its picture into doc/array_layout.png |
 
 The production procedure is `python3 -m isotrim.trim VREF`, which takes the reading at code 16, 27 C and 3.3 V and prints the code. It divides by the step measured at 27 C on the typical part, 3.00 mV, and aims at 1.2029 V, which balances the trimmed deviation of slow parts with low passives against fast parts with high passives (doc/failures.md), and stops with an error that names the reading when the reading is not a finite number or needs a code outside 0 to 31.
@@ -131,4 +132,4 @@ Each patch begins with a line that says it is a deliberate test bug. signoff app
 
 ## Documents
 
-doc/design_review.rst holds the review of the plan and of the first circuit, and the run that covers each fault. doc/failures.md records each design failure with its cause and fix. doc/crossings.md holds the crossings run.
+doc/design_review.rst holds the review of the plan and of the first circuit, and the run that covers each fault. doc/failures.md records each design failure with its cause and fix. doc/crossings.md holds the crossings run. doc/noise_spectrum.md compares the output noise of the transistors with that of the error model (isotrim/noise.py), which the noise bench also prints as model_vn_uvrms.
