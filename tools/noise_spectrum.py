@@ -192,8 +192,8 @@ def write_doc(date, env, result, failure):
                   " The model takes the branches as resistive and leaves out the node capacitances of the array,"
                   " the mirror drains and the amplifiers' inputs, which count only above the core loop's unity"
                   f" gain. With flat gains the model gives {flat_ratio:.2f} times the transistors' figure from"
-                  f" {hertz(low)} to {hertz(high)}, because the sources inside the loop no longer fade above"
-                  " its unity gain.",
+                  f" {hertz(low)} to {hertz(high)}, because flat gains carry the sources inside the loop at full"
+                  " gain above its unity gain, where the loop no longer holds va at vb.",
                   "",
                   f"The model's largest source from {hertz(low)} to {hertz(high)} is the {noise.LABELS[largest]}"
                   f" ({parts[largest] * 1e6:.1f} uVrms). The selector's path counts"
