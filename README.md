@@ -72,6 +72,7 @@ You need the SKY130 kit under PDK_ROOT, Python 3.11 and `signoff`, the sign-off 
 | `make test` | runs the unit tests, then `signoff run` on every configuration in signoff/ |
 | `make bench BENCH=settle CORNER=ss_cold` | runs one bench at one corner while designing |
 | `make crossings` | runs the trim, stability, psrr and settle benches at the sixteen crossings and writes doc/crossings.md (about 4 minutes) |
+| `make noise-spectrum` | runs .noise on the transistors and the error model's noise at typical from 0.1 Hz to 1 MHz and writes doc/noise_spectrum.md (about 15 s) |
 | `make layout`, `make picture` | draws the core array into build/gds, and its picture into doc/array_layout.png |
 | `make plots` | runs the benches and draws the datasheet's curves into doc/ (about 7 minutes) |
 | `make records` | runs the model bench at every corner and over 30 samples, then trims 10,000 model parts at each corner and writes doc/records.md (about 10 minutes) |
@@ -143,4 +144,4 @@ Each patch begins with a line that says it is a deliberate test bug. signoff app
 
 ## Documents
 
-doc/datasheet.md is the macro's datasheet for integration. doc/records.md holds the long records of the error model, and doc/design_review.rst holds the review of the plan and of the first circuit, and the run that covers each fault. doc/failures.md records each design failure with its cause and fix. doc/crossings.md holds the crossings run.
+doc/datasheet.md is the macro's datasheet for integration. doc/records.md holds the long records of the error model, and doc/noise_spectrum.md compares the output noise of the transistors with that of the error model (isotrim/noise.py), which the noise bench also prints as model_vn_uvrms. doc/design_review.rst holds the review of the plan and of the first circuit, and the run that covers each fault. doc/failures.md records each design failure with its cause and fix. doc/crossings.md holds the crossings run.
