@@ -84,7 +84,7 @@ def solve_with_loop(env, folder, name, core, part, temps, code, vdd, r1p, offset
     gain = first["gain"]
     loop = model.Loop(temps, run["vos_ea"], run["mp1"] / run["mp2"] - 1.0, run["vref"] / gain - run["vtap"],
                       run["leak"], run["mirror_gm_id"] / gm_id_reading)
-    return core.curve(code, part, loop, offsets=offsets), loop, run
+    return core.curve(code, part, loop, offsets=offsets), loop
 
 
 def main():
@@ -123,10 +123,9 @@ def main():
     try:
         # The reading at code 16, 27 C and 3.3 V, for the model's own code
         print("model: loop blocks at the reading", flush=True)
-        reading27 = transistors.READING_TEMP
+        r1p_reading = r1p_all[pnp.index(transistors.READING_TEMP)]
         offsets = {}
-        reading, loop16, run16 = solve_reading(env, folder, core, part, reading27,
-                                               r1p_all[pnp.index(reading27)])
+        reading, loop16, run16 = solve_reading(env, folder, core, part, transistors.READING_TEMP, r1p_reading)
 
         # A sample's own offsets, from its own reading: its draw less the nominal blocks'
         transistor = part_run.reading
@@ -137,13 +136,13 @@ def main():
         }
         if sample:
             offsets = insitu
-            reading, loop16, run16 = solve_reading(env, folder, core, part, reading27,
-                                                   r1p_all[pnp.index(reading27)], offsets)
+            reading, loop16, run16 = solve_reading(env, folder, core, part, transistors.READING_TEMP,
+                                                   r1p_reading, offsets)
         model_code = trim.trim_code(float(reading["vref"][0]))
 
         # The trimmed curve at the transistors' code and the corner supply
         print(f"model: loop blocks over temperature at code {part_run.code}", flush=True)
-        curve, loop, run = solve_with_loop(env, folder, "loop", core, part, temps, part_run.code, vdd, r1p,
+        curve, loop = solve_with_loop(env, folder, "loop", core, part, temps, part_run.code, vdd, r1p,
                                            offsets, run16["mirror_gm_id"][0])
     except (blocks.BlockError, model.ModelError, trim.TrimError) as error:
         sys.exit(f"model: {error}")

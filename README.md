@@ -42,7 +42,7 @@ Every figure below comes from the sign-off run `signoff run signoff/isotrim.toml
 | offset_sigma, 30 samples | 1.0 mV | 0.51 mV | tt |
 | model_match, the error model against the transistors | 2.0 mV | 0.100 mV | ss_hot |
 | model_match_mismatch, 5 samples | 2.0 mV | 0.291 mV | tt, sample 2 |
-| noise (stretch), 10 Hz to 100 kHz | 60 uVrms | 144 uVrms | tt |
+| noise (stretch), 10 Hz to 100 kHz | 60 uVrms | 144 uVrms (the error model's own figure 144 uVrms) | tt |
 | noise_corners (stretch) | 60 uVrms | 169 uVrms | ss_hot |
 | settle_peak (stretch), highest vref during power-up | 1.32 V | 2.62 V | ff_cold, 10 us ramp |
 | dvbe_27c, the array alone (signoff/isotrim_array.toml) | 54 to 60 mV | 57.6 to 58.4 mV | ss_low (ss, res low) at 27 C |

@@ -46,7 +46,9 @@ Figures are after trim unless marked otherwise. The limit is the specification's
 | Error amplifier offset, sigma | 30 samples at tt | 1.0 mV | 0.51 mV | tt | transistors |
 | Model against transistors, trimmed output | -40 to 125 C, every corner | 2.0 mV | 0.100 mV | ss_hot | model and transistors |
 | Model against transistors, trimmed output | 5 samples at tt | 2.0 mV | 0.291 mV | tt, sample 2 | model and transistors |
-| Output noise, 10 Hz to 100 kHz | tt (stretch row) | 60 uVrms | 144 uVrms | tt | transistors, .noise |
+| Output noise, 10 Hz to 100 kHz | tt (stretch row) | 60 uVrms | 144 uVrms (model 144 uVrms) | tt | transistors, .noise; model |
+| Output noise, 10 Hz to 100 kHz | every corner (stretch row) | 60 uVrms | 169 uVrms | ss_hot | transistors, .noise |
+| Output noise, 0.1 to 10 Hz | tt | none | 13.4 uVrms | tt | transistors, .noise (doc/noise_spectrum.md) |
 | Highest vref during power-up | 10 us and 1 ms ramps (stretch row) | 1.32 V | 2.62 V | ff_cold, 10 us ramp | transistors |
 
 The two stretch rows are not met. The noise comes mostly from the core at its low branch current, and the specification leaves it as a stretch aim. The power-up peak is described below.
@@ -84,12 +86,14 @@ Each curve below is drawn by tools/plots.py (`make plots`) from fresh runs of th
 
 ![Output noise density at tt](noise_density.png)
 
+The noise spectrum from 0.1 Hz to 1 MHz, transistors against the model, is recorded in doc/noise_spectrum.md.
+
 ![Power-up at tt, 10 us ramp](power_up.png)
 
 ![Model against transistors at the five corners](model_match.png)
 
 ## Error model
 
-isotrim/model.py computes the trimmed output from the core's equations, with its parameters taken from block simulations at the same corner: the array's PNP units alone with forced emitter currents, the resistor units over temperature, and the mirror, amplifiers and selector at the core's operating point. For a mismatch sample it reads each PNP unit's IS, XTI, BF and ISE and each resistor unit's value from the sample's own run, and the offsets at the 27 C reading. The model bench (benches/model.py) evaluates it at the code that the production procedure gives for the transistors' reading and prints the largest difference over -40 to 125 C with every parameter it used. The model meets the transistors within 0.10 mV at the five corners and within 0.42 mV over 30 samples at tt, and its own code agrees with the transistors' code in every one of those runs.
+isotrim/model.py computes the trimmed output from the core's equations, with its parameters taken from block simulations at the same corner: the array's PNP units alone with forced emitter currents, the resistor units over temperature, and the mirror, amplifiers and selector at the core's operating point. For a mismatch sample it reads each PNP unit's IS, XTI, BF and ISE and each resistor unit's value from the sample's own run, and the offsets at the 27 C reading. The model bench (benches/model.py) evaluates it at the code that the production procedure gives for the transistors' reading and prints the largest difference over -40 to 125 C with every parameter it used. Its noise part (isotrim/noise.py) carries each block's own .noise density to vref through the same equations, with the core loop's measured gain, and integrates to within 0.2% of the transistors' .noise at the five corners. The selector's switches count as resistors of their operating-point on-resistance with 4kTR thermal noise, because the kit gives a fully-on nfet_g5v0d10v5 low or negative channel noise. The model meets the transistors within 0.10 mV at the five corners and within 0.42 mV over 30 samples at tt, and its own code agrees with the transistors' code in every one of those runs.
 
 Note that the kit's PNP card writes each unit's XTI from the same mismatch parameter as its IS, but ngspice draws that parameter afresh at each use, so IS and XTI mismatch are independent in simulation (correlation -0.02 over 200 units). The model and the long records follow the simulator.
