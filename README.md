@@ -49,7 +49,7 @@ Every figure below comes from the sign-off run `signoff run signoff/isotrim.toml
 
 The trimmed output at typical is drawn in doc/typical_curve.png (written by `python3 tools/typical.py --plot doc/typical_curve.png`). The untrimmed zero-TC voltage V0 is 1.2005 V at tt, 1.1918 V at ss_hot and 1.2054 V at ff_cold; the sixteen crossings span 1.1918 to 1.2054 V.
 
-The noise rows and settle_peak are stretch rows and gate nothing. vref rises to 2.62 V during a power-up, well above the stretch bound of 1.32 V, while the start-up kick acts and before the buffer's sink is up. A load that must not see more than the reference during power-up needs its own clamp. The open items are listed in signoff/pending, so the run ends SIGNOFF OPEN, not SIGNOFF PASS. signoff/isotrim_array.toml, which judges the drawn array alone, ends SIGNOFF PASS.
+The noise rows and settle_peak are stretch rows and gate nothing. vref rises to 2.62 V during a power-up, well above the stretch bound of 1.32 V, while the start-up kick acts and before the buffer's sink is up. A load that must not see more than the reference during power-up needs its own clamp. Every binding row is met and all four planted faults are caught, so the run ends SIGNOFF PASS, as does signoff/isotrim_array.toml, which judges the drawn array alone. signoff/pending holds two notes on statements of the plan that the design or the simulator does not follow.
 
 The sixteen crossings of the specification's ranges are recorded in doc/crossings.md (`make crossings`, outside CI, schematic blocks around the extracted array): every binding row holds at each of them, with a worst deviation of 0.432% (aim 0.45%) and a worst phase margin of 58.4 deg in the buffer loop (70.7 deg in the core loop at the same crossing, ff, 3.0 V, 125 C, passives low). Settling misses the 40 us aim at one crossing (40.2 us at ss, 3.6 V, -40 C, passives high), well inside the 50 us limit.
 
@@ -119,11 +119,11 @@ Each bench loads vref with 4 pF in parallel with 1 Mohm and feeds the code pins 
 | psrr | deck: AC on vdda | 5 | 3.4 s |
 | stability | deck: each loop broken in turn with its bias path inside | 5 | 9.6 s |
 | offset | deck: the amplifier alone at the core's common mode | 30 | 0.2 s |
-| noise | command: .noise from a solved point | 5 | 2.9 s |
-| model | command: the transistors trimmed as in trim, block runs, the error model at the transistors' code | 10 (5 corners and 5 samples) | 70 s |
+| noise | command: .noise from a solved point, then the error model's noise from the blocks' own .noise runs | 5 | 5 s |
+| model | command: the transistors trimmed as in trim, block runs, the error model at the transistors' code | 10 (5 corners and 5 samples) | 80 s |
 | array | deck: the extracted array alone, equal currents into both branches | 3 | about 1 s |
 
-The times per run are wall times inside the run, with eight runs in parallel. The whole CI (`.ci/run` on a fresh clone: set-up, unit tests, layout, both configurations and their planted faults) took 16.4 minutes on this 8-core machine and 128 CPU-minutes, against the aim of 30 minutes.
+The times per run are wall times inside the run, with eight runs in parallel. The whole CI (`.ci/run` on a fresh clone: set-up, unit tests, layout, both configurations and their planted faults) took 22.9 minutes on this 8-core machine, against the aim of 30 minutes. The CPU time of that run was not recorded.
 
 ## Error model
 

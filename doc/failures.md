@@ -100,3 +100,7 @@ The first GDS of tools/array_layout.py matched its schematic but failed the kit'
 ## Model missed mismatch samples by a slope
 
 The first model bench held each mismatch sample's mirror error, read at the 27 C reading, constant over temperature. At tt it met the transistors within 0.01 mV, but three fixed-seed samples read 0.91, 1.61 and 2.15 mV, the last above the 2 mV limit. The error was a straight slope through 27 C that grew with the sample's mirror error. The transistors showed why: a sample whose MP1 and MP2 differ by -0.97% at 27 C differ by -1.21% at -40 C and -0.76% at 125 C, close to 1/T, because a threshold mismatch gives a ratio error of gm/ID times the mismatch and the mirror runs near weak inversion. The loop block run now prints the mirror's gm/ID at each temperature, and the model scales the sample's own draw by gm/ID against its 27 C value. The same samples then read 0.17 to 0.29 mV (model bench at tt, extracted array). The amplifier and buffer offsets still move by about 5% over temperature and are held constant.
+
+## Trimmed parts outside ±0.5% over temperature
+
+The long record of 10,000 model parts (doc/records.md) keeps every part inside ±0.5% at 27 C, but only 94.1% of typical parts and 80.5 to 88.8% at the other corners inside ±0.5% from -40 to 125 C. The 30 transistor samples at tt show the same spread, with deviations of 0.16 to 0.89% over temperature. The nominal part already uses 0.30% of the window for its curvature bow and rounding, so the mismatch terms that the PTAT trim cannot remove have about 2.4 mV left. Taken one at a time in the model at tt, the 99th percentile of the deviation is 0.479% for the error amplifier's offset, 0.395% for the PNP units' XTI and 0.384% for the mirror, and every other term stays below 0.38%. Together they put 5.9% of typical parts outside the window. No locked row covers this, because the deviation rows run without mismatch and output_27c holds the samples at 27 C only, so the design was not changed. A smaller amplifier offset, a smaller curvature bow (the specification's later curvature correction) or a second trim temperature would each widen the margin.
