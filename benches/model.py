@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 """Isotrim error model against the transistors."""
-import json
 import pathlib
 import re
 import sys
@@ -77,13 +76,17 @@ def zero_loop(temps):
     return model.Loop(np.atleast_1d(temps), zeros, zeros, zeros, np.zeros((count, model.TAPS)))
 
 
+def loop_from_run(temps, run, gain, mirror_scale=None):
+    """The loop terms that a loop block run gives, in the model's own terms."""
+    return model.Loop(temps, run["vos_ea"], run["mp1"] / run["mp2"] - 1.0, run["vref"] / gain - run["vtap"],
+                      run["leak"], mirror_scale)
+
+
 def solve_with_loop(env, folder, name, core, part, temps, code, vdd, r1p, offsets, gm_id_reading):
     """Solve the core with ideal amplifiers, run the loop blocks at its levels, and solve again."""
     first = core.curve(code, part, zero_loop(temps), offsets=None)
     run = blocks.loop_tables(env, folder, name, temps, levels(first, r1p), code, vdd)
-    gain = first["gain"]
-    loop = model.Loop(temps, run["vos_ea"], run["mp1"] / run["mp2"] - 1.0, run["vref"] / gain - run["vtap"],
-                      run["leak"], run["mirror_gm_id"] / gm_id_reading)
+    loop = loop_from_run(temps, run, first["gain"], run["mirror_gm_id"] / gm_id_reading)
     return core.curve(code, part, loop, offsets=offsets), loop
 
 
@@ -155,10 +158,6 @@ def main():
     model.save(folder / "model_tables.npz", pnp, units, loop, loop16)
     np.savetxt(folder / "model.csv", np.column_stack([temps, transistor_vref, curve["vref"]]), delimiter=",",
                header="temp_c,transistors_v,model_v", comments="", fmt="%.7f")
-    (folder / "model.json").write_text(json.dumps({
-        "code": part_run.code, "model_code": model_code, "sample": sample, "offsets": insitu,
-        "temps_c": temps.tolist(), "vos_ea_v": loop.vos_ea.tolist(), "mirror_error": loop.mirror_error.tolist(),
-        "vos_buf_v": loop.vos_buf.tolist(), "leak_a": loop.leak_a.sum(axis=1).tolist()}, indent=1))
 
     print(f"model: transistors' code {part_run.code}, model's own code {model_code}")
     for temp, transistor_v, model_v in zip(temps, transistor_vref, curve["vref"]):
@@ -193,8 +192,7 @@ def solve_reading(env, folder, core, part, temp, r1p, offsets=None):
     first = core.curve(trim.NOMINAL_CODE, part, zero_loop([temp]))
     run = blocks.loop_tables(env, folder, "loop16", [temp], levels(first, r1p), trim.NOMINAL_CODE,
                              transistors.READING_VDD)
-    loop = model.Loop([temp], run["vos_ea"], run["mp1"] / run["mp2"] - 1.0,
-                      run["vref"] / first["gain"] - run["vtap"], run["leak"])
+    loop = loop_from_run([temp], run, first["gain"])
     return core.curve(trim.NOMINAL_CODE, part, loop, offsets=offsets), loop, run
 
 

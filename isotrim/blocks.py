@@ -208,7 +208,7 @@ def unit_tables(env, folder, array, divider, span=TEMPS):
     return result, nominal
 
 
-def _level(name, temps, values):
+def _level(temps, values):
     """A source that follows the model's level over temperature, or holds it at one point."""
     values = np.atleast_1d(np.asarray(values, dtype=float))
     if values.size == 1:
@@ -258,12 +258,12 @@ def loop_tables(env, folder, name, temps, levels, code, vdd):
     folder = pathlib.Path(folder)
     temps = np.atleast_1d(np.asarray(temps, dtype=float))
     taps = np.asarray(levels["taps"], dtype=float).reshape(temps.size, model.TAPS)
-    tap_lines = [f"btap{index} t{index}s 0 v={_level('t', temps, taps[:, index])}\nvmtap{index} t{index} t{index}s 0"
+    tap_lines = [f"btap{index} t{index}s 0 v={_level(temps, taps[:, index])}\nvmtap{index} t{index} t{index}s 0"
                  for index in range(model.TAPS)]
     text = LOOP.format(header=nominal_header(env), netlist=env["SIGNOFF_NETLIST"],
                        supply=fixture.supply_and_code(code, vdd),
-                       vt1=_level("vt1", temps, levels["vt1"]), vt2=_level("vt2", temps, levels["vt2"]),
-                       i1=_level("i1", temps, levels["i1"]), vb=_level("vb", temps, levels["vb"]),
+                       vt1=_level(temps, levels["vt1"]), vt2=_level(temps, levels["vt2"]),
+                       i1=_level(temps, levels["i1"]), vb=_level(temps, levels["vb"]),
                        taps="\n".join(tap_lines), tap_nodes=" ".join(f"t{index}" for index in range(model.TAPS)))
     vectors = ["v(vg)", "i(vmt1)", "i(vmt2)", "v(inn)", "v(inp)", "v(vref)", "v(vtap)", MP1_GM]
     vectors += [f"i(vmtap{index})" for index in range(model.TAPS)]

@@ -144,24 +144,19 @@ def montecarlo(tables, spreads, offsets, counts, seed):
     point = core.solve(pnp.index(READING_TEMP), trim.NOMINAL_CODE, part,
                        reading.vos_ea[0] + drawn["vos_ea"], reading.mirror_error[0] + drawn["mirror_error"],
                        reading.vos_buf[0] + drawn["vos_buf"], reading.leak_a[0])
-    quotient = np.round((trim.VAIM_V - point["vref"]) / trim.STEP_V, trim.SNAP_DIGITS)
-    codes = trim.NOMINAL_CODE + (np.sign(quotient) * np.floor(np.abs(quotient) + 0.5)).astype(int)
-    reachable = (codes >= 0) & (codes <= 31)
+    codes = np.full(PARTS, trim.NOMINAL_CODE)
+    reachable = np.ones(PARTS, dtype=bool)
+    for index, reading_v in enumerate(point["vref"]):
+        try:
+            codes[index] = trim.trim_code(float(reading_v))
+        except trim.TrimError:
+            reachable[index] = False
 
-    # Check the vectorised code against the production function on the first parts
-    for index in range(50):
-        if reachable[index] and trim.trim_code(float(point["vref"][index])) != codes[index]:
-            sys.exit("records: the vectorised trim differs from isotrim.trim.trim_code")
-
-    # Trimmed curves
-    curve = core.curve(np.clip(codes, 0, 31), part, loop, offsets=drawn)
+    # Trimmed curves, with the parts that no code reaches left at code 16
+    curve = core.curve(codes, part, loop, offsets=drawn)
     vref = curve["vref"].T
-    deviation = np.max(np.abs(vref - TARGET_V), axis=1) / TARGET_V * 100.0
-    span = loop.temps_c.max() - loop.temps_c.min()
-    tc = (vref.max(axis=1) - vref.min(axis=1)) / (np.abs(vref.mean(axis=1)) * span) * 1e6
-    check = measure.box_tc_ppm(loop.temps_c, vref[0])
-    if not np.isclose(check, tc[0], rtol=1e-9):
-        sys.exit("records: the vectorised box TC differs from isotrim.measure.box_tc_ppm")
+    deviation = np.array([measure.deviation_pct(volts, TARGET_V) for volts in vref])
+    tc = np.array([measure.box_tc_ppm(loop.temps_c, volts) for volts in vref])
     return codes, reachable, deviation, tc, point["vref"]
 
 
@@ -170,7 +165,7 @@ def summary(name, codes, reachable, deviation, tc):
     kept = deviation[reachable]
     return {"corner": name, "parts": int(codes.size), "out_of_range": int(np.sum(~reachable)),
             "yield_pct": float(np.mean(good) * 100), "failures": int(np.sum(~good)),
-            "code_min": int(codes.min()), "code_max": int(codes.max()),
+            "code_min": int(codes[reachable].min()), "code_max": int(codes[reachable].max()),
             "dev_p50": float(np.percentile(kept, 50)), "dev_p99": float(np.percentile(kept, 99)),
             "dev_p999": float(np.percentile(kept, 99.9)), "dev_max": float(kept.max()),
             "tc_p50": float(np.percentile(tc[reachable], 50)), "tc_p99": float(np.percentile(tc[reachable], 99)),
