@@ -39,7 +39,7 @@ Every figure below comes from the sign-off run `signoff run signoff/isotrim.toml
 | phase_margin, core loop and buffer | at least 50 deg | 58.6 deg (buffer) | ff_hot |
 | supply_current | 60 uA | 23.9 uA | tt |
 | startup_off | 10 nA | 0.021 nA | ff_hot |
-| offset_sigma, 30 samples | 1.0 mV | 0.51 mV | tt |
+| offset_sigma, 30 samples | 1.0 mV | 0.51 mV | tt, the amplifier and bias alone (schematic) |
 | model_match, the error model against the transistors | 2.0 mV | 0.100 mV | ss_hot |
 | model_match_mismatch, 5 samples | 2.0 mV | 0.291 mV | tt, sample 2 |
 | noise (stretch), 10 Hz to 100 kHz | 60 uVrms | 144 uVrms (the error model's own figure 144 uVrms) | tt |
@@ -123,13 +123,13 @@ Each bench loads vref with 4 pF in parallel with 1 Mohm and feeds the code pins 
 | model | command: the transistors trimmed as in trim, block runs, the error model at the transistors' code | 10 (5 corners and 5 samples) | 80 s |
 | array | deck: the extracted array alone, equal currents into both branches | 3 | about 1 s |
 
-The times per run are wall times inside the run, with eight runs in parallel. The whole CI (`.ci/run` on a fresh clone: set-up, unit tests, layout, both configurations and their planted faults) took 22.9 minutes on this 8-core machine, against the aim of 30 minutes. The CPU time of that run was not recorded.
+The times per run are wall times inside the run, with eight runs in parallel. The whole CI (`.ci/run` on a fresh clone: set-up, unit tests, layout, both configurations and their planted faults) took about 23 minutes on this 8-core machine (22.9 minutes in the first run of this revision), against the aim of 30 minutes. The CPU time was not recorded.
 
 ## Error model
 
 isotrim/model.py computes the trimmed output from the core's equations (branch currents from VBE1, VBE2, R2 and the amplifier's offset, the mirror ratio, the tap resistance, the buffer gain and offset, and the selector's leakage). isotrim/blocks.py makes its tables at the corner: the PNP units alone with forced emitter currents and their sensitivity to each mismatch term, the resistor units over temperature, and the mirror, amplifiers and selector at the model's own operating point. The model bench trims the transistors as the trim bench does, reads the part's own unit draws from that run, evaluates the model at the transistors' code, and prints max_error_mv with every parameter it used. At a mismatch sample the amplifier and buffer offsets and the mirror error come from the sample's own 27 C reading, and the mirror's draw is scaled with its gm/ID over temperature (doc/failures.md).
 
-The long records use the model: `make records` trims 10,000 parts at each locked corner and records yield, deviation and box TC in doc/records.md. At tt, 94.1% of parts stay within ±0.5% from -40 to 125 C and the worst box TC is 95.1 ppm/C; doc/datasheet.md explains the spread that a one-point trim cannot remove.
+The long records use the model: `make records` trims 10,000 parts at each locked corner and records yield, deviation and box TC in doc/records.md. In that record (model figures), 94.1% of parts at tt stay within ±0.5% from -40 to 125 C and the worst box TC is 95.1 ppm/C; doc/datasheet.md explains the spread that a one-point trim cannot remove.
 
 ## Planted faults
 

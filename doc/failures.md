@@ -104,3 +104,7 @@ The first model bench held each mismatch sample's mirror error, read at the 27 C
 ## Trimmed parts outside ±0.5% over temperature
 
 The long record of 10,000 model parts (doc/records.md) keeps every part inside ±0.5% at 27 C, but only 94.1% of typical parts and 80.5 to 88.8% at the other corners inside ±0.5% from -40 to 125 C. The 30 transistor samples at tt show the same spread, with deviations of 0.16 to 0.89% over temperature. The nominal part already uses 0.30% of the window for its curvature bow and rounding, so the mismatch terms that the PTAT trim cannot remove have about 2.4 mV left. Taken one at a time in the model at tt, the 99th percentile of the deviation is 0.479% for the error amplifier's offset, 0.395% for the PNP units' XTI and 0.384% for the mirror, and every other term stays below 0.38%. Together they put 5.9% of typical parts outside the window. No locked row covers this, because the deviation rows run without mismatch and output_27c holds the samples at 27 C only, so the design was not changed. A smaller amplifier offset, a smaller curvature bow (the specification's later curvature correction) or a second trim temperature would each widen the margin.
+
+## Model noise high above 20 kHz
+
+The first noise model carried every block's .noise density to vref through the flat gains of the linearised core equations. It read 166.4 uVrms at tt against the transistors' 143.9 uVrms (noise bench), and 159.4 against 123.8 uVrms at ff_cold. The sources inside the core loop fade once the loop gain falls towards 1, which flat gains ignore. The model now measures the loop gain on the amplifier and mirror alone and scales those sources by T / (1 + T). The loop block first left out the amplifier's bias leg, which hangs on the amplifier's own output through the mirror and cuts its gain by about a third; with that path in the deck the model integrates within 0.2% of the transistors at the five corners.
