@@ -23,7 +23,7 @@ def main():
         sys.exit(f"trim: {error}")
     temps, vref, step, code = part.temps, part.vref, part.step, part.code
     reading, zero_tc, vref16, vref27 = part.reading, part.zero_tc, part.vref16, part.vref27
-    mirror_error = (reading["mp2"][0] / reading["mp1"][0] - 1.0) * 100.0
+    mirror_error = (reading["mp1"][0] / (fixture.MIRROR_RATIO * reading["mp2"][0]) - 1.0) * 100.0
 
     # Judge the part as landed and at either side of the rounding
     half_steps = measure.rounding_curves(temps, vref, vref27, trim.VAIM_V, step)

@@ -9,7 +9,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from isotrim import continuation, fixture, measure, trim  # noqa: E402
 
-PROBES = ["v(vref)", fixture.MP1]
+PROBES = ["v(vref)", fixture.MP2]
 
 
 def main():

@@ -9,10 +9,12 @@ TRIM_BITS = 5
 # Supply ramp of a power-up seed
 RAMP = "10u"
 PMOS = "msky130_fd_pr__pfet_g5v0d10v5"
-# drain currents of the two mirror legs, the core's branch currents
-MP1 = f"@m.xi.xmirror.xmp1.{PMOS}[id]"
+# drain currents of the mirror's units: MP1's three carry branch 1, MP2 branch 2
+MP1 = [f"@m.xi.xmirror.xmp1{unit}.{PMOS}[id]" for unit in "abc"]
 MP2 = f"@m.xi.xmirror.xmp2.{PMOS}[id]"
-# a branch current below this means the core sits in its zero-current state
+# MP1 against MP2, in units
+MIRROR_RATIO = 3
+# a branch 2 current below this means the core sits in its zero-current state
 STARTED_A = 0.5e-6
 # nodes whose levels follow the code; a seed taken at another code leaves them out
 CODE_NODES = ("xi.xtrimsel.", "pin", "src")

@@ -8,8 +8,8 @@ from isotrim import continuation, fixture, measure, trim
 READING_VDD = 3.3
 READING_TEMP = 27.0
 TEMPS = (-40, 125, 5)
-NAMES = ["vref", "vtap", "va", "vb", "mp1", "mp2"]
-PROBES = ["v(vref)", "v(xi.vtap)", "v(xi.va)", "v(xi.vb)", fixture.MP1, fixture.MP2]
+NAMES = ["vref", "vtap", "va", "vb", "mp1a", "mp1b", "mp1c", "mp2"]
+PROBES = ["v(vref)", "v(xi.vtap)", "v(xi.va)", "v(xi.vb)", *fixture.MP1, fixture.MP2]
 
 
 class Part:
@@ -20,9 +20,11 @@ class Part:
 
 
 def columns(values):
-    """Return probe values, one row a point, as named columns."""
+    """Return probe values, one row a point, as named columns, with MP1's units summed."""
     table = np.array(values, dtype=float)
-    return dict(zip(NAMES, table.T))
+    named = dict(zip(NAMES, table.T))
+    named["mp1"] = named["mp1a"] + named["mp1b"] + named["mp1c"]
+    return named
 
 
 def started(current, where, bench):
@@ -43,7 +45,7 @@ def trim_part(macro, vdd, bench):
                                fixture.supply_and_code(trim.NOMINAL_CODE, READING_VDD),
                                fixture.power_up(trim.NOMINAL_CODE, READING_VDD))
     reading = columns([values])
-    started(reading["mp1"], "the reading", bench)
+    started(reading["mp2"], "the reading", bench)
     vref16 = float(reading["vref"][0])
 
     # Walk the supply from the reading's to the corner's at 27 C
@@ -56,7 +58,7 @@ def trim_part(macro, vdd, bench):
     temps, values, _ = macro.sweep("core", low, high, READING_TEMP,
                                    fixture.supply_and_code(trim.NOMINAL_CODE, vdd), supply_seed)
     core = columns(values)
-    started(core["mp1"], "the code 16 sweep", bench)
+    started(core["mp2"], "the code 16 sweep", bench)
     zero_tc = measure.zero_tc_voltage(np.array(temps), core["va"], core["vtap"] - core["va"])
 
     # Trim as production does
@@ -76,7 +78,7 @@ def trim_part(macro, vdd, bench):
                                            fixture.supply_and_code(code, vdd),
                                            continuation.without(supply_seed, fixture.CODE_NODES))
     curve = columns(values)
-    started(curve["mp1"], "the trimmed sweep", bench)
+    started(curve["mp2"], "the trimmed sweep", bench)
     temps = np.array(temps)
     vref27 = float(np.interp(READING_TEMP, temps, curve["vref"]))
 

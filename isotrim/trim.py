@@ -9,7 +9,7 @@ TARGET_V = 1.200
 # The aim sits where the trimmed deviation of ss parts with low passives, which rises
 # towards 125 C, equals that of ff parts with high passives, which falls (trim bench at
 # the crossings, schematic). It lies above half the typical bow, 1.2 mV at tt.
-AIM_OFFSET_V = 0.0029
+AIM_OFFSET_V = 0.0
 VAIM_V = TARGET_V + AIM_OFFSET_V
 
 # Switch tree

@@ -98,211 +98,49 @@ xcmiller1 zero out sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcmiller2 zero out sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * feedback divider
-* G = 1 + 1/200 maps the core's zero-TC voltage, 1.19 to 1.21 V at vtap over the corners
-* (trim bench), onto 1.200 V. G is a count of identical units, so head resistance and corners cancel;
-* change it by a count, never by one unit's length. A 1% error of one unit moves G by
-* under 0.01%, so the units are narrow: 201 of about 19 kohm draw 0.3 uA from vref.
-xrtop sense fb vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot1 fb bot1 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot2 bot1 bot2 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot3 bot2 bot3 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot4 bot3 bot4 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot5 bot4 bot5 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot6 bot5 bot6 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot7 bot6 bot7 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot8 bot7 bot8 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot9 bot8 bot9 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot10 bot9 bot10 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot11 bot10 bot11 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot12 bot11 bot12 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot13 bot12 bot13 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot14 bot13 bot14 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot15 bot14 bot15 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot16 bot15 bot16 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot17 bot16 bot17 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot18 bot17 bot18 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot19 bot18 bot19 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot20 bot19 bot20 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot21 bot20 bot21 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot22 bot21 bot22 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot23 bot22 bot23 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot24 bot23 bot24 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot25 bot24 bot25 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot26 bot25 bot26 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot27 bot26 bot27 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot28 bot27 bot28 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot29 bot28 bot29 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot30 bot29 bot30 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot31 bot30 bot31 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot32 bot31 bot32 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot33 bot32 bot33 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot34 bot33 bot34 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot35 bot34 bot35 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot36 bot35 bot36 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot37 bot36 bot37 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot38 bot37 bot38 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot39 bot38 bot39 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot40 bot39 bot40 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot41 bot40 bot41 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot42 bot41 bot42 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot43 bot42 bot43 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot44 bot43 bot44 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot45 bot44 bot45 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot46 bot45 bot46 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot47 bot46 bot47 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot48 bot47 bot48 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot49 bot48 bot49 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot50 bot49 bot50 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot51 bot50 bot51 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot52 bot51 bot52 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot53 bot52 bot53 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot54 bot53 bot54 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot55 bot54 bot55 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot56 bot55 bot56 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot57 bot56 bot57 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot58 bot57 bot58 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot59 bot58 bot59 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot60 bot59 bot60 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot61 bot60 bot61 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot62 bot61 bot62 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot63 bot62 bot63 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot64 bot63 bot64 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot65 bot64 bot65 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot66 bot65 bot66 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot67 bot66 bot67 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot68 bot67 bot68 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot69 bot68 bot69 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot70 bot69 bot70 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot71 bot70 bot71 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot72 bot71 bot72 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot73 bot72 bot73 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot74 bot73 bot74 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot75 bot74 bot75 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot76 bot75 bot76 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot77 bot76 bot77 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot78 bot77 bot78 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot79 bot78 bot79 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot80 bot79 bot80 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot81 bot80 bot81 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot82 bot81 bot82 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot83 bot82 bot83 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot84 bot83 bot84 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot85 bot84 bot85 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot86 bot85 bot86 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot87 bot86 bot87 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot88 bot87 bot88 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot89 bot88 bot89 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot90 bot89 bot90 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot91 bot90 bot91 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot92 bot91 bot92 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot93 bot92 bot93 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot94 bot93 bot94 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot95 bot94 bot95 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot96 bot95 bot96 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot97 bot96 bot97 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot98 bot97 bot98 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot99 bot98 bot99 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot100 bot99 bot100 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot101 bot100 bot101 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot102 bot101 bot102 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot103 bot102 bot103 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot104 bot103 bot104 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot105 bot104 bot105 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot106 bot105 bot106 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot107 bot106 bot107 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot108 bot107 bot108 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot109 bot108 bot109 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot110 bot109 bot110 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot111 bot110 bot111 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot112 bot111 bot112 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot113 bot112 bot113 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot114 bot113 bot114 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot115 bot114 bot115 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot116 bot115 bot116 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot117 bot116 bot117 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot118 bot117 bot118 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot119 bot118 bot119 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot120 bot119 bot120 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot121 bot120 bot121 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot122 bot121 bot122 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot123 bot122 bot123 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot124 bot123 bot124 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot125 bot124 bot125 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot126 bot125 bot126 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot127 bot126 bot127 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot128 bot127 bot128 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot129 bot128 bot129 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot130 bot129 bot130 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot131 bot130 bot131 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot132 bot131 bot132 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot133 bot132 bot133 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot134 bot133 bot134 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot135 bot134 bot135 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot136 bot135 bot136 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot137 bot136 bot137 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot138 bot137 bot138 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot139 bot138 bot139 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot140 bot139 bot140 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot141 bot140 bot141 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot142 bot141 bot142 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot143 bot142 bot143 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot144 bot143 bot144 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot145 bot144 bot145 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot146 bot145 bot146 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot147 bot146 bot147 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot148 bot147 bot148 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot149 bot148 bot149 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot150 bot149 bot150 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot151 bot150 bot151 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot152 bot151 bot152 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot153 bot152 bot153 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot154 bot153 bot154 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot155 bot154 bot155 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot156 bot155 bot156 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot157 bot156 bot157 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot158 bot157 bot158 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot159 bot158 bot159 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot160 bot159 bot160 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot161 bot160 bot161 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot162 bot161 bot162 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot163 bot162 bot163 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot164 bot163 bot164 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot165 bot164 bot165 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot166 bot165 bot166 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot167 bot166 bot167 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot168 bot167 bot168 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot169 bot168 bot169 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot170 bot169 bot170 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot171 bot170 bot171 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot172 bot171 bot172 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot173 bot172 bot173 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot174 bot173 bot174 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot175 bot174 bot175 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot176 bot175 bot176 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot177 bot176 bot177 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot178 bot177 bot178 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot179 bot178 bot179 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot180 bot179 bot180 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot181 bot180 bot181 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot182 bot181 bot182 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot183 bot182 bot183 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot184 bot183 bot184 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot185 bot184 bot185 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot186 bot185 bot186 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot187 bot186 bot187 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot188 bot187 bot188 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot189 bot188 bot189 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot190 bot189 bot190 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot191 bot190 bot191 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot192 bot191 bot192 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot193 bot192 bot193 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot194 bot193 bot194 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot195 bot194 bot195 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot196 bot195 bot196 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot197 bot196 bot197 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot198 bot197 bot198 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot199 bot198 bot199 vssa sky130_fd_pr__res_high_po w=0.35 l=20
-xrbot200 bot199 vssa vssa sky130_fd_pr__res_high_po w=0.35 l=20
+* G = 1 + 2/38 maps the core's zero-TC voltage, near 1.140 V at vtap (trim bench), onto
+* 1.200 V. G is a count of identical units, so head resistance and corners cancel; change
+* it by a count, never by one unit's length. 40 units of about 45 kohm draw 0.7 uA from vref.
+xrtop1 sense top1 vssa sky130_fd_pr__res_high_po w=0.35 l=50
+xrtop2 top1 fb vssa sky130_fd_pr__res_high_po w=0.35 l=50
+xrbot1 fb bot1 vssa sky130_fd_pr__res_high_po w=0.35 l=50
+xrbot2 bot1 bot2 vssa sky130_fd_pr__res_high_po w=0.35 l=50
+xrbot3 bot2 bot3 vssa sky130_fd_pr__res_high_po w=0.35 l=50
+xrbot4 bot3 bot4 vssa sky130_fd_pr__res_high_po w=0.35 l=50
+xrbot5 bot4 bot5 vssa sky130_fd_pr__res_high_po w=0.35 l=50
+xrbot6 bot5 bot6 vssa sky130_fd_pr__res_high_po w=0.35 l=50
+xrbot7 bot6 bot7 vssa sky130_fd_pr__res_high_po w=0.35 l=50
+xrbot8 bot7 bot8 vssa sky130_fd_pr__res_high_po w=0.35 l=50
+xrbot9 bot8 bot9 vssa sky130_fd_pr__res_high_po w=0.35 l=50
+xrbot10 bot9 bot10 vssa sky130_fd_pr__res_high_po w=0.35 l=50
+xrbot11 bot10 bot11 vssa sky130_fd_pr__res_high_po w=0.35 l=50
+xrbot12 bot11 bot12 vssa sky130_fd_pr__res_high_po w=0.35 l=50
+xrbot13 bot12 bot13 vssa sky130_fd_pr__res_high_po w=0.35 l=50
+xrbot14 bot13 bot14 vssa sky130_fd_pr__res_high_po w=0.35 l=50
+xrbot15 bot14 bot15 vssa sky130_fd_pr__res_high_po w=0.35 l=50
+xrbot16 bot15 bot16 vssa sky130_fd_pr__res_high_po w=0.35 l=50
+xrbot17 bot16 bot17 vssa sky130_fd_pr__res_high_po w=0.35 l=50
+xrbot18 bot17 bot18 vssa sky130_fd_pr__res_high_po w=0.35 l=50
+xrbot19 bot18 bot19 vssa sky130_fd_pr__res_high_po w=0.35 l=50
+xrbot20 bot19 bot20 vssa sky130_fd_pr__res_high_po w=0.35 l=50
+xrbot21 bot20 bot21 vssa sky130_fd_pr__res_high_po w=0.35 l=50
+xrbot22 bot21 bot22 vssa sky130_fd_pr__res_high_po w=0.35 l=50
+xrbot23 bot22 bot23 vssa sky130_fd_pr__res_high_po w=0.35 l=50
+xrbot24 bot23 bot24 vssa sky130_fd_pr__res_high_po w=0.35 l=50
+xrbot25 bot24 bot25 vssa sky130_fd_pr__res_high_po w=0.35 l=50
+xrbot26 bot25 bot26 vssa sky130_fd_pr__res_high_po w=0.35 l=50
+xrbot27 bot26 bot27 vssa sky130_fd_pr__res_high_po w=0.35 l=50
+xrbot28 bot27 bot28 vssa sky130_fd_pr__res_high_po w=0.35 l=50
+xrbot29 bot28 bot29 vssa sky130_fd_pr__res_high_po w=0.35 l=50
+xrbot30 bot29 bot30 vssa sky130_fd_pr__res_high_po w=0.35 l=50
+xrbot31 bot30 bot31 vssa sky130_fd_pr__res_high_po w=0.35 l=50
+xrbot32 bot31 bot32 vssa sky130_fd_pr__res_high_po w=0.35 l=50
+xrbot33 bot32 bot33 vssa sky130_fd_pr__res_high_po w=0.35 l=50
+xrbot34 bot33 bot34 vssa sky130_fd_pr__res_high_po w=0.35 l=50
+xrbot35 bot34 bot35 vssa sky130_fd_pr__res_high_po w=0.35 l=50
+xrbot36 bot35 bot36 vssa sky130_fd_pr__res_high_po w=0.35 l=50
+xrbot37 bot36 bot37 vssa sky130_fd_pr__res_high_po w=0.35 l=50
+xrbot38 bot37 vssa vssa sky130_fd_pr__res_high_po w=0.35 l=50
 
 * estimated wiring
 ctail tail vssa 30f

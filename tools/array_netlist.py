@@ -12,11 +12,11 @@ HEADER = """\
 
 .subckt isotrim_array vt1 vt2 va vb vssa {taps}
 """
-UNIT = f"w={plan.UNIT_W} l={plan.UNIT_L}"
-LADDER_UNIT = f"w={plan.UNIT_W} l={plan.LADDER_L}"
+UNIT = f"w={plan.UNIT_W} l={plan.UNIT_L:g}"
+LADDER_UNIT = f"w={plan.LADDER_W} l={plan.LADDER_L:g}"
 LONG_UNIT = f"w={plan.UNIT_W} l={plan.LONG_L:g}"
+DIFFUSION_UNIT = f"w={plan.DIFFUSION_W} l={plan.DIFFUSION_L:g}"
 RES = "sky130_fd_pr__res_high_po"
-PNP = "sky130_fd_pr__pnp_05v5_W0p68L0p68"
 
 
 def netlist():
@@ -27,7 +27,7 @@ def netlist():
     for row in plan.pnp_grid():
         for name in row:
             emitter = "va" if name == "q1" else "e2"
-            lines.append(f"x{name} vssa vssa {emitter} {PNP}")
+            lines.append(f"x{name} vssa vssa {emitter} {plan.PNP}")
     lines.append("")
 
     lines.append(f"* R2, {plan.R2_UNITS} units, sets the branch current to dVBE / R2")
@@ -35,8 +35,13 @@ def netlist():
         lines.append(f"xr2_{k} {plan.r2_net(k)} {plan.r2_top_net(k)} vssa {RES} {UNIT}")
     lines.append("")
 
-    lines.append(f"* R1 below the ladder, {plan.R1_BASE_UNITS} units")
-    for k in range(plan.R1_BASE_UNITS):
+    lines.append(f"* R1's diffusion section, {plan.DIFFUSION_UNITS} units up from va")
+    for k in range(plan.DIFFUSION_UNITS):
+        lines.append(f"xr1_{k} {plan.r1_net(k)} {plan.r1_top_net(k)} vssa {plan.DIFFUSION} {DIFFUSION_UNIT}")
+    lines.append("")
+
+    lines.append(f"* R1's poly section below the ladder, {plan.R1_POLY_UNITS} units")
+    for k in range(plan.DIFFUSION_UNITS, plan.R1_BASE_UNITS):
         lines.append(f"xr1_{k} {plan.r1_net(k)} {plan.r1_top_net(k)} vssa {RES} {UNIT}")
     lines.append("")
 
@@ -55,6 +60,9 @@ def netlist():
     short = sum(name == "dummy" for row in plan.short_rows() for name, _ in row)
     for k in range(short):
         lines.append(f"xrd{k} vssa vssa vssa {RES} {UNIT}")
+    diffusion = sum(name == "dummy" for name, _ in plan.diffusion_row())
+    for k in range(diffusion):
+        lines.append(f"xrdn{k} vssa vssa vssa {plan.DIFFUSION} {DIFFUSION_UNIT}")
     ladder = sum(name == "dummy" for name, _ in plan.ladder_row())
     for k in range(ladder):
         lines.append(f"xrdt{k} vssa vssa vssa {RES} {LADDER_UNIT}")

@@ -1,28 +1,37 @@
 """Isotrim array plan."""
 
 # Units
+PNP = "sky130_fd_pr__pnp_05v5_W3p40L3p40"
 UNIT_W = 1.41
-# 964 ohm at 27 C
-UNIT_L = 2.98
-# 1241 ohm, 1.29 units, puts the typical trim step on 3.0 mV at the 2.5 uA branch current
-LADDER_L = 4.18
+# 1.66 kohm at 27 C
+UNIT_L = 6.0
+# 383 ohm; the wide unit keeps its heads, which have no TC, to a third of it
+LADDER_W = 2.85
+LADDER_L = 2.1
 # 7.4 kohm
 LONG_L = 31.0
+# n+ diffusion, 4.9 kohm at 27 C. It rises three times as fast as res_high_po, which gives K
+# its TC. Narrow units leak least for their resistance at 125 C.
+DIFFUSION = "sky130_fd_pr__res_generic_nd"
+DIFFUSION_W = 0.5
+DIFFUSION_L = 21.0
 
 # Counts
-# 25 units hold the branch current near 2.5 uA, which keeps Q1 further below its knee
-# current and cuts the pull of the resistor corner on V0
-R2_UNITS = 25
-# 165 units put code 16 on the trim aim at tt
-R1_BASE_UNITS = 165
+# 20 units set I2 = dVBE / R2 near 2.5 uA, and I1 = 3 I2 near 7.5 uA. At a third of this
+# current the diffusion's leakage at 125 C bent the curve by 2 mV.
+R2_UNITS = 20
+# The diffusion section is about 70% of R1 at code 16
+DIFFUSION_UNITS = 8
+R1_POLY_UNITS = 5
+R1_BASE_UNITS = DIFFUSION_UNITS + R1_POLY_UNITS
 LADDER_UNITS = 31
-# 26 long units hold vt2 within 2% of vt1
-R1_PRIME_UNITS = 26
+# 24 long units hold vt2 near vt1 at a third of the current
+R1_PRIME_UNITS = 24
 Q2_UNITS = 8
 
 # Placement
-# R2 stands in five columns through the five rows of R1, so the two share a centroid
-R2_COLUMNS = 5
+# R2 stands in four columns through the five rows of R1, so the two share a centroid
+R2_COLUMNS = 4
 ROWS = R2_UNITS // R2_COLUMNS
 
 
@@ -31,9 +40,9 @@ class PlanError(ValueError):
 
 
 def r1_row_counts():
-    """Split R1 below the ladder into rows with an odd count each, so every row enters at
-    its bottom heads and leaves at its top heads. The last row may be even."""
-    total = R1_BASE_UNITS
+    """Split R1's poly units below the ladder into rows with an odd count each, so every row
+    enters at its bottom heads and leaves at its top heads. The last row may be even."""
+    total = R1_POLY_UNITS
     if R2_UNITS % R2_COLUMNS:
         raise PlanError(f"{R2_UNITS} R2 units do not fill {R2_COLUMNS} columns")
     base = total // ROWS
@@ -54,7 +63,8 @@ def r1_row_counts():
 
 def short_rows():
     """Return the rows of short units, bottom row first, as lists of slots.
-    A slot is ('r1', chain index), ('r2', chain index) or ('dummy', None)."""
+    A slot is ('r1', chain index), ('r2', chain index) or ('dummy', None). R1's chain
+    counts the diffusion section first."""
     counts = r1_row_counts()
     inner = max(counts) + R2_COLUMNS
     width = inner + 2
@@ -74,7 +84,7 @@ def short_rows():
         if row % 2:
             free.reverse()
         for column in free[:count]:
-            slots[column] = ("r1", chain)
+            slots[column] = ("r1", DIFFUSION_UNITS + chain)
             chain += 1
         rows.append(slots)
 
@@ -86,6 +96,12 @@ def short_rows():
             rows[row][column] = ("r2", index)
             index += 1
     return rows
+
+
+def diffusion_row():
+    """Return the diffusion section as one row of its own units: a dummy, the section from va
+    upwards, a dummy."""
+    return [("dummy", None)] + [("r1", k) for k in range(DIFFUSION_UNITS)] + [("dummy", None)]
 
 
 def ladder_row():
