@@ -33,6 +33,7 @@ def main():
     print(f"v0_v = {zero_tc['v0_v']:.6f}")
     print(f"bow_mv = {zero_tc['bow_v'] * 1e3:.4f}")
     print(f"gain = {vref16 / reading['vtap'][0]:.6f}")
+    print(f"vbe1_v = {reading['va'][0]:.6f}")
     print(f"mirror_error_pct = {mirror_error:.5f}")
     print(f"step_mv = {step * 1e3:.4f}")
     print(f"error_27c_pct = {measure.error_pct(vref27, target):.5f}")

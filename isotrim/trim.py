@@ -12,10 +12,17 @@ TARGET_V = 1.200
 AIM_OFFSET_V = 0.0
 VAIM_V = TARGET_V + AIM_OFFSET_V
 
+# Step scaling
+# Each ladder step is built like R1 below it, so a step is a fixed share of the PTAT part of
+# vref, and a part whose PTAT part reads high has larger steps. BASE_V is the rest of vref,
+# G times VBE1 at 27 C on the typical part (trim bench, tt, schematic). Across the corners
+# the step moves from -7 to +10%, which placed a fast part 1.2 codes off with a fixed step.
+BASE_V = 0.769
+
 # Switch tree
-# The step measured at 27 C on the typical part (trim bench, tt, extracted array: 3.001 mV).
+# The step measured at 27 C on the typical part (trim bench, tt, schematic: 3.048 mV).
 # A step 2% off places a part 15 codes from the centre 0.9 mV off at 27 C.
-STEP_V = 3.0e-3
+STEP_V = 3.048e-3
 NOMINAL_CODE = 16
 CODES = range(32)
 
@@ -49,16 +56,22 @@ def _round_half_away(quotient):
     return int(math.copysign(math.floor(abs(quotient) + 0.5), quotient))
 
 
-def trim_code(reading_v, vaim_v=VAIM_V, step_v=STEP_V):
+def trim_code(reading_v, vaim_v=VAIM_V, step_v=STEP_V, base_v=BASE_V):
     # Check the inputs
     reading = _volts(reading_v, "reading")
     aim = _volts(vaim_v, "aim")
     step = _volts(step_v, "step")
+    base = _volts(base_v, "base")
     if step <= 0.0:
         raise TrimError(f"step {step_v!r} must be a positive voltage")
+    if not reading > base < aim:
+        raise TrimError(f"reading {reading_v!r} V and aim {aim:g} V must both lie above the base {base:g} V")
+
+    # Scale the step to the part's PTAT part
+    part_step = step * (reading - base) / (aim - base)
 
     # Pick the code
-    quotient = (aim - reading) / step
+    quotient = (aim - reading) / part_step
     if not math.isfinite(quotient):
         raise TrimError(f"reading {reading_v!r} V is out of any code's reach")
     code = NOMINAL_CODE + _round_half_away(quotient)
@@ -78,10 +91,11 @@ def main(argv=None):
     parser.add_argument("reading", help="vref reading in volts")
     parser.add_argument("--vaim", default=VAIM_V, help=f"aim in volts (default {VAIM_V})")
     parser.add_argument("--step", default=STEP_V, help=f"code step in volts (default {STEP_V})")
+    parser.add_argument("--base", default=BASE_V, help=f"non-PTAT part of vref in volts (default {BASE_V})")
     arguments = parser.parse_args(argv)
 
     try:
-        code = trim_code(arguments.reading, arguments.vaim, arguments.step)
+        code = trim_code(arguments.reading, arguments.vaim, arguments.step, arguments.base)
     except TrimError as error:
         print(f"trim: {error}", file=sys.stderr)
         return 2

@@ -98,9 +98,10 @@ xcmiller1 zero out sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcmiller2 zero out sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * feedback divider
-* G = 1 + 2/38 maps the core's zero-TC voltage, near 1.140 V at vtap (trim bench), onto
-* 1.200 V. G is a count of identical units, so head resistance and corners cancel; change
-* it by a count, never by one unit's length. 40 units of about 45 kohm draw 0.7 uA from vref.
+* G = 1 + 2/41 maps the core's zero-TC voltage, 1.140 to 1.148 V at vtap over the corners
+* (trim bench), onto 1.200 V. G is a count of identical units, so head resistance and corners
+* cancel; change it by a count, never by one unit's length. 43 units of about 45 kohm draw
+* 0.6 uA from vref.
 xrtop1 sense top1 vssa sky130_fd_pr__res_high_po w=0.35 l=50
 xrtop2 top1 fb vssa sky130_fd_pr__res_high_po w=0.35 l=50
 xrbot1 fb bot1 vssa sky130_fd_pr__res_high_po w=0.35 l=50
@@ -140,7 +141,10 @@ xrbot34 bot33 bot34 vssa sky130_fd_pr__res_high_po w=0.35 l=50
 xrbot35 bot34 bot35 vssa sky130_fd_pr__res_high_po w=0.35 l=50
 xrbot36 bot35 bot36 vssa sky130_fd_pr__res_high_po w=0.35 l=50
 xrbot37 bot36 bot37 vssa sky130_fd_pr__res_high_po w=0.35 l=50
-xrbot38 bot37 vssa vssa sky130_fd_pr__res_high_po w=0.35 l=50
+xrbot38 bot37 bot38 vssa sky130_fd_pr__res_high_po w=0.35 l=50
+xrbot39 bot38 bot39 vssa sky130_fd_pr__res_high_po w=0.35 l=50
+xrbot40 bot39 bot40 vssa sky130_fd_pr__res_high_po w=0.35 l=50
+xrbot41 bot40 vssa vssa sky130_fd_pr__res_high_po w=0.35 l=50
 
 * estimated wiring
 ctail tail vssa 30f

@@ -5,24 +5,27 @@ PNP = "sky130_fd_pr__pnp_05v5_W3p40L3p40"
 UNIT_W = 1.41
 # 1.66 kohm at 27 C
 UNIT_L = 6.0
-# 383 ohm; the wide unit keeps its heads, which have no TC, to a third of it
-LADDER_W = 2.85
-LADDER_L = 2.1
 # 7.4 kohm
 LONG_L = 31.0
-# n+ diffusion, 4.9 kohm at 27 C. It rises three times as fast as res_high_po, which gives K
+# n+ diffusion, 4.78 kohm at 27 C. It rises three times as fast as res_high_po, which gives K
 # its TC. Narrow units leak least for their resistance at 125 C.
 DIFFUSION = "sky130_fd_pr__res_generic_nd"
 DIFFUSION_W = 0.5
-DIFFUSION_L = 21.0
+DIFFUSION_L = 20.6
+# Each ladder step is an n+ unit of 255 ohm under a wide res_high_po unit of 129 ohm, 385 ohm
+# in all. Its TC, 1.06e-3, stays near that of R1 below the ladder, 1.14e-3, so a code moves
+# K's TC with K and leaves V0 in place. A step of res_high_po alone moved V0 by 0.9 mV a code.
+LADDER_DIFFUSION_L = 1.1
+LADDER_W = 5.73
+LADDER_L = 1.0
 
 # Counts
 # 20 units set I2 = dVBE / R2 near 2.5 uA, and I1 = 3 I2 near 7.5 uA. At a third of this
 # current the diffusion's leakage at 125 C bent the curve by 2 mV.
 R2_UNITS = 20
-# The diffusion section is about 70% of R1 at code 16
-DIFFUSION_UNITS = 8
-R1_POLY_UNITS = 5
+# The diffusion section is about 60% of R1 at code 16, and 68% with the ladder's share
+DIFFUSION_UNITS = 7
+R1_POLY_UNITS = 9
 R1_BASE_UNITS = DIFFUSION_UNITS + R1_POLY_UNITS
 LADDER_UNITS = 31
 # 24 long units hold vt2 near vt1 at a third of the current
@@ -108,6 +111,16 @@ def ladder_row():
     """Return the ladder as one row of its own units, t0 at the right: a dummy, the
     ladder from its top unit down to its first, a dummy."""
     return [("dummy", None)] + [("ladder", k) for k in reversed(range(LADDER_UNITS))] + [("dummy", None)]
+
+
+def ladder_diffusion_row():
+    """Return the ladder's n+ units as one row, in the order of ladder_row()."""
+    return [("dummy", None)] + [("ladder_diffusion", k) for k in reversed(range(LADDER_UNITS))] + [("dummy", None)]
+
+
+def ladder_mid_net(index):
+    """Net between ladder step `index`'s n+ unit and its res_high_po unit."""
+    return f"tm{index}"
 
 
 def long_row():
