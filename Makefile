@@ -5,7 +5,7 @@ BENCH ?= trim
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup layout typical test pytest signoff bench crossings noise-spectrum netlists picture plots gmid records
+.PHONY: setup layout typical test pytest signoff bench crossings noise-spectrum netlists picture plots gmid records curvature
 
 # Install ngspice, NumPy and pytest where they are missing
 setup:
@@ -63,3 +63,8 @@ gmid:
 # Trimmed yield of 10,000 model parts at each locked corner, outside CI; writes doc/records.md
 records: layout
 	$(PYTHON) tools/records.py
+
+# Trim bench at tt, ss and ff with the passives high and low, the diffusion section's
+# leakage and the kit's process statistics, outside CI; writes doc/curvature_runs.md
+curvature: setup
+	$(PYTHON) tools/curvature.py

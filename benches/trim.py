@@ -40,6 +40,7 @@ def main():
     print(f"vref_dev_actual_pct = {measure.deviation_pct(vref, target):.5f}")
     print(f"vref_dev_half_step_pct = {measure.worst_deviation_pct(half_steps, target):.5f}")
     print(f"vref_dev_pct = {measure.worst_deviation_pct(curves, target):.5f}")
+    print(f"curvature_mv = {measure.curvature_v(temps, vref) * 1e3:.4f}")
     print(f"tc_box_ppm = {max(measure.box_tc_ppm(temps, c) for c in curves):.4f}")
     np.savetxt(folder / "curve.csv", np.column_stack([temps, vref]), delimiter=",",
                header="temp_c,vref_v", comments="", fmt="%.6f")

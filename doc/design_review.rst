@@ -216,3 +216,60 @@ specification's ranges. The rows keep the review's numbering.
        writer and the layout script read. The planted layout fault shorts R1 to R2
        across a skipped unit, which LVS catches.
      - lvs of isotrim_array; fault tests/faults/array_skip_short.patch
+
+Review of the curvature-corrected core
+--------------------------------------
+
+The plan for the curvature-corrected core was reviewed before its circuit was built.
+The rows keep the review's numbering. Figures come from the trim bench on the schematic
+unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 26 24 16
+
+   * - #
+     - Fault
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 18
+     - A third PNP's emitter resistances would absorb the correction
+     - high
+     - The plan's equations give a correction gain of 1.1 against the 3.9 needed,
+       V0 = 1.190 V and 4.8 mV of bow, so a part trimmed with G = 1.07 reads 2.0% low
+       at 125 C.
+     - No third PNP. An n+ section of R1 (7 units of res_generic_nd) gives K its
+       positive TC, and each ladder step carries n+ in the same share, so a code moves
+       K without moving V0 (doc/curvature.md). The trimmed curve's residue once its
+       line is removed is 0.1 to 0.5 mV at the locked corners.
+     - bench trim, figures v0_v, bow_mv and curvature_mv; rows curvature,
+       function_corners and tc_box; fault tests/faults/array_poly_section.patch;
+       ``make curvature``; ``make crossings``
+   * - 19
+     - The mismatch budget was too small for the yield it claimed
+     - high
+     - A mirror ratio error that follows gm/ID leaves 0.85 mV at 125 C per 0.4% of
+       sigma, and the amplifier's offset measured 0.59 mV in the loop, so about 3% of
+       parts would leave the window at the worst corner.
+     - Mirror ratio 3 with 100 kohm of source degeneration in each unit, so the ratio
+       follows resistor matching and the trim removes it. The amplifier's load mirror
+       and fold sinks are degenerated too. Divider and BF terms are in the model.
+     - row offset_sigma; row samples_window; ``make records``
+   * - 20
+     - Neither proposed source of the third PNP's current was constant
+     - medium
+     - A VBE over a resistor swings the current ratio by -0.16 and +0.31 over the
+       range, which reverses the bow by about 10 mV.
+     - The third PNP is gone with row 18, so the correction adds no current, device
+       or loop.
+     - none needed
+   * - 21
+     - The documents claimed the window for every part
+     - medium
+     - 3 of 30 samples at tt left the window on their own trimmed curves, and the long
+       record put 5.9 to 19.5% of parts outside.
+     - README and datasheet state the measured fraction inside the window until the
+       samples row is met.
+     - row samples_window; doc/records.md

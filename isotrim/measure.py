@@ -157,6 +157,21 @@ def box_tc_ppm(temps_c, volts):
     return _result((volts.max() - volts.min()) / (abs(mean) * span) * 1e6, "box TC")
 
 
+def curvature_v(temps_c, volts):
+    """Peak-to-peak residue of a curve once its least-squares straight line is removed."""
+    temps, volts = _curves((temps_c, "temps_c"), (volts, "volts"))
+    if temps.size < 3:
+        raise MeasureError(f"{temps.size} points leave no curvature to measure")
+    if np.unique(temps).size != temps.size:
+        raise MeasureError("temps_c repeats a temperature")
+    _spread(temps, "temps_c")
+
+    # Remove the straight line
+    slope, offset = np.polyfit(temps - temps.mean(), volts, 1)
+    residue = volts - (offset + slope * (temps - temps.mean()))
+    return _result(residue.max() - residue.min(), "curvature")
+
+
 def settling_time_us(times_s, volts, start_s, final_v, tolerance=1e-3):
     times, volts = _curves((times_s, "times_s"), (volts, "volts"))
     start = _scalar(start_s, "start_s")

@@ -20,6 +20,7 @@ from isotrim.measure import (
     time_average,
     worst_deviation_pct,
     zero_tc_voltage,
+    curvature_v,
 )
 
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
@@ -459,3 +460,50 @@ def test_peak_value_of_overshoot():
 def test_peak_value_bad_input(values):
     with pytest.raises(MeasureError):
         peak_value(values)
+
+
+# Curvature
+
+CURVE_TEMPS = np.arange(-40.0, 126.0, 5.0)
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_curvature_of_parabola(sign):
+    # A parabola centred on the range leaves a flat line; its residue spans a (82.5^2 - 2.5^2),
+    # since the grid holds no point at the centre
+    volts = 1.2 + sign * 1e-6 * (CURVE_TEMPS - 42.5) ** 2
+    assert curvature_v(CURVE_TEMPS, volts) == pytest.approx(6.8e-3, rel=1e-9)
+
+
+def test_curvature_ignores_the_line():
+    bowed = 1.2 + 1e-6 * (CURVE_TEMPS - 42.5) ** 2
+    tilted = bowed + 20e-6 * CURVE_TEMPS
+    assert curvature_v(CURVE_TEMPS, tilted) == pytest.approx(curvature_v(CURVE_TEMPS, bowed), rel=1e-9)
+    assert curvature_v(CURVE_TEMPS, 1.2 + 20e-6 * CURVE_TEMPS) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_curvature_of_single_kink_both_orders():
+    volts = np.full(CURVE_TEMPS.size, 1.2)
+    volts[-1] = 1.201
+    forward = curvature_v(CURVE_TEMPS, volts)
+    backward = curvature_v(CURVE_TEMPS[::-1], volts[::-1])
+    assert forward == pytest.approx(backward, rel=1e-12)
+    assert 0.5e-3 < forward < 1.0e-3
+    volts[0], volts[-1] = 1.201, 1.2
+    assert curvature_v(CURVE_TEMPS, volts) == pytest.approx(forward, rel=1e-12)
+
+
+@pytest.mark.parametrize(
+    "temps, volts",
+    [
+        ([0.0, 50.0], [1.2, 1.2]),
+        ([0.0, 50.0, 100.0], [1.2, float("nan"), 1.2]),
+        ([0.0, 50.0, 100.0], [1.2, 1.2]),
+        ([0.0, 0.0, 100.0], [1.2, 1.2, 1.2]),
+        ([], []),
+        (["a", "b", "c"], [1.2, 1.2, 1.2]),
+    ],
+)
+def test_curvature_bad_input(temps, volts):
+    with pytest.raises(MeasureError):
+        curvature_v(temps, volts)

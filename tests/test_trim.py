@@ -7,8 +7,9 @@ import sys
 import pytest
 
 from isotrim.trim import (
-    CODES,
     AIM_OFFSET_V,
+    BASE_V,
+    CODES,
     NOMINAL_CODE,
     STEP_V,
     TARGET_V,
@@ -24,11 +25,17 @@ def half_away(value):
     return int(decimal.Decimal(repr(value)).quantize(0, rounding=decimal.ROUND_HALF_UP))
 
 
+def reading_for(steps, aim=VAIM_V, step=STEP_V, base=BASE_V):
+    """Reading whose quotient is `steps` part steps under the aim."""
+    return (aim * (aim - base) + steps * step * base) / (aim - base + steps * step)
+
+
 # Aim
 
 def test_aim_constants():
     assert TARGET_V == 1.200
-    assert STEP_V == 3.0e-3
+    assert STEP_V == 3.048e-3
+    assert BASE_V == 0.769
     assert NOMINAL_CODE == 16
     assert list(CODES) == list(range(32))
     assert VAIM_V == TARGET_V + AIM_OFFSET_V
@@ -38,56 +45,53 @@ def test_reading_at_aim_keeps_nominal():
     assert trim_code(VAIM_V) == 16
 
 
-def test_reading_at_target_counts_aim_offset():
-    assert trim_code(TARGET_V) == 16 + half_away(AIM_OFFSET_V / STEP_V)
-
-
-def test_aim_offset_moves_codes():
-    # Scan readings a hundredth of a step apart, so a code boundary falls between the two aims
-    readings = [TARGET_V + (index - 1500) * STEP_V / 100 for index in range(3001)]
-    # Keep readings that both aims can trim
-    readings = [reading for reading in readings
-                if max(abs(reading - TARGET_V), abs(reading - VAIM_V)) < 15 * STEP_V]
-    codes = [trim_code(reading) for reading in readings]
-    assert codes == [trim_code(reading, vaim_v=TARGET_V + AIM_OFFSET_V) for reading in readings]
-    if AIM_OFFSET_V != 0.0:
-        assert codes != [trim_code(reading, vaim_v=TARGET_V) for reading in readings]
-
-
 def test_aim_between_codes():
-    reading = VAIM_V - 0.75 * STEP_V
+    reading = reading_for(0.75)
     assert trim_code(reading) == 17
-    assert trim_code(reading, vaim_v=TARGET_V) == 16 + half_away(0.75 - AIM_OFFSET_V / STEP_V)
+    assert trim_code(reading, vaim_v=VAIM_V - 0.5 * STEP_V) == 16
 
 
 # Known answers
 
 @pytest.mark.parametrize(
-    "offset_v, code",
-    [(-4.6e-3, 18), (4.4e-3, 15), (-3.0e-3, 17), (3.0e-3, 15), (-1.4e-3, 16), (1.4e-3, 16)],
+    "reading, code",
+    [(1.2379, 5), (1.166, 28), (1.2030, 15), (1.1970, 17), (1.1986, 16), (1.2014, 16)],
 )
-def test_code_from_offset(offset_v, code):
-    assert trim_code(VAIM_V + offset_v) == code
-
-
-@pytest.mark.parametrize("steps_off, code", [(14.6, 31), (-14.6, 1), (14.4, 30), (-14.4, 2)])
-def test_far_reading_uses_measured_step(steps_off, code):
-    # 14.6 measured steps under the aim: a step 2% too large gives 14.31 and the wrong code
-    reading = VAIM_V - steps_off * STEP_V
+def test_code_from_reading(reading, code):
+    # 1.2379 V reads 37.9 mV high with a PTAT part 8.8% above the typical: 11.4 part steps, code 5,
+    # where the typical step alone gives 12.4 and code 4
     assert trim_code(reading) == code
-    if abs(steps_off) > 14.5:
-        assert trim_code(reading, step_v=1.02 * STEP_V) != code
 
 
-def test_explicit_aim_and_step():
-    assert trim_code(1.000, vaim_v=1.100, step_v=0.010) == 26
-    assert trim_code(1.100, vaim_v=1.000, step_v=0.010) == 6
-    assert trim_code(1.000, vaim_v=1.100, step_v=0.020) == 21
+def test_fast_part_uses_its_larger_step():
+    assert trim_code(1.2379) == 5
+    assert trim_code(1.2379, base_v=-1e6) == 4
+
+
+def test_slow_part_uses_its_smaller_step():
+    assert trim_code(1.166) == 28
+    assert trim_code(1.166, base_v=-1e6) == 27
+
+
+def test_doubled_step_halves_the_move():
+    assert trim_code(1.1756) == 24
+    assert trim_code(1.1756, step_v=2 * STEP_V) == 20
+
+
+def test_sign_follows_the_reading():
+    assert trim_code(VAIM_V - 0.006) == 18
+    assert trim_code(VAIM_V + 0.006) == 14
+
+
+def test_explicit_aim_step_and_base():
+    assert trim_code(1.000, vaim_v=1.100, step_v=0.010, base_v=0.0) == 27
+    assert trim_code(1.100, vaim_v=1.000, step_v=0.010, base_v=0.0) == 7
+    assert trim_code(1.000, vaim_v=1.100, step_v=0.020, base_v=0.0) == 22
 
 
 def test_string_reading():
-    assert trim_code("1.1934") == 16 + half_away((VAIM_V - 1.1934) / STEP_V)
-    assert trim_code(" 1.201 ", vaim_v="1.201", step_v="0.003") == 16
+    assert trim_code("1.2379") == 5
+    assert trim_code(" 1.201 ", vaim_v="1.201", step_v="0.003", base_v="0.7") == 16
 
 
 # Rounding
@@ -97,24 +101,19 @@ def test_string_reading():
     [(0.5, 17), (-0.5, 15), (1.5, 18), (-1.5, 14), (2.5, 19), (-2.5, 13)],
 )
 def test_half_step_rounds_away_from_zero(steps_under_aim, code):
-    assert trim_code(VAIM_V - steps_under_aim * STEP_V) == code
-
-
-def test_half_step_with_exact_decimals():
-    assert trim_code(1.1995, vaim_v=1.201, step_v=0.003) == 17
-    assert trim_code(1.2025, vaim_v=1.201, step_v=0.003) == 15
+    assert trim_code(reading_for(steps_under_aim)) == code
 
 
 # Range ends
 
 def test_end_codes_pass():
-    assert trim_code(VAIM_V + 16 * STEP_V) == 0
-    assert trim_code(VAIM_V - 15 * STEP_V) == 31
+    assert trim_code(reading_for(-16)) == 0
+    assert trim_code(reading_for(15)) == 31
 
 
-@pytest.mark.parametrize("steps_over_aim, code", [(17, -1), (16.5, -1), (-16, 32), (-15.5, 32)])
-def test_codes_outside_range_raise(steps_over_aim, code):
-    reading = VAIM_V + steps_over_aim * STEP_V
+@pytest.mark.parametrize("steps_under_aim, code", [(-17, -1), (-16.5, -1), (16, 32), (15.5, 32)])
+def test_codes_outside_range_raise(steps_under_aim, code):
+    reading = reading_for(steps_under_aim)
     with pytest.raises(TrimError) as error:
         trim_code(reading)
     assert repr(reading) in str(error.value)
@@ -135,6 +134,8 @@ def test_codes_outside_range_raise(steps_over_aim, code):
         ("nan", "nan"),
         (True, "True"),
         ([1.2], "[1.2]"),
+        (0.769, "0.769"),
+        (0.5, "0.5"),
     ],
 )
 def test_bad_reading_raises(reading, shown):
@@ -155,12 +156,13 @@ def test_trim_error_is_value_error():
 
 
 @pytest.mark.parametrize(
-    "vaim_v, step_v",
-    [(1.201, 0.0), (1.201, -3e-3), (1.201, float("nan")), (float("nan"), 3e-3), ("abc", 3e-3)],
+    "vaim_v, step_v, base_v",
+    [(1.201, 0.0, 0.769), (1.201, -3e-3, 0.769), (1.201, float("nan"), 0.769), (float("nan"), 3e-3, 0.769),
+     ("abc", 3e-3, 0.769), (1.201, 3e-3, float("nan")), (1.201, 3e-3, "abc"), (0.7, 3e-3, 0.769)],
 )
-def test_bad_aim_or_step_raises(vaim_v, step_v):
+def test_bad_aim_step_or_base_raises(vaim_v, step_v, base_v):
     with pytest.raises(TrimError):
-        trim_code(1.2, vaim_v=vaim_v, step_v=step_v)
+        trim_code(1.2, vaim_v=vaim_v, step_v=step_v, base_v=base_v)
 
 
 # Command line
@@ -176,23 +178,23 @@ def run_trim(*arguments):
 
 
 def test_command_prints_code():
-    result = run_trim("1.1934")
+    result = run_trim("1.2379")
     assert result.returncode == 0
-    assert result.stdout == f"{trim_code(1.1934)}\n"
+    assert result.stdout == "5\n"
     assert result.stderr == ""
 
 
 def test_command_options():
-    result = run_trim("1.1934", "--vaim", "1.200", "--step", "0.003")
+    result = run_trim("1.1934", "--vaim", "1.200", "--step", "0.003", "--base", "0")
     assert result.returncode == 0
     assert result.stdout.strip() == "18"
 
-    result = run_trim("1.1934", "--vaim", "1.200", "--step", "0.0015")
+    result = run_trim("1.1934", "--vaim", "1.200", "--step", "0.0015", "--base", "0")
     assert result.returncode == 0
     assert result.stdout.strip() == "20"
 
 
-@pytest.mark.parametrize("reading", ["abc", "nan", "1.300", "1.000"])
+@pytest.mark.parametrize("reading", ["abc", "nan", "1.300", "1.000", "0.6"])
 def test_command_rejects_bad_reading(reading):
     result = run_trim(reading)
     assert result.returncode == 2

@@ -108,3 +108,19 @@ The long record of 10,000 model parts (doc/records.md) keeps every part inside Â
 ## Model noise high above 20 kHz
 
 The first noise model carried every block's .noise density to vref through the flat gains of the linearised core equations. It read 166.4 uVrms at tt against the transistors' 143.9 uVrms (noise bench), and 159.4 against 123.8 uVrms at ff_cold. The sources inside the core loop fade once the loop gain falls towards 1, which flat gains ignore. The model now measures the loop gain on the amplifier and mirror alone and scales those sources by T / (1 + T). The loop block first left out the amplifier's bias leg, which hangs on the amplifier's own output through the mirror and cuts its gain by about a third; with that path in the deck the model integrates within 0.2% of the transistors at the five corners.
+
+## Diffusion leakage at the planned branch currents
+
+The curvature-corrected core was first tried at the branch currents of the plan, 2.5 uA in branch 1 and 0.83 uA in branch 2, with W3p40L3p40 units and an n+ section in R1. Plain ngspice runs of the core with an ideal amplifier left 2.2 to 2.8 mV of bow at tt, ss and ff with the passives high and low, and more n+ did not cut it (2.1 to 2.8 mV with the section at 55% of R1 against 47%). The section is about 100 kohm of n+ at that current, and its junctions to the substrate leak about 15 nA at 125 C, which is 1.8% of branch 2 and bends the curve down at the hot end. R2 is now 20 units, so branch 2 runs near 2.5 uA and branch 1 near 7.5 uA, and every resistor of R1 is a third as long. The same runs then left 0.30 to 0.46 mV of bow. Four times the current left 0.20 to 0.37 mV for another 3.3 uA of supply current.
+
+## Ladder of res_high_po moved V0 with the code
+
+The first whole circuit with the new core kept the ladder of res_high_po units of the old core (w 2.85 l 2.1). Each code then changed the share of n+ in R1, and so the TC of K, and V0 moved by about 0.74 mV at vtap for each code. At ss_cold the part trimmed to code 28 and its curve fell 6.4 mV from -40 to 125 C (tc_box 39 ppm/C, vref_dev_half_step_pct 0.535%, trim bench, schematic). A ladder of 35% n+ by resistance still read 0.752% there. Each ladder step is now an n+ unit of 255 ohm in series with a wide res_high_po unit of 129 ohm, whose TC is close to that of R1 below the ladder, and ss_cold reads 0.28%.
+
+## Fixed step with an n+ ladder
+
+With the n+ ladder steps the step follows the n+ sheet against R2 of res_high_po, and the kit moves the two sheets apart at the corners (next entry). The step measured 3.353 mV at ff_hot and 2.851 mV at ss_cold against 3.057 mV at tt, so a fast part needing 13 codes landed a whole code off (error_27c_pct -0.474% at ff_hot, trim bench, schematic). A step is a fixed share of the PTAT part of vref, so the production procedure now scales the typical step by the reading's PTAT part, the reading less BASE_V (G times VBE1 at 27 C, 0.769 V). The same corner then lands within 0.11% at 27 C.
+
+## n+ and res_high_po corners are not tied
+
+The plan took the kit's resistor corners to move n+ by 10% and res_high_po by 14.5% together. In the kit's cards the n+ resistor's width also follows the transistor corner (dw = -sw_activecd), so at ss with the passives high a w 0.5 unit rises by only 1.2% while res_high_po rises by 12.8%, and at ff with the passives low it falls by 1.4% against 13.8%. K therefore moves by about 7% between the locked corners, and vref at code 16 reads 1.1703 V at ss_cold and 1.2421 V at ff_hot (trim bench, schematic), codes 27 and 3. The trim range still covers the locked corners, with three to four codes left for mismatch. A wider n+ unit would follow res_high_po more closely, but its junction area grows with the square of the width at equal resistance, and so does its leakage at 125 C.
