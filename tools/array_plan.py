@@ -43,25 +43,23 @@ class PlanError(ValueError):
 
 
 def r1_row_counts():
-    """Split R1's poly units below the ladder into rows with an odd count each, so every row
-    enters at its bottom heads and leaves at its top heads. The last row may be even."""
+    """Split R1's poly units below the ladder into rows: the bottom and top rows full, one unit
+    in each row between. Every count is odd, so each row enters at its bottom heads and leaves
+    at its top heads."""
     total = R1_POLY_UNITS
     if R2_UNITS % R2_COLUMNS:
         raise PlanError(f"{R2_UNITS} R2 units do not fill {R2_COLUMNS} columns")
-    base = total // ROWS
-    if base % 2 == 0:
-        base -= 1
-    counts = [base] * ROWS
-    spare = total - base * ROWS
-    row = 0
-    while spare >= 2 and row < ROWS - 1:
-        counts[row] += 2
-        spare -= 2
-        row += 1
-    counts[-1] += spare
-    if sum(counts) != total or min(counts) < 1:
+    full = (total - (ROWS - 2)) // 2
+    counts = [full] + [1] * (ROWS - 2) + [full]
+    if sum(counts) != total or full < 1 or full % 2 == 0:
         raise PlanError(f"cannot split {total} R1 units into {ROWS} rows")
     return counts
+
+
+def r2_columns():
+    """Columns of R2 in the short rows, spread evenly between R1's."""
+    inner = max(r1_row_counts()) + R2_COLUMNS
+    return [1 + round((k + 0.5) * inner / R2_COLUMNS - 0.5) for k in range(R2_COLUMNS)]
 
 
 def short_rows():
@@ -69,31 +67,33 @@ def short_rows():
     A slot is ('r1', chain index), ('r2', chain index) or ('dummy', None). R1's chain
     counts the diffusion section first."""
     counts = r1_row_counts()
-    inner = max(counts) + R2_COLUMNS
-    width = inner + 2
-    r2_columns = [1 + round((k + 0.5) * inner / R2_COLUMNS - 0.5) for k in range(R2_COLUMNS)]
+    columns = r2_columns()
+    width = max(counts) + R2_COLUMNS + 2
+    free = [column for column in range(1, width - 1) if column not in columns]
+    rows = [[("dummy", None)] * width for _ in range(ROWS)]
+    for row in rows:
+        for column in columns:
+            row[column] = ("r2", None)
 
-    rows = []
-    chain = 0
-    for row, count in enumerate(counts):
-        slots = [("dummy", None)] * width
-        for column in r2_columns:
-            slots[column] = ("r2", None)
+    # R1 crosses the bottom row, climbs diagonally back through the middle rows, one unit a
+    # row, and crosses the top row, so its centroid falls on the field's centre
+    places = [(0, column) for column in free]
+    middle = ROWS - 2
+    for row in range(1, ROWS - 1):
+        share = (middle - row) / (middle - 1) if middle > 1 else 0.5
+        places.append((row, free[round((len(free) - 1) * share)]))
+    places += [(ROWS - 1, column) for column in free]
+    centre = ((ROWS - 1) / 2, (width - 1) / 2)
+    mean = tuple(sum(place[axis] for place in places) / len(places) for axis in (0, 1))
+    if max(abs(mean[axis] - centre[axis]) for axis in (0, 1)) > 1e-9:
+        raise PlanError(f"R1's centroid {mean} is off the field's centre {centre}")
+    for chain, (row, column) in enumerate(places):
+        rows[row][column] = ("r1", DIFFUSION_UNITS + chain)
 
-        # Pad a short row with dummies at both ends, then fill it in serpentine order
-        pad = max(counts) - count
-        free = [column for column in range(1 + pad // 2, width - 1 - (pad - pad // 2))
-                if column not in r2_columns]
-        if row % 2:
-            free.reverse()
-        for column in free[:count]:
-            slots[column] = ("r1", DIFFUSION_UNITS + chain)
-            chain += 1
-        rows.append(slots)
-
-    # R2 climbs the first column and comes down the next, and so on
+    # R2 climbs its right-hand column first, comes down the next, and so on, so that it
+    # starts beside R1' and ends beside the PNPs
     index = 0
-    for position, column in enumerate(r2_columns):
+    for position, column in enumerate(reversed(columns)):
         order = range(ROWS) if position % 2 == 0 else range(ROWS - 1, -1, -1)
         for row in order:
             rows[row][column] = ("r2", index)
@@ -103,19 +103,19 @@ def short_rows():
 
 def diffusion_row():
     """Return the diffusion section as one row of its own units: a dummy, the section from va
-    upwards, a dummy."""
+    onwards, a dummy."""
     return [("dummy", None)] + [("r1", k) for k in range(DIFFUSION_UNITS)] + [("dummy", None)]
 
 
 def ladder_row():
-    """Return the ladder as one row of its own units, t0 at the right: a dummy, the
-    ladder from its top unit down to its first, a dummy."""
-    return [("dummy", None)] + [("ladder", k) for k in reversed(range(LADDER_UNITS))] + [("dummy", None)]
+    """Return the ladder's res_high_po units as one row, t0 at the left: a dummy, the ladder
+    from its first step to its top, a dummy."""
+    return [("dummy", None)] + [("ladder", k) for k in range(LADDER_UNITS)] + [("dummy", None)]
 
 
 def ladder_diffusion_row():
     """Return the ladder's n+ units as one row, in the order of ladder_row()."""
-    return [("dummy", None)] + [("ladder_diffusion", k) for k in reversed(range(LADDER_UNITS))] + [("dummy", None)]
+    return [("dummy", None)] + [("ladder_diffusion", k) for k in range(LADDER_UNITS)] + [("dummy", None)]
 
 
 def ladder_mid_net(index):
@@ -124,8 +124,9 @@ def ladder_mid_net(index):
 
 
 def long_row():
-    """Return R1' as one row: a dummy, the string in order, a dummy."""
-    return [("dummy", None)] + [("r1p", k) for k in range(R1_PRIME_UNITS)] + [("dummy", None)]
+    """Return R1' as one row, vb at the left next to R2: a dummy, the string from its last
+    unit back to vt2, a dummy."""
+    return [("dummy", None)] + [("r1p", k) for k in reversed(range(R1_PRIME_UNITS))] + [("dummy", None)]
 
 
 def pnp_grid():
