@@ -18,6 +18,7 @@ LAYERS = [
     ((64, 20), "nwell", "#d8d0a0"),
     ((65, 44), "tap", "#60a060"),
     ((65, 20), "diffusion", "#40c040"),
+    ((65, 13), "diffusion resistor body", "#106010"),
     ((66, 20), "poly", "#d05050"),
     ((66, 13), "poly resistor body", "#802020"),
     ((68, 20), "metal 1", "#4060e0"),
