@@ -20,9 +20,9 @@ VAIM_V = TARGET_V + AIM_OFFSET_V
 BASE_V = 0.769
 
 # Switch tree
-# The step measured at 27 C on the typical part (trim bench, tt, schematic: 3.048 mV).
+# The step measured at 27 C on the typical part (trim bench, tt, schematic: 3.181 mV).
 # A step 2% off places a part 15 codes from the centre 0.9 mV off at 27 C.
-STEP_V = 3.048e-3
+STEP_V = 3.181e-3
 NOMINAL_CODE = 16
 CODES = range(32)
 

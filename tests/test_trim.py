@@ -34,7 +34,7 @@ def reading_for(steps, aim=VAIM_V, step=STEP_V, base=BASE_V):
 
 def test_aim_constants():
     assert TARGET_V == 1.200
-    assert STEP_V == 3.048e-3
+    assert STEP_V == 3.181e-3
     assert BASE_V == 0.769
     assert NOMINAL_CODE == 16
     assert list(CODES) == list(range(32))
@@ -58,8 +58,8 @@ def test_aim_between_codes():
     [(1.2379, 5), (1.166, 28), (1.2030, 15), (1.1970, 17), (1.1986, 16), (1.2014, 16)],
 )
 def test_code_from_reading(reading, code):
-    # 1.2379 V reads 37.9 mV high with a PTAT part 8.8% above the typical: 11.4 part steps, code 5,
-    # where the typical step alone gives 12.4 and code 4
+    # 1.2379 V reads 37.9 mV high with a PTAT part 8.8% above the typical: 10.95 part steps, code 5,
+    # where the typical step alone gives 11.9 and code 4
     assert trim_code(reading) == code
 
 

@@ -325,13 +325,19 @@ def pnp_block(cell, pnp, x0, y0, bus_y, top_y):
 def tap_ring(cell, x0, y0, x1, y1):
     """Substrate tap ring on vssa, with contacts all round."""
     width = 0.6
-    sides = [(x0, y0, x1, y0 + width), (x0, y1 - width, x1, y1),
-             (x0, y0, x0 + width, y1), (x1 - width, y0, x1, y1)]
+    tap_strips(cell, [(x0, y0, x1, y0 + width), (x0, y1 - width, x1, y1),
+                      (x0, y0, x0 + width, y1), (x1 - width, y0, x1, y1)])
+
+
+def tap_strips(cell, sides, metal=True):
+    """Substrate tap strips with contacts along their length, joined on li and, where
+    `metal` is set, on metal 1."""
     for a, b, c, d in sides:
         rect(cell, TAP, a, b, c, d)
         rect(cell, PSDM, a - 0.125, b - 0.125, c + 0.125, d + 0.125)
         rect(cell, LI, a, b, c, d)
-        rect(cell, MET1, a, b, c, d)
+        if metal:
+            rect(cell, MET1, a, b, c, d)
         horizontal = (c - a) > (d - b)
         length = (c - a) if horizontal else (d - b)
         count = int((length - 2.0) / 0.5)
@@ -341,7 +347,8 @@ def tap_ring(cell, x0, y0, x1, y1):
             else:
                 px, py = a + 0.215, b + 1.0 + 0.5 * k
             rect(cell, LICON, px, py, px + 0.17, py + 0.17)
-            rect(cell, MCON, px, py, px + 0.17, py + 0.17)
+            if metal:
+                rect(cell, MCON, px, py, px + 0.17, py + 0.17)
 
 
 def ladder(cell, nplus, poly, x0, y_low, taps):
@@ -354,7 +361,8 @@ def ladder(cell, nplus, poly, x0, y_low, taps):
         raise plan.PlanError("the ladder's n+ and res_high_po rows do not pair up")
     nplus_field = Field(nplus_row, nplus, plan.LADDER_DIFFUSION_L, DIFFUSION_HEAD, LADDER_PITCH,
                         x0, y_low + 1.2)
-    poly_field = Field(poly_row, poly, plan.LADDER_L, HEAD, LADDER_PITCH, x0, nplus_field.top() + 1.5)
+    # The n+ units lie too far from the ring for latch-up, so a tap strip runs above them
+    poly_field = Field(poly_row, poly, plan.LADDER_L, HEAD, LADDER_PITCH, x0, nplus_field.top() + 3.0)
     nplus_field.place(cell, NSDM, plan.DIFFUSION_W / 2 + 0.3)
     poly_field.place(cell, RPM, plan.LADDER_W / 2 + 0.2)
     edge = poly_field.top() + 4.0
@@ -513,6 +521,9 @@ def layout():
     # Ring, dummies and ports
     ring = (0.0, bus_y - 2.0, poly_field.right() + plan.LADDER_W / 2 + 2.5, edge + 1.5)
     tap_ring(top, *ring)
+    strip_y = nplus_field.top() + 1.0
+    # The strip meets the ring on li, under the ladder's metal 1
+    tap_strips(top, [(ring[0], strip_y, ring[2], strip_y + 0.6)], metal=False)
     tie_dummies(top, section_field, [(0, ring[1], section_field.top()),
                                      (len(sections[0]) - 1, ring[1], section_field.top())])
     tie_dummies(top, short_field, [(0, ring[1], short_field.top()),

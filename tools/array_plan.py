@@ -7,17 +7,18 @@ UNIT_W = 1.41
 UNIT_L = 6.0
 # 7.4 kohm
 LONG_L = 31.0
-# n+ diffusion, 4.78 kohm at 27 C. It rises three times as fast as res_high_po, which gives K
+# n+ diffusion, 4.74 kohm at 27 C. It rises three times as fast as res_high_po, which gives K
 # its TC. Narrow units leak least for their resistance at 125 C.
 DIFFUSION = "sky130_fd_pr__res_generic_nd"
 DIFFUSION_W = 0.5
-DIFFUSION_L = 20.6
-# Each ladder step is an n+ unit of 255 ohm under a wide res_high_po unit of 129 ohm, 385 ohm
+DIFFUSION_L = 20.43
+# Each ladder step is an n+ unit of 269 ohm under a wide res_high_po unit of 132 ohm, 401 ohm
 # in all. Its TC, 1.06e-3, stays near that of R1 below the ladder, 1.14e-3, so a code moves
-# K's TC with K and leaves V0 in place. A step of res_high_po alone moved V0 by 0.9 mV a code.
-LADDER_DIFFUSION_L = 1.1
+# K's TC with K and leaves V0 in place. A step of res_high_po alone moved V0 by 0.74 mV a code.
+# The step, 0.26% of vref at tt, keeps the span over 7.5% at ss_cold, where K is lowest.
+LADDER_DIFFUSION_L = 1.16
 LADDER_W = 5.73
-LADDER_L = 1.0
+LADDER_L = 1.05
 
 # Counts
 # 20 units set I2 = dVBE / R2 near 2.5 uA, and I1 = 3 I2 near 7.5 uA. At a third of this
