@@ -6,9 +6,9 @@ The core runs two W3p40L3p40 PNP units at 1:8 with a mirror ratio n = 3, and bra
 
 | Part | Units | Resistance at 27 C, tt |
 |---|---|---|
-| n+ section, from va up | 7 of res_generic_nd w 0.5 l 20.6 | 33.5 kohm |
+| n+ section, from va up | 7 of res_generic_nd w 0.5 l 20.43 | 33.2 kohm |
 | res_high_po below the ladder | 9 of w 1.41 l 6 | 14.9 kohm |
-| ladder step, 31 of them | res_generic_nd w 0.5 l 1.1 under res_high_po w 5.73 l 1.0 | 385 ohm |
+| ladder step, 31 of them | res_generic_nd w 0.5 l 1.16 under res_high_po w 5.73 l 1.05 | 401 ohm |
 | R2 | 20 of w 1.41 l 6 | 33.2 kohm |
 
 At code 16 the n+ share of R1 below the tap is 68.8% at tt, and K rises by 649 ppm/C, of which R2's own TC takes 473 ppm/C back from the current. Each ladder step carries n+ in nearly the same share as R1 below it. A step of res_high_po alone changed the TC of K with every code and moved V0 by about 0.74 mV per code (doc/failures.md).

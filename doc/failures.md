@@ -115,7 +115,7 @@ The curvature-corrected core was first tried at the branch currents of the plan,
 
 ## Ladder of res_high_po moved V0 with the code
 
-The first whole circuit with the new core kept the ladder of res_high_po units of the old core (w 2.85 l 2.1). Each code then changed the share of n+ in R1, and so the TC of K, and V0 moved by about 0.74 mV at vtap for each code. At ss_cold the part trimmed to code 28 and its curve fell 6.4 mV from -40 to 125 C (tc_box 39 ppm/C, vref_dev_half_step_pct 0.535%, trim bench, schematic). A ladder of 35% n+ by resistance still read 0.752% there. Each ladder step is now an n+ unit of 255 ohm in series with a wide res_high_po unit of 129 ohm, whose TC is close to that of R1 below the ladder, and ss_cold reads 0.28%.
+The first whole circuit with the new core kept the ladder of res_high_po units of the old core (w 2.85 l 2.1). Each code then changed the share of n+ in R1, and so the TC of K, and V0 moved by about 0.74 mV at vtap for each code. At ss_cold the part trimmed to code 28 and its curve fell 6.4 mV from -40 to 125 C (tc_box 39 ppm/C, vref_dev_half_step_pct 0.535%, trim bench, schematic). A ladder of 35% n+ by resistance still read 0.752% there. Each ladder step is now an n+ unit in series with a wide res_high_po unit (255 and 129 ohm at first, 269 and 132 ohm once the span needed a larger step), whose TC is close to that of R1 below the ladder, and ss_cold reads 0.28%.
 
 ## Fixed step with an n+ ladder
 
@@ -124,3 +124,7 @@ With the n+ ladder steps the step follows the n+ sheet against R2 of res_high_po
 ## n+ and res_high_po corners are not tied
 
 The plan took the kit's resistor corners to move n+ by 10% and res_high_po by 14.5% together. In the kit's cards the n+ resistor's width also follows the transistor corner (dw = -sw_activecd), so at ss with the passives high a w 0.5 unit rises by only 1.2% while res_high_po rises by 12.8%, and at ff with the passives low it falls by 1.4% against 13.8%. K therefore moves by about 7% between the locked corners, and vref at code 16 reads 1.1703 V at ss_cold and 1.2421 V at ff_hot (trim bench, schematic), codes 27 and 3. The trim range still covers the locked corners, with three to four codes left for mismatch. A wider n+ unit would follow res_high_po more closely, but its junction area grows with the square of the width at equal resistance, and so does its leakage at 125 C.
+
+## Trim span short at ss_cold
+
+With the 385 ohm ladder step the span from code 0 to 31 read 7.32% at ss_cold against the 7.5% limit (trimsweep, schematic), because the step follows K and K is lowest there. The step is now 401 ohm (n+ l 1.16, res_high_po l 1.05) and the n+ section below the ladder 0.17 um shorter a unit, so code 16 stays at the aim. ss_cold reads 7.64% and the largest step, at ff_hot, 0.291% against 0.3%. The longer ladder rows then put the ladder's n+ units more than 15 um from the ring's taps (Magic's LU.2), and a tap strip on li now runs between the ladder's two rows.
