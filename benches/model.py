@@ -13,6 +13,7 @@ from isotrim import blocks, continuation, fixture, model, netlist, transistors, 
 
 ARRAY = "xi.xarray"
 BUFFER = "xi.xbuf"
+MIRROR = "xi.xmirror"
 PRINT_CHUNK = 40
 
 
@@ -25,17 +26,24 @@ def mismatch_on(header):
     return switches[0] == "1"
 
 
-def read_draws(macro, part, array, divider, pnp, nominal_units):
-    """Read the part's own PNP parameters and resistor values from a run of the whole macro."""
-    strings = {"r2": array.r2, "r1": array.r1, "top": divider.top, "bottom": divider.bottom}
-    for index, segment in enumerate(array.ladder):
-        strings[f"ladder{index}"] = segment
-    names = {}
-    for key, devices in strings.items():
-        path = BUFFER if key in ("top", "bottom") else ARRAY
-        names[key] = [device.resistor_name(path) for device in devices]
-    vectors = [f"@{name}[resistance]" for pair in (pair for values in names.values() for pair in values)
-               for name in pair]
+def read_draws(macro, part, array, divider, mirror, pnp, nominal_units):
+    """Read the part's own PNP parameters and resistor values from a run of the whole macro.
+
+    Returns the model's part and the mirror's degeneration error (model.mirror_resistors)."""
+    poly = {"r2": (ARRAY, array.r2), "r1": (ARRAY, array.r1_poly), "top": (BUFFER, divider.top),
+            "bottom": (BUFFER, divider.bottom)}
+    for index, segment in enumerate(array.ladder_poly):
+        poly[f"ladder{index}"] = (ARRAY, segment)
+    for unit, leg in mirror.legs.items():
+        poly[f"leg_{unit}"] = (MIRROR, leg)
+    diffusion = {"diffusion": array.diffusion}
+    for index, segment in enumerate(array.steps):
+        diffusion[f"step{index}"] = segment
+    names = {key: [device.resistor_name(path) for device in devices] for key, (path, devices) in poly.items()}
+    vectors = [f"@{name}[resistance]" for pairs in names.values() for pair in pairs for name in pair]
+    diffusion_names = {key: [f"@{device.diffusion_name(ARRAY)}[resistance]" for device in devices]
+                       for key, devices in diffusion.items()}
+    vectors += [name for values in diffusion_names.values() for name in values]
     prints = "\n".join(f"print {' '.join(vectors[start:start + PRINT_CHUNK])}"
                        for start in range(0, len(vectors), PRINT_CHUNK))
     terms = list(model.PNP_TERMS)
@@ -52,16 +60,29 @@ def read_draws(macro, part, array, divider, pnp, nominal_units):
             sys.exit(f"model: the run lists no PNP model for {path}")
         return models[path]
 
-    # Resistor units as (head, body) ratios to the nominal unit of their kind
+    # Poly units as (head, body) ratios to the nominal unit of their kind
     def ratios(key, kind):
         head, body = nominal_units[kind]
         return [(values[f"@{pair[1]}[resistance]"] / head, values[f"@{pair[0]}[resistance]"] / body)
                 for pair in names[key]]
 
-    return model.Part.read(pnp, unit(array.q1[0]), [unit(device) for device in array.q2],
-                           ratios("r2", "core"), ratios("r1", "core"),
-                           [ratios(f"ladder{index}", "ladder") for index in range(model.LADDER_UNITS)],
-                           ratios("top", "divider"), ratios("bottom", "divider"))
+    # Diffusion units as plain ratios
+    def plain(key, kind):
+        return [values[name] / nominal_units[kind] for name in diffusion_names[key]]
+
+    # Each mirror leg against the nominal leg
+    def leg(device):
+        head, body = nominal_units["degeneration"]
+        pairs = ratios(f"leg_{device.name}", "degeneration")
+        return sum(pair[0] * head + pair[1] * body for pair in pairs) / (len(pairs) * (head + body))
+
+    drawn = model.Part.read(pnp, unit(array.q1[0]), [unit(device) for device in array.q2],
+                            ratios("r2", "core"), ratios("r1", "core"), plain("diffusion", "diffusion"),
+                            [ratios(f"ladder{index}", "ladder") for index in range(model.LADDER_UNITS)],
+                            [plain(f"step{index}", "step") for index in range(model.LADDER_UNITS)],
+                            ratios("top", "divider"), ratios("bottom", "divider"))
+    resistors = float(model.mirror_resistors([leg(device) for device in mirror.mp1], leg(mirror.mp2)))
+    return drawn, resistors
 
 
 def levels(curve, r1p):
@@ -73,20 +94,20 @@ def levels(curve, r1p):
 def zero_loop(temps):
     count = np.size(temps)
     zeros = np.zeros(count)
-    return model.Loop(np.atleast_1d(temps), zeros, zeros, zeros, np.zeros((count, model.TAPS)))
+    return model.Loop(np.atleast_1d(temps), zeros, zeros, zeros, np.zeros((count, model.TAPS)), zeros, zeros)
 
 
-def loop_from_run(temps, run, gain, mirror_scale=None):
+def loop_from_run(temps, run, gain):
     """The loop terms that a loop block run gives, in the model's own terms."""
-    return model.Loop(temps, run["vos_ea"], run["mp1"] / run["mp2"] - 1.0, run["vref"] / gain - run["vtap"],
-                      run["leak"], mirror_scale)
+    return model.Loop(temps, run["vos_ea"], run["mirror_error"], run["vref"] / gain - run["vtap"], run["leak"],
+                      run["mirror_weight"], run["mirror_gm_id"])
 
 
-def solve_with_loop(env, folder, name, core, part, temps, code, vdd, r1p, offsets, gm_id_reading):
+def solve_with_loop(env, folder, name, core, part, temps, code, vdd, r1p, mirror, offsets=None):
     """Solve the core with ideal amplifiers, run the loop blocks at its levels, and solve again."""
-    first = core.curve(code, part, zero_loop(temps), offsets=None)
-    run = blocks.loop_tables(env, folder, name, temps, levels(first, r1p), code, vdd)
-    loop = loop_from_run(temps, run, first["gain"], run["mirror_gm_id"] / gm_id_reading)
+    first = core.curve(code, part, zero_loop(temps))
+    run = blocks.loop_tables(env, folder, name, temps, levels(first, r1p), code, vdd, mirror, core.ratio)
+    loop = loop_from_run(temps, run, first["gain"])
     return core.curve(code, part, loop, offsets=offsets), loop
 
 
@@ -98,8 +119,11 @@ def main():
     try:
         array = netlist.Array(*netlist.read(env["SIGNOFF_NETLIST"], "isotrim_array"))
         divider = netlist.Divider(*netlist.read(env["SIGNOFF_NETLIST"], "isotrim_buf"))
+        mirror = netlist.Mirror(*netlist.read(env["SIGNOFF_NETLIST"], "isotrim_mirror"))
     except netlist.NetlistError as error:
         sys.exit(f"model: {error}")
+    if mirror.ratio != fixture.MIRROR_RATIO:
+        sys.exit(f"model: isotrim_mirror holds {mirror.ratio} MP1 units, the fixture probes {fixture.MIRROR_RATIO}")
 
     # Transistors, trimmed as production does
     macro = continuation.Macro(folder, fixture.deck("Isotrim model bench", env), transistors.PROBES)
@@ -109,11 +133,11 @@ def main():
         # Blocks alone at the corner
         print("model: PNP units, resistor units", flush=True)
         pnp = blocks.pnp_tables(env, folder, array)
-        units, nominal_units = blocks.unit_tables(env, folder, array, divider)
-        part = read_draws(macro, part_run, array, divider, pnp, nominal_units)
+        units, nominal_units = blocks.unit_tables(env, folder, array, divider, mirror)
+        part, resistors = read_draws(macro, part_run, array, divider, mirror, pnp, nominal_units)
+        core = model.Core(pnp, units, mirror.ratio)
     except (continuation.SolveError, blocks.BlockError, model.ModelError) as error:
         sys.exit(f"model: {error}")
-    core = model.Core(pnp, units["core"], units["ladder"], units["divider"])
     temps = blocks.temperatures(blocks.LOOP_TEMPS)
     # The transistors' sweep holds 27 C besides the 5 C grid of the block tables
     common = np.isin(part_run.temps, temps)
@@ -127,26 +151,29 @@ def main():
         # The reading at code 16, 27 C and 3.3 V, for the model's own code
         print("model: loop blocks at the reading", flush=True)
         r1p_reading = r1p_all[pnp.index(transistors.READING_TEMP)]
-        offsets = {}
-        reading, loop16, run16 = solve_reading(env, folder, core, part, transistors.READING_TEMP, r1p_reading)
+        reading, loop16 = solve_with_loop(env, folder, "loop16", core, part, [transistors.READING_TEMP],
+                                          trim.NOMINAL_CODE, transistors.READING_VDD, r1p_reading, mirror)
 
-        # A sample's own offsets, from its own reading: its draw less the nominal blocks'
+        # A sample's own offsets, from its own reading: its draw less the nominal blocks'.
+        # The mirror's share that its degeneration resistors do not explain is taken as
+        # a threshold mismatch.
         transistor = part_run.reading
+        mirror_error = float(transistor["mp1"][0] / (mirror.ratio * transistor["mp2"][0]) - 1.0)
         insitu = {
             "vos_ea": float(transistor["va"][0] - transistor["vb"][0] - loop16.vos_ea[0]),
-            "mirror_error": float(transistor["mp1"][0] / transistor["mp2"][0] - 1.0 - loop16.mirror_error[0]),
             "vos_buf": float(transistor["vref"][0] / reading["gain"][0] - transistor["vtap"][0] - loop16.vos_buf[0]),
+            "mirror_resistors": resistors,
+            "mirror_vth": float((mirror_error - loop16.mirror_error[0] + loop16.mirror_weight[0] * resistors)
+                                / loop16.mirror_gm_id[0]),
         }
-        if sample:
-            offsets = insitu
-            reading, loop16, run16 = solve_reading(env, folder, core, part, transistors.READING_TEMP,
-                                                   r1p_reading, offsets)
+        offsets = insitu if sample else {}
+        reading = core.curve(trim.NOMINAL_CODE, part, loop16, offsets=offsets)
         model_code = trim.trim_code(float(reading["vref"][0]))
 
         # The trimmed curve at the transistors' code and the corner supply
         print(f"model: loop blocks over temperature at code {part_run.code}", flush=True)
-        curve, loop = solve_with_loop(env, folder, "loop", core, part, temps, part_run.code, vdd, r1p,
-                                           offsets, run16["mirror_gm_id"][0])
+        curve, loop = solve_with_loop(env, folder, "loop", core, part, temps, part_run.code, vdd, r1p, mirror,
+                                      offsets)
     except (blocks.BlockError, model.ModelError, trim.TrimError) as error:
         sys.exit(f"model: {error}")
 
@@ -155,7 +182,7 @@ def main():
     cold = int(np.argmin(temps))
 
     # Tables and curves for the long records and the documents
-    model.save(folder / "model_tables.npz", pnp, units, loop, loop16)
+    model.save(folder / "model_tables.npz", model.Tables(pnp, units, loop, loop16, core.ratio))
     np.savetxt(folder / "model.csv", np.column_stack([temps, transistor_vref, curve["vref"]]), delimiter=",",
                header="temp_c,transistors_v,model_v", comments="", fmt="%.7f")
 
@@ -169,31 +196,30 @@ def main():
     print(f"vref16_transistors_v = {part_run.vref16:.6f}")
     # Parameters at the reading: code 16, 27 C, 3.3 V
     point = {key: float(np.ravel(value)[0]) for key, value in reading.items() if np.size(value) == 1}
+    print(f"mirror_ratio = {core.ratio}")
     print(f"i2_27c_ua = {point['i2'] * 1e6:.5f}")
     print(f"dvbe_27c_mv = {(point['va'] - point['vbe2']) * 1e3:.4f}")
     print(f"vbe1_27c_v = {point['va']:.6f}")
     print(f"r2_27c_kohm = {point['r2'] / 1e3:.5f}")
+    print(f"diffusion_27c_kohm = {point['diffusion'] / 1e3:.5f}")
     print(f"rtap16_27c_kohm = {point['rtap'] / 1e3:.5f}")
     print(f"ladder_27c_kohm = {point['ladder'] / 1e3:.5f}")
     print(f"gain = {point['gain']:.6f}")
     print(f"vos_ea_27c_mv = {(loop16.vos_ea[0] + offsets.get('vos_ea', 0.0)) * 1e3:.5f}")
-    print(f"mirror_error_27c_pct = {(loop16.mirror_error[0] + offsets.get('mirror_error', 0.0)) * 100:.5f}")
+    print(f"mirror_error_27c_pct = {loop16.mirror(0, offsets) * 100:.5f}")
+    print(f"mirror_weight_27c = {loop16.mirror_weight[0]:.5f}")
+    print(f"mirror_gm_id_27c = {loop16.mirror_gm_id[0]:.5f}")
     print(f"vos_buf_27c_mv = {(loop16.vos_buf[0] + offsets.get('vos_buf', 0.0)) * 1e3:.5f}")
-    print(f"leak_125c_na = {loop.leak_a[hot].sum() * 1e9:.5f}")
+    print(f"leak_125c_na = {curve['leak'][hot] * 1e9:.5f}")
+    print(f"selector_leak_125c_na = {loop.leak_a[hot].sum() * 1e9:.5f}")
     print(f"vos_ea_span_mv = {(loop.vos_ea[hot] - loop.vos_ea[cold]) * 1e3:.5f}")
+    print(f"mirror_error_span_pct = {(loop.mirror_error[hot] - loop.mirror_error[cold]) * 100:.5f}")
     print(f"insitu_vos_ea_mv = {insitu['vos_ea'] * 1e3:.5f}")
-    print(f"insitu_mirror_error_pct = {insitu['mirror_error'] * 100:.5f}")
+    print(f"insitu_mirror_error_pct = {(mirror_error - loop16.mirror_error[0]) * 100:.5f}")
+    print(f"insitu_mirror_resistors_pct = {insitu['mirror_resistors'] * 100:.5f}")
+    print(f"insitu_mirror_vth_mv = {insitu['mirror_vth'] * 1e3:.5f}")
     print(f"insitu_vos_buf_mv = {insitu['vos_buf'] * 1e3:.5f}")
     print(f"max_error_mv = {error_mv:.4f}")
-
-
-def solve_reading(env, folder, core, part, temp, r1p, offsets=None):
-    """The model at the production reading: code 16, 27 C, 3.3 V."""
-    first = core.curve(trim.NOMINAL_CODE, part, zero_loop([temp]))
-    run = blocks.loop_tables(env, folder, "loop16", [temp], levels(first, r1p), trim.NOMINAL_CODE,
-                             transistors.READING_VDD)
-    loop = loop_from_run([temp], run, first["gain"])
-    return core.curve(trim.NOMINAL_CODE, part, loop, offsets=offsets), loop, run
 
 
 if __name__ == "__main__":

@@ -11,12 +11,14 @@ from isotrim import continuation, fixture, model, netlist
 TEMPS = (-40, 125, 1)
 LOOP_TEMPS = (-40, 125, 5)
 # emitter current grid of the PNP tables, wide enough for a Q2 unit's eighth share
-CURRENTS = (0.05e-6, 8e-6, 0.05e-6)
+CURRENTS = (0.05e-6, 16e-6, 0.05e-6)
 # relative step of the parameter changes that give VBE's sensitivities
 NUDGE = 0.01
-PNP_MODEL = "sky130_fd_pr__pnp_05v5_w0p68l0p68_model"
+# the kit's W3p40L3p40 unit runs on this card, whatever its subcircuit's name
+PNP_MODEL = "sky130_fd_pr__pnp_05v5_w0p68l0p68par5x_model"
 UNIT_CURRENT = 1e-6
-MP1_GM = "@m.xmirror.xmp1.msky130_fd_pr__pfet_g5v0d10v5[gm]"
+# levels of the diffusion leakage table, low, high and step in V
+LEAK_LEVELS = (0.0, 1.6, 0.05)
 # v(va) - v(vb) that the amplifier may need before its levels are not worth reading
 VOS_LIMIT = 0.05
 
@@ -178,33 +180,65 @@ def pnp_tables(env, folder, array, span=TEMPS):
     return model.Pnp(temps, grid, grid_table("pnp_q1.dat"), grid_table("pnp_q2.dat"), sensitivity, nominal)
 
 
-def _unit_kinds(array, divider):
-    return {"core": array.r2[0], "ladder": array.ladder[0][0], "r1p": array.r1p[0], "divider": divider.top[0]}
+def unit_kinds(array, divider, mirror):
+    """One device of each resistor kind, by the model's names."""
+    return dict(array.units, divider=divider.unit, degeneration=mirror.unit)
 
 
-def unit_tables(env, folder, array, divider, span=TEMPS):
-    """Simulate one unit of each kind alone over temperature; return {kind: model.Unit}
-    and the nominal body and head resistance of each kind as ngspice prints them."""
+def unit_tables(env, folder, array, divider, mirror, span=TEMPS):
+    """Simulate one unit of each kind alone over temperature.
+
+    Returns {kind: model.Unit or model.Diffusion} and the nominal resistance of each
+    kind as ngspice prints it: (head, body) for poly, the resistor alone for diffusion."""
     folder = pathlib.Path(folder)
     temps = temperatures(span)
-    kinds = _unit_kinds(array, divider)
-    lines, vectors, names = [], [], []
+    kinds = unit_kinds(array, divider, mirror)
+    lines, vectors, names, leaks = [], [], [], []
     for kind, device in kinds.items():
-        inner = f"x{kind}" if device.model == netlist.RESISTOR else f"x{kind}.x0"
-        lines.append(f"x{kind} {kind}_a 0 0 {device.call()}\ni{kind} 0 {kind}_a dc {UNIT_CURRENT}")
-        vectors += [f"v({kind}_a)", f"v({inner}.rb)"]
-        names += [f"@r.{inner}.rbody[resistance]", f"@r.{inner}.rhead[resistance]"]
-    circuit = f"* Isotrim resistor units alone\n{nominal_header(env)}" + "\n".join(lines) + "\n"
-    commands = (f"op\nprint {' '.join(names)}\n"
-                f"dc temp {span[0]} {span[1]} {span[2]}\nwrdata units.dat {' '.join(vectors)}")
-    log = run(folder, "units", circuit + control(commands))
+        if netlist.is_diffusion(device):
+            # The far end goes to ground through an ammeter, so the near end's junction
+            # leakage stays out of the resistance
+            lines.append(f"x{kind} {kind}_a {kind}_b 0 {device.call()}\ni{kind} 0 {kind}_a dc {UNIT_CURRENT}\n"
+                         f"vm{kind} {kind}_b 0 0\nvml{kind} leak {kind}_l 0\nxl{kind} {kind}_l {kind}_l 0 {device.call()}")
+            vectors += [f"v({kind}_a)", f"i(vm{kind})"]
+            names.append(f"@r.x{kind}.r0[resistance]")
+            leaks.append(f"i(vml{kind})")
+        else:
+            inner = f"x{kind}" if device.model == netlist.RESISTOR else f"x{kind}.x0"
+            lines.append(f"x{kind} {kind}_a 0 0 {device.call()}\ni{kind} 0 {kind}_a dc {UNIT_CURRENT}")
+            vectors += [f"v({kind}_a)", f"v({inner}.rb)"]
+            names += [f"@r.{inner}.rbody[resistance]", f"@r.{inner}.rhead[resistance]"]
+    circuit = (f"* Isotrim resistor units alone\n{nominal_header(env)}" + "\n".join(lines)
+               + "\nvleak leak 0 dc 0\n")
+    low, high, step = LEAK_LEVELS
+    commands = [f"op\nprint {' '.join(names)}", f"dc temp {span[0]} {span[1]} {span[2]}",
+                f"wrdata units.dat {' '.join(vectors)}"]
+    if leaks:
+        commands += [f"dc vleak {low:g} {high:g} {step:g} temp {span[0]} {span[1]} {span[2]}",
+                     f"wrdata leaks.dat {' '.join(leaks)}"]
+    log = run(folder, "units", circuit + control("\n".join(commands)))
     values = printed(log, names)
     data = table(folder / "units.dat", temps.size, 1 + len(vectors))
+    levels = np.linspace(low, high, int(round((high - low) / step)) + 1)
+    if leaks:
+        leak_data = table(folder / "leaks.dat", temps.size * levels.size, 1 + len(leaks))
+        if not np.allclose(leak_data[: levels.size, 0], levels, atol=1e-9):
+            raise BlockError("leaks.dat: the level column is not the expected grid")
     result, nominal = {}, {}
-    for index, kind in enumerate(kinds):
-        top, middle = data[:, 1 + 2 * index], data[:, 2 + 2 * index]
-        result[kind] = model.Unit((top - middle) / UNIT_CURRENT, middle / UNIT_CURRENT)
-        nominal[kind] = (values[names[2 * index + 1]], values[names[2 * index]])
+    column, name, leak = 1, 0, 0
+    for kind, device in kinds.items():
+        first, second = data[:, column], data[:, column + 1]
+        column += 2
+        if netlist.is_diffusion(device):
+            currents = leak_data[:, 1 + leak].reshape(temps.size, levels.size)
+            leak += 1
+            result[kind] = model.Diffusion(first / second, levels, currents)
+            nominal[kind] = values[names[name]]
+            name += 1
+        else:
+            result[kind] = model.Unit((first - second) / UNIT_CURRENT, second / UNIT_CURRENT)
+            nominal[kind] = (values[names[name + 1]], values[names[name]])
+            name += 2
     return result, nominal
 
 
@@ -249,12 +283,13 @@ rload vref 0 1meg
 """
 
 
-def loop_tables(env, folder, name, temps, levels, code, vdd):
+def loop_tables(env, folder, name, temps, levels, code, vdd, mirror, ratio):
     """Run the mirror, bias, amplifiers and selector at the model's levels, each
     temperature a point of one dc sweep (or one operating point at a single temperature).
 
-    levels holds i1, vb, vt1, vt2 and taps (32 levels, t0 to t31 = vt1) against temps.
-    Returns model.Loop and the mirror gate level."""
+    levels holds i1, vb, vt1, vt2 and taps (32 levels, t0 to t31 = vt1) against temps,
+    mirror is the netlist's mirror and ratio the mirror ratio n. Returns the loop terms
+    as arrays over temperature."""
     folder = pathlib.Path(folder)
     temps = np.atleast_1d(np.asarray(temps, dtype=float))
     taps = np.asarray(levels["taps"], dtype=float).reshape(temps.size, model.TAPS)
@@ -265,8 +300,12 @@ def loop_tables(env, folder, name, temps, levels, code, vdd):
                        vt1=_level(temps, levels["vt1"]), vt2=_level(temps, levels["vt2"]),
                        i1=_level(temps, levels["i1"]), vb=_level(temps, levels["vb"]),
                        taps="\n".join(tap_lines), tap_nodes=" ".join(f"t{index}" for index in range(model.TAPS)))
-    vectors = ["v(vg)", "i(vmt1)", "i(vmt2)", "v(inn)", "v(inp)", "v(vref)", "v(vtap)", MP1_GM]
+    units = mirror.mp1 + [mirror.mp2]
+    devices = [f"@m.xmirror.{unit.name}.{fixture.PMOS}" for unit in units]
+    vectors = ["v(vg)", "i(vmt1)", "i(vmt2)", "v(inn)", "v(inp)", "v(vref)", "v(vtap)"]
     vectors += [f"i(vmtap{index})" for index in range(model.TAPS)]
+    vectors += [f"{device}[{field}]" for field in ("id", "gm", "gmbs") for device in devices]
+    vectors += [f"v(xmirror.{unit.nodes[2]})" for unit in units]
     if temps.size == 1:
         analysis = f"option temp={temps[0]:g}\nop"
     else:
@@ -276,8 +315,11 @@ def loop_tables(env, folder, name, temps, levels, code, vdd):
         analysis = f"dc temp {temps[0]:g} {temps[-1]:g} {step[0]:g}"
     run(folder, name, text + control(f"save {' '.join(vectors)}\n{analysis}\nwrdata {name}.dat {' '.join(vectors)}"))
     data = table(folder / f"{name}.dat", temps.size, 1 + len(vectors))[:, 1:]
-    vg, mp1, mp2, inn, inp, vref, vtap, gm = data[:, :8].T
-    leak = -data[:, 8:]
+    vg, mp1, mp2, inn, inp, vref, vtap = data[:, :7].T
+    leak = -data[:, 7:7 + model.TAPS]
+    count = len(units)
+    drain, gm, gmbs, source = (np.abs(data[:, 7 + model.TAPS + count * group:7 + model.TAPS + count * (group + 1)])
+                               for group in range(4))
 
     # The servo must have reached the model's current, and the amplifier a sane offset
     if not np.allclose(mp1, levels["i1"], rtol=1e-4):
@@ -285,5 +327,14 @@ def loop_tables(env, folder, name, temps, levels, code, vdd):
     vos_ea = inn - inp
     if np.any(np.abs(vos_ea) > VOS_LIMIT):
         raise BlockError(f"{name}: the amplifier needs {np.abs(vos_ea).max():.3g} V at its inputs")
+
+    # Each unit's degeneration from its own drop, and how it weighs resistor and threshold errors
+    degeneration = (vdd - source) / drain
+    if np.any(degeneration <= 0) or np.any(gm <= 0):
+        raise BlockError(f"{name}: a mirror unit is off or its degeneration drop is not positive")
+    loop_gain = (gm + gmbs) * degeneration
+    weight = np.mean(loop_gain / (1.0 + loop_gain), axis=1)
+    gm_id = np.mean(gm / (1.0 + loop_gain) / drain, axis=1)
     return {"vg": vg, "mp1": mp1, "mp2": mp2, "vos_ea": vos_ea, "vref": vref, "vtap": vtap, "leak": leak,
-            "mirror_gm_id": gm / mp1}
+            "mirror_error": mp1 / (ratio * mp2) - 1.0, "mirror_weight": weight, "mirror_gm_id": gm_id,
+            "degeneration": np.mean(degeneration, axis=1)}

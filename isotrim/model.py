@@ -1,5 +1,5 @@
 """Isotrim error model."""
-import math
+import collections
 
 import numpy as np
 
@@ -15,9 +15,20 @@ TAPS = LADDER_UNITS + 1
 # since ln IS(T) is linear in XTI
 PNP_TERMS = ("is", "xti", "bf", "ise")
 LOG_TERMS = ("is", "bf", "ise")
-# bisection of the branch current
+# resistor kinds of the core: R2 and R1's poly units, R1's diffusion units, the ladder
+# step's poly and diffusion units, the buffer divider
+KINDS = ("core", "diffusion", "ladder", "step", "divider")
+# a part's own draws besides its units: amplifier offsets in V, the mirror's threshold
+# mismatch in V and its degeneration's resistor error as a fraction
+OFFSETS = ("vos_ea", "vos_buf", "mirror_vth", "mirror_resistors")
+# branch current search
 CURRENT_RANGE_A = (0.05e-6, 20e-6)
-BISECTIONS = 60
+ITERATIONS = 40
+CURRENT_TOLERANCE = 1e-12
+# The diffusion junctions leak a few nanoamperes at 125 C. The first pass solves without
+# them and the second takes them at the first pass's node levels, which is exact to well
+# under a microvolt because the leakage hardly moves with the level.
+LEAK_PASSES = 2
 
 
 class ModelError(ValueError):
@@ -31,7 +42,7 @@ def _array(values, label, shape=None):
         raise ModelError(f"{label} is not numeric") from None
     if shape is not None and array.shape != shape:
         raise ModelError(f"{label} has shape {array.shape}, expected {shape}")
-    if array.size == 0:
+    if array.size == 0 and shape is None:
         raise ModelError(f"{label} is empty")
     bad = np.flatnonzero(~np.isfinite(array))
     if bad.size:
@@ -131,26 +142,58 @@ class Unit:
         return sums[..., 0] * self.head[index] + sums[..., 1] * self.body[index]
 
 
+class Diffusion:
+    """An n+ diffusion unit: its resistance against temperature (ohm), and leak[t, v], the
+    current (A) that its two junctions draw to the body with both ends at volts[v]."""
+
+    def __init__(self, body, volts, leak):
+        self.body = _array(body, "diffusion unit resistance")
+        self.volts = _array(volts, "diffusion leakage levels")
+        self.leak = _array(leak, "diffusion leakage", (self.body.size, self.volts.size))
+        if np.any(self.body <= 0):
+            raise ModelError("diffusion unit resistance must be positive")
+        if self.volts.ndim != 1 or self.volts.size < 2 or np.any(np.diff(self.volts) <= 0):
+            raise ModelError("diffusion leakage levels must rise")
+
+    def string(self, sums, index):
+        """Resistance of strings of units from the sums of their ratios to nominal."""
+        return np.asarray(sums) * self.body[index]
+
+    def leakage(self, index, volts):
+        volts = np.asarray(volts, dtype=float)
+        if np.any(volts < self.volts[0]) or np.any(volts > self.volts[-1]):
+            raise ModelError(f"diffusion level {np.min(volts):.3g} to {np.max(volts):.3g} V lies outside the"
+                             f" leakage table, {self.volts[0]:g} to {self.volts[-1]:g} V")
+        return np.interp(volts, self.volts, self.leak[index])
+
+
 class Loop:
     """The amplifiers, the mirror and the selector at the core's operating point, against temperature.
 
     vos_ea is v(va) - v(vb) that the error amplifier needs to hold the mirror gate,
-    mirror_error is I(MP1) / I(MP2) - 1, vos_buf is vref / G - vtap, and leak_a[t, k] is
+    mirror_error is I(MP1) / (n I(MP2)) - 1, vos_buf is vref / G - vtap, and leak_a[t, k] is
     the current that the selector draws from tap k (tap 31 is vt1): the drain junctions
-    and the off switches, which only count near 125 C."""
+    and the off switches, which only count near 125 C.
 
-    def __init__(self, temps_c, vos_ea, mirror_error, vos_buf, leak_a, mirror_scale=None):
+    A mirror unit's current moves by mirror_weight times its degeneration's resistor error
+    (with the opposite sign) and by mirror_gm_id times its threshold mismatch, both of which
+    follow the degeneration: mirror_weight is gR / (1 + gR) and mirror_gm_id is
+    gm / (1 + gR) / ID, with g = gm + gmbs because the sources sit below the bulk."""
+
+    def __init__(self, temps_c, vos_ea, mirror_error, vos_buf, leak_a, mirror_weight, mirror_gm_id):
         self.temps_c = _array(temps_c, "loop temperatures")
         count = self.temps_c.size
         self.vos_ea = _array(vos_ea, "ea offset", (count,))
         self.mirror_error = _array(mirror_error, "mirror error", (count,))
         self.vos_buf = _array(vos_buf, "buffer offset", (count,))
         self.leak_a = _array(leak_a, "selector leakage", (count, TAPS))
-        # A threshold mismatch between MP1 and MP2 gives a ratio error of gm/ID times the
-        # mismatch, and gm/ID near weak inversion goes as 1/T, so a part's own mirror
-        # error drawn at 27 C is scaled by the mirror's gm/ID against its 27 C value
-        scale = np.ones(count) if mirror_scale is None else mirror_scale
-        self.mirror_scale = _array(scale, "mirror gm/ID scale", (count,))
+        self.mirror_weight = _array(mirror_weight, "mirror resistor weight", (count,))
+        self.mirror_gm_id = _array(mirror_gm_id, "mirror gm/ID", (count,))
+
+    def mirror(self, row, offsets):
+        """The mirror's ratio error at one row with a part's own draws."""
+        return (self.mirror_error[row] - self.mirror_weight[row] * offsets.get("mirror_resistors", 0.0)
+                + self.mirror_gm_id[row] * offsets.get("mirror_vth", 0.0))
 
 
 def ratio_sums(ratios, label):
@@ -161,126 +204,205 @@ def ratio_sums(ratios, label):
     return ratios.sum(axis=-2)
 
 
+def mirror_resistors(mp1_legs, mp2_leg):
+    """The degeneration's share of the ratio error before weighting: the mean resistor error
+    of MP1's legs less MP2's, each leg given as its resistance over the nominal leg's."""
+    mp1 = _array(mp1_legs, "MP1 leg ratios")
+    mp2 = _array(mp2_leg, "MP2 leg ratio")
+    if np.any(mp1 <= 0) or np.any(mp2 <= 0):
+        raise ModelError("leg ratios must be positive")
+    return np.mean(mp1 - 1.0, axis=-1) - (mp2 - 1.0)
+
+
 class Part:
-    """The draws of one part or of many (arrays over parts): PNP terms and resistor ratio sums.
+    """The draws of one part or of many (arrays over parts).
 
-    q1 maps each PNP term to its draw, q2 holds eight such maps, and r2, r1, top and bottom
-    hold the sums of their units' (head, body) ratios to nominal, ladder one such sum a segment."""
+    q1 maps each PNP term to its draw and q2 holds eight such maps. r2, r1 (R1's poly
+    units), top and bottom hold the sums of their units' (head, body) ratios to nominal,
+    ladder one such sum a step. diffusion holds the ratio of each of R1's diffusion units,
+    va first, and steps the sum of each ladder step's diffusion ratios."""
 
-    def __init__(self, q1, q2, r2, r1, ladder, top, bottom):
+    def __init__(self, q1, q2, r2, r1, diffusion, ladder, steps, top, bottom):
         self.q1 = q1
         self.q2 = list(q2)
         self.r2 = _array(r2, "R2 ratio sums")
         self.r1 = _array(r1, "R1 ratio sums")
+        self.diffusion = _array(diffusion, "diffusion ratios")
         self.ladder = _array(ladder, "ladder ratio sums")
+        self.steps = _array(steps, "ladder diffusion ratio sums")
         self.top = _array(top, "divider top ratio sums")
         self.bottom = _array(bottom, "divider bottom ratio sums")
         if self.ladder.shape[-2:] != (LADDER_UNITS, 2):
             raise ModelError(f"ladder sums have shape {self.ladder.shape}, expected (..., {LADDER_UNITS}, 2)")
+        if self.steps.shape[-1:] != (LADDER_UNITS,):
+            raise ModelError(f"ladder diffusion sums have shape {self.steps.shape}, expected (..., {LADDER_UNITS})")
         if len(self.q2) != Q2_UNITS:
             raise ModelError(f"Q2 has {len(self.q2)} units, not {Q2_UNITS}")
 
     @classmethod
-    def read(cls, pnp, q1, q2, r2, r1, ladder, top, bottom):
+    def read(cls, pnp, q1, q2, r2, r1, diffusion, ladder, steps, top, bottom):
         """Build one part from the parameters that its own run prints: PNP parameters as
-        values and resistor strings as lists of (head, body) ratios to nominal."""
+        values, poly strings as lists of (head, body) ratios to nominal and diffusion
+        strings as lists of ratios."""
+        if len(ladder) != LADDER_UNITS or len(steps) != LADDER_UNITS:
+            raise ModelError(f"the ladder holds {len(ladder)} and {len(steps)} steps, not {LADDER_UNITS}")
         return cls(pnp.draws(q1), [pnp.draws(unit) for unit in q2], ratio_sums(r2, "R2 ratios"),
-                   ratio_sums(r1, "R1 ratios"),
-                   [ratio_sums(segment, f"ladder segment {index} ratios") for index, segment in enumerate(ladder)],
+                   ratio_sums(r1, "R1 ratios"), _array(diffusion, "diffusion ratios", (len(diffusion),)),
+                   [ratio_sums(segment, f"ladder step {index} ratios") for index, segment in enumerate(ladder)],
+                   [float(np.sum(_array(segment, f"ladder step {index} diffusion ratios")))
+                    for index, segment in enumerate(steps)],
                    ratio_sums(top, "divider top ratios"), ratio_sums(bottom, "divider bottom ratios"))
+
+
+def unit_counts(array, divider):
+    """Unit counts of every string, as nominal_part takes them, from the netlists."""
+    return {"r2": len(array.r2), "r1": len(array.r1_poly), "diffusion": len(array.diffusion),
+            "ladder": len(array.ladder_poly[0]), "step": len(array.steps[0]), "top": len(divider.top),
+            "bottom": len(divider.bottom)}
+
+
+def nominal_part(pnp, counts):
+    """Return a part with every unit at nominal, for a corner without mismatch."""
+    missing = [key for key in ("r2", "r1", "diffusion", "ladder", "step", "top", "bottom") if key not in counts]
+    if missing:
+        raise ModelError(f"unit counts lack {missing}")
+    unit = dict(pnp.nominal)
+    pairs = lambda count: np.ones((count, 2))  # noqa: E731
+    return Part.read(pnp, unit, [unit] * Q2_UNITS, pairs(counts["r2"]), pairs(counts["r1"]),
+                     np.ones(counts["diffusion"]), [pairs(counts["ladder"]) for _ in range(LADDER_UNITS)],
+                     [np.ones(counts["step"]) for _ in range(LADDER_UNITS)], pairs(counts["top"]),
+                     pairs(counts["bottom"]))
 
 
 class Core:
     """The core's equations at one corner.
 
-        I2   = (VBE1(I1, T) - VBE2(I2, T) - Vos_ea(T)) / R2(T),    I1 = (1 + e_m) I2
-        vtap = VBE1(I1, T) + I1 Rtap(n, T)
+        I2   = (VBE1(I1, T) - VBE2(I2, T) - Vos_ea(T)) / R2(T),    I1 = n (1 + e_m(T)) I2
+        vtap = VBE1(I1, T) + I1 Rtap(code, T),    Rtap = R_poly(code, T) + R_diffusion(code, T)
         vref = G (vtap + Vos_buf(T))
 
-    with the selector's leakage taken out of the ladder on its way down to Q1. Every
-    quantity may be an array over parts."""
+    with the selector's and the diffusion junctions' leakage taken out of R1 on its way
+    down to Q1. Every quantity may be an array over parts."""
 
-    def __init__(self, pnp, core_unit, ladder_unit, divider_unit):
+    def __init__(self, pnp, units, ratio):
+        missing = [kind for kind in KINDS if kind not in units]
+        if missing:
+            raise ModelError(f"no unit tables for {missing}")
+        if not (isinstance(ratio, (int, np.integer)) and ratio >= 1):
+            raise ModelError(f"mirror ratio {ratio!r} is not a whole number of units")
         self.pnp = pnp
-        self.core_unit = core_unit
-        self.ladder_unit = ladder_unit
-        self.divider_unit = divider_unit
+        self.units = units
+        self.ratio = int(ratio)
         count = pnp.temps_c.size
-        for unit in (core_unit, ladder_unit, divider_unit):
-            if unit.head.shape != (count,):
-                raise ModelError("unit tables and PNP tables hold different temperatures")
+        for kind in KINDS:
+            if units[kind].body.shape != (count,):
+                raise ModelError(f"the {kind} unit tables and the PNP tables hold different temperatures")
+        for kind in ("diffusion", "step"):
+            if not isinstance(units[kind], Diffusion):
+                raise ModelError(f"the {kind} unit is not a diffusion unit")
+
+    def _branch(self, index, part, share, vos_ea, r2, leak):
+        """I2 by chord iteration on VBE1 - VBE2 - Vos_ea - I2 R2 = 0, which falls as I2 rises."""
+        def left(current2):
+            return (self.pnp.vbe_q1(index, share * current2 - leak, part.q1)
+                    - self.pnp.vbe_q2(index, current2, part.q2) - vos_ea - current2 * r2)
+
+        # Bracket: Q1's and each Q2 unit's current must stay inside the tables
+        shape = np.broadcast(r2, share, vos_ea, leak).shape
+        currents = self.pnp.currents_a
+        low = np.maximum(max(currents[0] * Q2_UNITS, CURRENT_RANGE_A[0]), (currents[0] + leak) / share) * 1.001
+        high = np.minimum(CURRENT_RANGE_A[1], currents[-1] * 0.999 / np.maximum(share, 1.0))
+        low, high = np.broadcast_to(low, shape), np.broadcast_to(high, shape)
+        if not np.all(low < high):
+            raise ModelError(f"the PNP tables leave no room for the branch current at {self.pnp.temps_c[index]} C")
+        for edge, sign, label in ((low, 1, "lowest"), (high, -1, "highest")):
+            wrong = np.flatnonzero(~(sign * left(edge) > 0))
+            if wrong.size:
+                raise ModelError(f"no branch current between {low.min():.3g} and {high.max():.3g} A at"
+                                 f" {self.pnp.temps_c[index]} C: the {label} gives"
+                                 f" {np.ravel(left(edge))[wrong[0]] * 1e3:+.4g} mV")
+
+        # Start from the ideal pair and keep the first slope
+        thermal = float(thermal_voltage(self.pnp.temps_c[index]))
+        current = np.clip(thermal * np.log(Q2_UNITS * share) / r2, low, high)
+        nudge = current * 1e-4
+        slope = (left(current + nudge) - left(current - nudge)) / (2 * nudge)
+        for _ in range(ITERATIONS):
+            step = left(current) / slope
+            current = np.clip(current - step, low, high)
+            if np.all(np.abs(step) <= CURRENT_TOLERANCE * current):
+                return current
+        raise ModelError(f"the branch current did not settle at {self.pnp.temps_c[index]} C")
 
     def solve(self, index, code, part, vos_ea, mirror_error, vos_buf, leak_a):
         """Return the operating point at one row of the tables as a dict of arrays over parts."""
-        if code is None or np.any(~np.isin(code, trim.CODES)):
+        code = np.asarray(code)
+        if code.dtype == object or np.any(~np.isin(code, trim.CODES)):
             raise ModelError(f"code {code} lies outside 0 to 31")
         leak_a = _array(leak_a, "selector leakage")
         if leak_a.shape[-1] != TAPS:
             raise ModelError(f"selector leakage holds {leak_a.shape[-1]} taps, not {TAPS}")
-        mirror_error = np.asarray(mirror_error, dtype=float)
+        share = self.ratio * (1.0 + np.asarray(mirror_error, dtype=float))
         vos_ea = np.asarray(vos_ea, dtype=float)
-        r2 = self.core_unit.string(part.r2, index)
-        r1 = self.core_unit.string(part.r1, index)
-        ladder = self.ladder_unit.string(part.ladder, index)
-        gain = 1.0 + self.divider_unit.string(part.top, index) / self.divider_unit.string(part.bottom, index)
-        leak_total = leak_a.sum(axis=-1)
+        r2 = self.units["core"].string(part.r2, index)
+        r1 = self.units["core"].string(part.r1, index)
+        diffusion = self.units["diffusion"].string(part.diffusion, index)
+        steps = self.units["ladder"].string(part.ladder, index) + self.units["step"].string(part.steps, index)
+        gain = 1.0 + self.units["divider"].string(part.top, index) / self.units["divider"].string(part.bottom, index)
 
-        # Branch current by bisection: the left side falls as I2 rises
-        def left(current2):
-            current_q1 = (1.0 + mirror_error) * current2 - leak_total
-            return (self.pnp.vbe_q1(index, current_q1, part.q1) - self.pnp.vbe_q2(index, current2, part.q2)
-                    - vos_ea - current2 * r2)
+        unit_leak = np.zeros(diffusion.shape)
+        step_leak = np.zeros(steps.shape)
+        for _ in range(LEAK_PASSES):
+            # Leakage at each node: half of a diffusion unit at either end, a step's at its tap
+            ends = 0.5 * (np.concatenate([unit_leak, np.zeros(unit_leak.shape[:-1] + (1,))], axis=-1)
+                          + np.concatenate([np.zeros(unit_leak.shape[:-1] + (1,)), unit_leak], axis=-1))
+            at_taps = leak_a[..., :LADDER_UNITS] + step_leak
+            total = ends.sum(axis=-1) + at_taps.sum(axis=-1) + leak_a[..., LADDER_UNITS]
 
-        shape = np.broadcast(r2, mirror_error, vos_ea, leak_total).shape
-        floor = max(self.pnp.currents_a[0] * Q2_UNITS, CURRENT_RANGE_A[0])
-        low = np.full(shape, floor) + np.maximum(leak_total, 0.0) * 1.01
-        high = np.full(shape, min(CURRENT_RANGE_A[1], self.pnp.currents_a[-1] * 0.97))
-        high = high / (1.0 + np.abs(mirror_error))
-        if not (np.all(left(low) > 0) and np.all(left(high) < 0)):
-            raise ModelError(f"no branch current between {low.min():.3g} and {high.max():.3g} A at"
-                             f" {self.pnp.temps_c[index]} C")
-        for _ in range(BISECTIONS):
-            middle = 0.5 * (low + high)
-            above = left(middle) > 0
-            low = np.where(above, middle, low)
-            high = np.where(above, high, middle)
-        current2 = 0.5 * (low + high)
-        current1 = (1.0 + mirror_error) * current2
-        current_q1 = current1 - leak_total
+            # Branch currents
+            current2 = self._branch(index, part, share, vos_ea, r2, total)
+            current1 = share * current2
+            current_q1 = current1 - total
 
-        # Tap voltage: each segment carries Q1's current plus what leaks below it
-        vbe1 = self.pnp.vbe_q1(index, current_q1, part.q1)
-        segment_currents = current_q1[..., None] + np.cumsum(leak_a[..., :LADDER_UNITS], axis=-1)
-        drops = segment_currents * ladder
-        below = (np.arange(LADDER_UNITS) < np.asarray(code)[..., None])
-        vtap = vbe1 + current_q1 * r1 + np.sum(drops * below, axis=-1)
-        taps = (vbe1 + current_q1 * r1)[..., None] + np.concatenate(
-            [np.zeros(drops.shape[:-1] + (1,)), np.cumsum(drops, axis=-1)], axis=-1)
+            # Levels up R1, each resistor carrying Q1's current and what leaks below it
+            vbe1 = self.pnp.vbe_q1(index, current_q1, part.q1)
+            below = np.cumsum(ends, axis=-1)
+            drops = (current_q1[..., None] + below[..., :-1]) * diffusion
+            nodes = vbe1[..., None] + np.concatenate([np.zeros(drops.shape[:-1] + (1,)), np.cumsum(drops, axis=-1)],
+                                                     axis=-1)
+            poly_current = current_q1 + below[..., -1]
+            base = nodes[..., -1] + poly_current * r1
+            step_drops = (poly_current[..., None] + np.cumsum(at_taps, axis=-1)) * steps
+            taps = base[..., None] + np.concatenate([np.zeros(step_drops.shape[:-1] + (1,)),
+                                                     np.cumsum(step_drops, axis=-1)], axis=-1)
+
+            # Diffusion leakage at these levels, for the next pass
+            unit_leak = self.units["diffusion"].leakage(index, 0.5 * (nodes[..., :-1] + nodes[..., 1:]))
+            step_leak = self.units["step"].leakage(index, taps[..., :LADDER_UNITS])
+
+        picked = np.broadcast_to(code, taps.shape[:-1])[..., None]
+        vtap = np.take_along_axis(taps, picked, axis=-1)[..., 0]
+        below_tap = np.arange(LADDER_UNITS) < picked
         vref = gain * (vtap + vos_buf)
         return {"i1": current1, "i2": current2, "va": vbe1, "vb": vbe1 - vos_ea,
                 "vbe2": self.pnp.vbe_q2(index, current2, part.q2), "vtap": vtap, "taps": taps,
-                "vt1": taps[..., -1], "vref": vref, "gain": gain,
-                "r2": r2, "r1": r1, "rtap": r1 + np.sum(ladder * below, axis=-1), "ladder": np.sum(ladder, axis=-1)}
+                "vt1": taps[..., -1], "vref": vref, "gain": gain, "r2": r2, "r1": r1,
+                "diffusion": diffusion.sum(axis=-1), "rtap": r1 + diffusion.sum(axis=-1) + np.sum(steps * below_tap,
+                                                                                                 axis=-1),
+                "ladder": np.sum(steps, axis=-1), "leak": total}
 
     def curve(self, code, part, loop, offsets=None):
         """Return the operating points over the loop's temperatures at one code, as a dict
-        of arrays (temperature first). offsets adds a part's own draw of vos_ea,
-        mirror_error and vos_buf at 27 C to the loop's."""
+        of arrays (temperature first). offsets holds a part's own draws (OFFSETS)."""
         offsets = offsets or {}
+        unknown = sorted(set(offsets) - set(OFFSETS))
+        if unknown:
+            raise ModelError(f"unknown offsets {unknown}")
         points = [self.solve(self.pnp.index(temp), code, part,
-                             loop.vos_ea[row] + offsets.get("vos_ea", 0.0),
-                             loop.mirror_error[row] + offsets.get("mirror_error", 0.0) * loop.mirror_scale[row],
+                             loop.vos_ea[row] + offsets.get("vos_ea", 0.0), loop.mirror(row, offsets),
                              loop.vos_buf[row] + offsets.get("vos_buf", 0.0),
                              loop.leak_a[row]) for row, temp in enumerate(loop.temps_c)]
         return {key: np.array([point[key] for point in points]) for key in points[0]}
-
-
-def nominal_part(pnp, r2_units, r1_units, top_units=1, bottom_units=200):
-    """Return a part with every unit at nominal, for a corner without mismatch."""
-    unit = dict(pnp.nominal)
-    pairs = lambda count: np.ones((count, 2))  # noqa: E731
-    return Part.read(pnp, unit, [unit] * Q2_UNITS, pairs(r2_units), pairs(r1_units),
-                     [pairs(1) for _ in range(LADDER_UNITS)], pairs(top_units), pairs(bottom_units))
 
 
 def max_error_mv(model_vref, transistor_vref):
@@ -292,23 +414,35 @@ def max_error_mv(model_vref, transistor_vref):
     return float(np.max(np.abs(model - transistors)) * 1e3)
 
 
-def save(path, pnp, units, loop, reading):
+# Tables of one corner
+Tables = collections.namedtuple("Tables", "pnp units loop reading ratio")
+LOOP_FIELDS = ("temps_c", "vos_ea", "mirror_error", "vos_buf", "leak_a", "mirror_weight", "mirror_gm_id")
+
+
+def save(path, tables):
     """Write a corner's tables, as the model bench used them, into one .npz file."""
-    arrays = {"temps_c": pnp.temps_c, "currents_a": pnp.currents_a, "vbe1": pnp.vbe1, "vbe2": pnp.vbe2}
+    pnp = tables.pnp
+    arrays = {"temps_c": pnp.temps_c, "currents_a": pnp.currents_a, "vbe1": pnp.vbe1, "vbe2": pnp.vbe2,
+              "ratio": np.array(tables.ratio)}
     for term in PNP_TERMS:
         arrays[f"sensitivity_{term}"] = pnp.sensitivity[term]
         arrays[f"nominal_{term}"] = np.array(pnp.nominal[term])
-    for kind, unit in units.items():
-        arrays[f"unit_{kind}_head"] = unit.head
-        arrays[f"unit_{kind}_body"] = unit.body
-    for name, item in (("loop", loop), ("reading", reading)):
-        for field in ("temps_c", "vos_ea", "mirror_error", "vos_buf", "leak_a", "mirror_scale"):
+    for kind, unit in tables.units.items():
+        if isinstance(unit, Diffusion):
+            arrays[f"diffusion_{kind}_body"] = unit.body
+            arrays[f"diffusion_{kind}_volts"] = unit.volts
+            arrays[f"diffusion_{kind}_leak"] = unit.leak
+        else:
+            arrays[f"unit_{kind}_head"] = unit.head
+            arrays[f"unit_{kind}_body"] = unit.body
+    for name, item in (("loop", tables.loop), ("reading", tables.reading)):
+        for field in LOOP_FIELDS:
             arrays[f"{name}_{field}"] = getattr(item, field)
     np.savez(path, **arrays)
 
 
 def load(path):
-    """Read a corner's tables: returns (Pnp, {kind: Unit}, Loop over temperature, Loop at the reading)."""
+    """Read a corner's tables as save wrote them."""
     try:
         data = np.load(path)
     except (OSError, ValueError) as error:
@@ -317,11 +451,18 @@ def load(path):
         pnp = Pnp(data["temps_c"], data["currents_a"], data["vbe1"], data["vbe2"],
                   {term: data[f"sensitivity_{term}"] for term in PNP_TERMS},
                   {term: data[f"nominal_{term}"] for term in PNP_TERMS})
-        kinds = sorted({key.split("_")[1] for key in data.files if key.startswith("unit_")})
-        units = {kind: Unit(data[f"unit_{kind}_head"], data[f"unit_{kind}_body"]) for kind in kinds}
-        loops = [Loop(*(data[f"{name}_{field}"] for field in ("temps_c", "vos_ea", "mirror_error", "vos_buf",
-                                                               "leak_a", "mirror_scale")))
-                 for name in ("loop", "reading")]
+        units = {}
+        for key in data.files:
+            kind = key.split("_")[1] if key.startswith(("unit_", "diffusion_")) else None
+            if kind is None or kind in units:
+                continue
+            if key.startswith("unit_"):
+                units[kind] = Unit(data[f"unit_{kind}_head"], data[f"unit_{kind}_body"])
+            else:
+                units[kind] = Diffusion(data[f"diffusion_{kind}_body"], data[f"diffusion_{kind}_volts"],
+                                        data[f"diffusion_{kind}_leak"])
+        loops = [Loop(*(data[f"{name}_{field}"] for field in LOOP_FIELDS)) for name in ("loop", "reading")]
+        ratio = int(data["ratio"])
     except KeyError as error:
         raise ModelError(f"{path}: the tables lack {error}") from None
-    return pnp, units, loops[0], loops[1]
+    return Tables(pnp, units, loops[0], loops[1], ratio)

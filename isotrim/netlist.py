@@ -2,11 +2,14 @@
 import pathlib
 import re
 
-PNP = "sky130_fd_pr__pnp_05v5_w0p68l0p68"
+PNP = "sky130_fd_pr__pnp_05v5_w3p40l3p40"
 RESISTOR = "sky130_fd_pr__res_high_po"
 # the kit's fixed-width resistors wrap one res_high_po as x0
 WRAPPED = re.compile(r"^sky130_fd_pr__res_high_po_\d+p\d+$")
+# n+ diffusion: one resistor r0 and a junction to the body at each end
+DIFFUSION = "sky130_fd_pr__res_generic_nd"
 LADDER_TAPS = 31
+PMOS = "sky130_fd_pr__pfet_g5v0d10v5"
 
 
 class NetlistError(ValueError):
@@ -30,10 +33,19 @@ class Device:
 
     def resistor_name(self, path):
         """Return ngspice's names of the body and head resistors of a res_high_po unit."""
+        if is_diffusion(self):
+            raise NetlistError(f"{self.name} is a diffusion resistor, which has no head")
         inner = f"{path}.{self.name}" if path else self.name
         if self.model != RESISTOR:
             inner += ".x0"
         return f"r.{inner}.rbody", f"r.{inner}.rhead"
+
+    def diffusion_name(self, path):
+        """Return ngspice's name of the resistor of an n+ diffusion unit."""
+        if not is_diffusion(self):
+            raise NetlistError(f"{self.name} is not a diffusion resistor")
+        inner = f"{path}.{self.name}" if path else self.name
+        return f"r.{inner}.r0"
 
 
 def _logical_lines(text):
@@ -91,8 +103,22 @@ def read(path, name):
     return found[name]
 
 
+def is_diffusion(device):
+    return device.model == DIFFUSION
+
+
 def is_resistor(device):
-    return device.model == RESISTOR or bool(WRAPPED.match(device.model))
+    return device.model == RESISTOR or bool(WRAPPED.match(device.model)) or is_diffusion(device)
+
+
+def same_units(devices, label):
+    """Return the one device that every entry repeats, or stop naming the odd one."""
+    if not devices:
+        raise NetlistError(f"{label} holds no units")
+    odd = [device.name for device in devices if device.call() != devices[0].call()]
+    if odd:
+        raise NetlistError(f"{label}: {odd[0]} differs from {devices[0].name} ({devices[0].call()})")
+    return devices[0]
 
 
 def string(devices, start, end):
@@ -143,10 +169,32 @@ class Array:
         self.emitter2 = others.pop()
         self.q2 = [device for device in pnps if device.nodes[2] == self.emitter2]
         self.r2 = string(devices, "vb", self.emitter2)
+        self.r1p = string(devices, "vt2", "vb")
+
+        # R1 from va up: the diffusion section, then poly below the ladder
         self.r1 = string(devices, "va", "t0")
+        self.diffusion = [device for device in self.r1 if is_diffusion(device)]
+        self.r1_poly = [device for device in self.r1 if not is_diffusion(device)]
+        if self.r1[:len(self.diffusion)] != self.diffusion:
+            raise NetlistError("isotrim_array: R1's diffusion units must all sit next to va")
+
+        # Ladder steps, each of diffusion and poly units
         taps = [f"t{index}" for index in range(LADDER_TAPS)] + ["vt1"]
         self.ladder = [string(devices, low, high) for low, high in zip(taps, taps[1:])]
-        self.r1p = string(devices, "vt2", "vb")
+        self.steps = [[device for device in segment if is_diffusion(device)] for segment in self.ladder]
+        self.ladder_poly = [[device for device in segment if not is_diffusion(device)] for segment in self.ladder]
+
+        # One unit of each kind, which the block tables stand for
+        self.units = {"core": same_units(self.r2 + self.r1_poly, "R2 and R1's poly units"),
+                      "ladder": same_units(sum(self.ladder_poly, []), "the ladder's poly units"),
+                      "r1p": same_units(self.r1p, "R1'")}
+        if self.diffusion:
+            self.units["diffusion"] = same_units(self.diffusion, "R1's diffusion units")
+        if any(self.steps):
+            self.units["step"] = same_units(sum(self.steps, []), "the ladder's diffusion units")
+        if len({len(segment) for segment in self.steps}) != 1 or \
+                len({len(segment) for segment in self.ladder_poly}) != 1:
+            raise NetlistError("isotrim_array: the ladder steps differ in their unit counts")
 
 
 class Divider:
@@ -155,3 +203,25 @@ class Divider:
     def __init__(self, ports, devices):
         self.top = string(devices, "sense", "fb")
         self.bottom = string(devices, "fb", "vssa")
+        self.unit = same_units(self.top + self.bottom, "the divider")
+
+
+class Mirror:
+    """The PTAT mirror: MP1's units on vt1, MP2 on vt2, each with its source degeneration."""
+
+    def __init__(self, ports, devices):
+        # drain, gate, source, bulk
+        pmos = [device for device in devices if device.model == PMOS]
+        self.mp1 = [device for device in pmos if device.nodes[0] == "vt1"]
+        self.mp2 = [device for device in pmos if device.nodes[0] == "vt2"]
+        if not self.mp1 or len(self.mp2) != 1:
+            raise NetlistError(f"isotrim_mirror: {len(self.mp1)} MP1 units on vt1 and {len(self.mp2)} MP2 on vt2")
+        if len({device.nodes[1] for device in self.mp1 + self.mp2}) != 1:
+            raise NetlistError("isotrim_mirror: MP1 and MP2 do not share one gate")
+        self.mp2 = self.mp2[0]
+        self.legs = {device.name: string(devices, "vdda", device.nodes[2]) for device in self.mp1 + [self.mp2]}
+        self.unit = same_units(sum(self.legs.values(), []), "the mirror's degeneration")
+
+    @property
+    def ratio(self):
+        return len(self.mp1)

@@ -11,8 +11,15 @@ CASES = pathlib.Path(__file__).parent / "cases"
 TEMPS = np.array([-40.0, 27.0, 125.0])
 CURRENTS = np.geomspace(0.05e-6, 20e-6, 400)
 SATURATION = 1e-18
-UNIT_OHM = 1000.0
-NOMINAL = {"is": SATURATION, "xti": 1.1, "bf": 20.0, "ise": 1e-16}
+NOMINAL = {"is": SATURATION, "xti": 5.0, "bf": 17.0, "ise": 1e-15}
+RATIO = 3
+# unit resistances (ohm), each kind its own so that a swapped kind shows
+CORE_OHM, DIFFUSION_OHM, LADDER_OHM, STEP_OHM, DIVIDER_OHM = 1000.0, 2000.0, 600.0, 400.0, 1000.0
+COUNTS = {"r2": 25, "r1": 100, "diffusion": 30, "ladder": 1, "step": 1, "top": 1, "bottom": 200}
+R2_OHM = COUNTS["r2"] * CORE_OHM
+BELOW_LADDER_OHM = COUNTS["r1"] * CORE_OHM + COUNTS["diffusion"] * DIFFUSION_OHM
+STEP_TOTAL_OHM = LADDER_OHM + STEP_OHM
+LEVELS = np.linspace(0.0, 4.0, 41)
 
 
 def ideal_pnp():
@@ -25,17 +32,26 @@ def ideal_pnp():
     return model.Pnp(TEMPS, CURRENTS, vbe1, vbe2, sensitivity, NOMINAL)
 
 
-def unit(ohm=UNIT_OHM):
+def unit(ohm):
     # a small head keeps both parts positive
     return model.Unit(np.full(TEMPS.size, 1.0), np.full(TEMPS.size, ohm - 1.0))
 
 
-def core():
-    return model.Core(ideal_pnp(), unit(), unit(), unit())
+def diffusion(ohm, leak=0.0):
+    return model.Diffusion(np.full(TEMPS.size, ohm), LEVELS, np.full((TEMPS.size, LEVELS.size), leak))
+
+
+def units(unit_leak=0.0, step_leak=0.0):
+    return {"core": unit(CORE_OHM), "diffusion": diffusion(DIFFUSION_OHM, unit_leak), "ladder": unit(LADDER_OHM),
+            "step": diffusion(STEP_OHM, step_leak), "divider": unit(DIVIDER_OHM)}
+
+
+def core(**leaks):
+    return model.Core(ideal_pnp(), units(**leaks), RATIO)
 
 
 def part(pnp, q1=None, q2=None):
-    result = model.nominal_part(pnp, r2_units=25, r1_units=165)
+    result = model.nominal_part(pnp, COUNTS)
     if q1 is not None:
         result.q1 = pnp.draws(q1)
     if q2 is not None:
@@ -43,8 +59,8 @@ def part(pnp, q1=None, q2=None):
     return result
 
 
-def solve(code=16, vos_ea=0.0, mirror_error=0.0, vos_buf=0.0, leak=None, q1=None, q2=None, temp=27.0):
-    equations = core()
+def solve(code=16, vos_ea=0.0, mirror_error=0.0, vos_buf=0.0, leak=None, q1=None, q2=None, temp=27.0, **leaks):
+    equations = core(**leaks)
     leak = np.zeros(model.TAPS) if leak is None else leak
     return equations.solve(equations.pnp.index(temp), code, part(equations.pnp, q1, q2), vos_ea, mirror_error,
                            vos_buf, leak)
@@ -52,15 +68,24 @@ def solve(code=16, vos_ea=0.0, mirror_error=0.0, vos_buf=0.0, leak=None, q1=None
 
 def ptat_current(extra_log=0.0, vos=0.0, temp=27.0):
     thermal = float(model.thermal_voltage(temp))
-    return (thermal * (math.log(8.0) + extra_log) - vos) / (25 * UNIT_OHM)
+    return (thermal * (math.log(model.Q2_UNITS * RATIO) + extra_log) - vos) / R2_OHM
 
 
-def test_ideal_pair_gives_vt_ln_8():
+def flat_loop(weight, gm_id):
+    zeros = np.zeros(TEMPS.size)
+    return model.Loop(TEMPS, zeros, zeros, zeros, np.zeros((TEMPS.size, model.TAPS)), weight, gm_id)
+
+
+# Core equations
+
+def test_ideal_pair_gives_vt_ln_8n():
     point = solve()
-    assert point["vb"] - point["vbe2"] == pytest.approx(point["i2"] * 25 * UNIT_OHM, rel=1e-9)
-    assert point["va"] - point["vbe2"] == pytest.approx(float(model.thermal_voltage(27.0)) * math.log(8.0),
+    print(f"I2 {point['i2'] * 1e6:.4f} uA, I1 {point['i1'] * 1e6:.4f} uA")
+    assert point["vb"] - point["vbe2"] == pytest.approx(point["i2"] * R2_OHM, rel=1e-9)
+    assert point["va"] - point["vbe2"] == pytest.approx(float(model.thermal_voltage(27.0)) * math.log(24.0),
                                                         rel=1e-7)
     assert point["i2"] == pytest.approx(ptat_current(), rel=1e-7)
+    assert point["i1"] == pytest.approx(RATIO * point["i2"], rel=1e-12)
 
 
 def test_current_is_ptat_over_temperature():
@@ -70,11 +95,21 @@ def test_current_is_ptat_over_temperature():
 
 def test_tap_and_output_follow_the_code():
     point = solve(code=10)
-    vtap = point["va"] + point["i1"] * (165 + 10) * UNIT_OHM
+    vtap = point["va"] + point["i1"] * (BELOW_LADDER_OHM + 10 * STEP_TOTAL_OHM)
     assert point["vtap"] == pytest.approx(vtap, rel=1e-9)
     assert point["vref"] == pytest.approx(1.005 * vtap, rel=1e-9)
-    assert point["vt1"] == pytest.approx(point["va"] + point["i1"] * (165 + 31) * UNIT_OHM, rel=1e-9)
+    assert point["vt1"] == pytest.approx(point["va"] + point["i1"] * (BELOW_LADDER_OHM + 31 * STEP_TOTAL_OHM),
+                                         rel=1e-9)
     assert point["taps"][10] == pytest.approx(vtap, rel=1e-12)
+    assert point["rtap"] == pytest.approx(BELOW_LADDER_OHM + 10 * STEP_TOTAL_OHM, rel=1e-12)
+    assert point["diffusion"] == pytest.approx(COUNTS["diffusion"] * DIFFUSION_OHM, rel=1e-12)
+
+
+def test_codes_may_differ_between_parts():
+    equations = core()
+    many = model.nominal_part(equations.pnp, COUNTS)
+    point = equations.solve(1, np.array([0, 31]), many, 0.0, np.zeros(2), 0.0, np.zeros(model.TAPS))
+    assert point["vtap"][1] - point["vtap"][0] == pytest.approx(point["i1"][0] * 31 * STEP_TOTAL_OHM, rel=1e-9)
 
 
 def test_amplifier_offset_lowers_the_current():
@@ -84,7 +119,7 @@ def test_amplifier_offset_lowers_the_current():
 
 def test_mirror_error_sets_the_current_ratio():
     point = solve(mirror_error=0.01)
-    assert point["i1"] == pytest.approx(1.01 * point["i2"], rel=1e-12)
+    assert point["i1"] == pytest.approx(RATIO * 1.01 * point["i2"], rel=1e-12)
     assert point["i2"] == pytest.approx(ptat_current(extra_log=math.log(1.01)), rel=1e-7)
 
 
@@ -99,35 +134,92 @@ def test_q1_saturation_current_draw():
 
 
 def test_one_q2_unit_counts_an_eighth():
-    units = [dict(NOMINAL) for _ in range(model.Q2_UNITS)]
-    units[3]["is"] = 1.08 * SATURATION
-    point = solve(q2=units)
+    units_q2 = [dict(NOMINAL) for _ in range(model.Q2_UNITS)]
+    units_q2[3]["is"] = 1.08 * SATURATION
+    point = solve(q2=units_q2)
     assert point["i2"] == pytest.approx(ptat_current(extra_log=math.log(1.08) / 8), rel=1e-6)
 
 
-def test_leakage_leaves_the_ladder_above_q1():
+# Leakage
+
+def test_selector_leakage_leaves_the_ladder_above_q1():
     leak = np.zeros(model.TAPS)
     leak[0] = 10e-9
     point = solve(code=5, leak=leak)
     current_q1 = point["i1"] - 10e-9
-    # every segment above tap 0 carries the leak as well
-    expected = point["va"] + current_q1 * 165 * UNIT_OHM + point["i1"] * 5 * UNIT_OHM
+    # every step above tap 0 carries the leak as well
+    expected = point["va"] + current_q1 * BELOW_LADDER_OHM + point["i1"] * 5 * STEP_TOTAL_OHM
     assert point["vtap"] == pytest.approx(expected, rel=1e-9)
+    assert point["leak"] == pytest.approx(10e-9)
 
+
+def test_diffusion_leakage_splits_each_unit_between_its_ends():
+    unit_leak, step_leak, code = 2e-9, 0.5e-9, 7
+    point = solve(code=code, unit_leak=unit_leak, step_leak=step_leak)
+    count = COUNTS["diffusion"]
+    total = count * unit_leak + model.LADDER_UNITS * step_leak
+    current_q1 = point["i1"] - total
+    print(f"leakage {point['leak'] * 1e9:.3f} nA of {point['i1'] * 1e6:.3f} uA")
+    assert point["leak"] == pytest.approx(total, rel=1e-12)
+
+    # Unit j carries Q1's current, half its bottom neighbour's share and all below it
+    section = DIFFUSION_OHM * (count * current_q1 + unit_leak * count ** 2 / 2)
+    poly = COUNTS["r1"] * CORE_OHM * (current_q1 + count * unit_leak)
+    steps = sum(STEP_TOTAL_OHM * (current_q1 + count * unit_leak + (k + 1) * step_leak) for k in range(code))
+    assert point["vtap"] == pytest.approx(point["va"] + section + poly + steps, rel=1e-10)
+    assert point["va"] == pytest.approx(float(model.thermal_voltage(27.0)) * math.log(current_q1 / SATURATION),
+                                        rel=1e-6)
+
+
+def test_diffusion_table_out_of_range_or_garbled_fails():
+    table = diffusion(DIFFUSION_OHM, 1e-9)
+    assert table.leakage(1, [0.7, 1.2]) == pytest.approx([1e-9, 1e-9])
+    with pytest.raises(model.ModelError, match="outside the leakage table"):
+        table.leakage(1, 4.1)
+    with pytest.raises(model.ModelError, match="shape"):
+        model.Diffusion(np.ones(3), LEVELS, np.zeros((3, LEVELS.size - 1)))
+    with pytest.raises(model.ModelError, match="rise"):
+        model.Diffusion(np.ones(3), LEVELS[::-1], np.zeros((3, LEVELS.size)))
+    with pytest.raises(model.ModelError, match="positive"):
+        model.Diffusion(-np.ones(3), LEVELS, np.zeros((3, LEVELS.size)))
+
+
+# Mirror
+
+def test_mirror_draws_follow_their_weights():
+    equations = core()
+    loop = flat_loop([0.7, 0.75, 0.8], [3.0, 2.5, 2.0])
+    offsets = {"mirror_resistors": 0.002, "mirror_vth": 1e-3}
+    curve = equations.curve(16, part(equations.pnp), loop, offsets=offsets)
+    expected = 1 + np.array([-0.0014 + 0.003, -0.0015 + 0.0025, -0.0016 + 0.002])
+    assert curve["i1"] / curve["i2"] == pytest.approx(RATIO * expected, rel=1e-12)
+    swapped = equations.curve(16, part(equations.pnp), loop, offsets={"mirror_resistors": -0.002,
+                                                                     "mirror_vth": -1e-3})
+    assert swapped["i1"] / swapped["i2"] == pytest.approx(RATIO * (2 - expected), rel=1e-12)
+
+
+def test_mirror_resistors_takes_mp1_mean_less_mp2():
+    assert model.mirror_resistors([1.003, 1.0, 1.006], 1.001) == pytest.approx(0.002, abs=1e-15)
+    assert model.mirror_resistors([1.001, 1.001, 1.001], 1.004) == pytest.approx(-0.003, abs=1e-15)
+    with pytest.raises(model.ModelError, match="positive"):
+        model.mirror_resistors([1.0, -1.0, 1.0], 1.0)
+    with pytest.raises(model.ModelError, match="not numeric"):
+        model.mirror_resistors(["x", 1.0, 1.0], 1.0)
+
+
+def test_unknown_offset_fails():
+    equations = core()
+    with pytest.raises(model.ModelError, match="unknown offsets"):
+        equations.curve(16, part(equations.pnp), flat_loop(np.zeros(3), np.zeros(3)), offsets={"mirror": 0.01})
+
+
+# Output and inputs
 
 def test_largest_error_either_sign():
     transistors = np.array([1.200, 1.201, 1.202])
     assert model.max_error_mv(transistors + [0, 1e-3, -2e-3], transistors) == pytest.approx(2.0)
     assert model.max_error_mv(transistors + [0, -1e-3, 2e-3], transistors) == pytest.approx(2.0)
     assert model.max_error_mv(transistors, transistors + [3e-3, 0, 0]) == pytest.approx(3.0)
-
-
-def test_mirror_draw_scales_with_gm_over_id():
-    equations = core()
-    loop = model.Loop(TEMPS, np.zeros(3), np.zeros(3), np.zeros(3), np.zeros((3, model.TAPS)),
-                      mirror_scale=[1.3, 1.0, 0.75])
-    curve = equations.curve(16, part(equations.pnp), loop, offsets={"mirror_error": 0.01})
-    assert curve["i1"] / curve["i2"] == pytest.approx([1.013, 1.01, 1.0075], rel=1e-12)
 
 
 def test_garbled_tables_fail():
@@ -149,9 +241,17 @@ def test_missing_parameters_fail():
     with pytest.raises(model.ModelError, match="xti"):
         model.Pnp(TEMPS, CURRENTS, pnp.vbe1, pnp.vbe2, sensitivity, NOMINAL)
     with pytest.raises(model.ModelError, match="lacks bf"):
-        pnp.draws({"is": SATURATION, "xti": 1.1, "ise": 1e-16})
+        pnp.draws({"is": SATURATION, "xti": 5.0, "ise": 1e-15})
     with pytest.raises(model.ModelError, match="not positive"):
         pnp.draws(dict(NOMINAL, bf=-3.0))
+    kinds = units()
+    del kinds["step"]
+    with pytest.raises(model.ModelError, match="step"):
+        model.Core(pnp, kinds, RATIO)
+    with pytest.raises(model.ModelError, match="mirror ratio"):
+        model.Core(pnp, units(), 2.5)
+    with pytest.raises(model.ModelError, match="counts lack"):
+        model.nominal_part(pnp, {"r2": 25})
 
 
 def test_out_of_range_inputs_fail():
@@ -161,9 +261,51 @@ def test_out_of_range_inputs_fail():
         solve(temp=30.0)
     with pytest.raises(model.ModelError, match="taps"):
         solve(leak=np.zeros(model.TAPS - 1))
-    with pytest.raises(model.ModelError, match="segments|ladder"):
-        model.Part({}, [{}] * 8, np.ones(2), np.ones(2), np.ones((30, 2)), np.ones(2), np.ones(2))
+    with pytest.raises(model.ModelError, match="ladder"):
+        model.Part({}, [{}] * 8, np.ones(2), np.ones(2), np.ones(3), np.ones((30, 2)), np.ones(31), np.ones(2),
+                   np.ones(2))
+    with pytest.raises(model.ModelError, match="diffusion sums"):
+        model.Part({}, [{}] * 8, np.ones(2), np.ones(2), np.ones(3), np.ones((31, 2)), np.ones(30), np.ones(2),
+                   np.ones(2))
 
+
+def test_no_branch_current_names_the_side():
+    # An offset larger than the pair's dVBE leaves no current at all
+    with pytest.raises(model.ModelError, match="lowest gives"):
+        solve(vos_ea=0.2)
+
+
+def test_tables_survive_a_round_trip(tmp_path):
+    equations = core(unit_leak=1e-9)
+    loop = flat_loop([0.7, 0.75, 0.8], [3.0, 2.5, 2.0])
+    reading = model.Loop([27.0], [1e-4], [2e-4], [3e-4], np.zeros((1, model.TAPS)), [0.75], [2.5])
+    path = tmp_path / "tables.npz"
+    model.save(path, model.Tables(equations.pnp, equations.units, loop, reading, RATIO))
+    tables = model.load(path)
+    assert tables.ratio == RATIO
+    assert sorted(tables.units) == sorted(model.KINDS)
+    assert isinstance(tables.units["step"], model.Diffusion)
+    assert tables.units["diffusion"].leak == pytest.approx(equations.units["diffusion"].leak)
+    assert tables.reading.mirror_gm_id == pytest.approx([2.5])
+    again = model.Core(tables.pnp, tables.units, tables.ratio)
+    assert again.solve(1, 16, part(again.pnp), 0.0, 0.0, 0.0, np.zeros(model.TAPS))["vref"] == pytest.approx(
+        equations.solve(1, 16, part(equations.pnp), 0.0, 0.0, 0.0, np.zeros(model.TAPS))["vref"], rel=1e-15)
+
+
+def test_tables_missing_or_garbled_fail(tmp_path):
+    path = tmp_path / "tables.npz"
+    np.savez(path, temps_c=TEMPS)
+    with pytest.raises(model.ModelError, match="lack"):
+        model.load(path)
+    garbled = tmp_path / "garbled.npz"
+    garbled.write_text("not a table")
+    with pytest.raises(model.ModelError, match="cannot read"):
+        model.load(garbled)
+    with pytest.raises(model.ModelError, match="cannot read"):
+        model.load(tmp_path / "none.npz")
+
+
+# Block runs and netlists
 
 def test_showmod_listing_reads_each_unit():
     found = blocks.showmod((CASES / "showmod_pnp.txt").read_text(), ["is", "xti", "bf", "ise"])
@@ -214,3 +356,62 @@ def test_strings_are_traced_through_the_netlist():
         netlist.string(devices, "va", "nowhere")
     with pytest.raises(netlist.NetlistError, match="no subcircuit"):
         netlist.read(CASES / "string_netlist.spice", "isotrim_array")
+
+
+def test_array_splits_r1_and_the_ladder_steps():
+    array = netlist.Array(*netlist.read(CASES / "array_netlist.spice", "demo_array"))
+    assert [device.name for device in array.diffusion] == ["xr1_0", "xr1_1"]
+    assert [device.name for device in array.r1_poly] == ["xr1_2", "xr1_3"]
+    assert [device.name for device in array.steps[4]] == ["xrln4"]
+    assert [device.name for device in array.ladder_poly[30]] == ["xrl30"]
+    assert array.diffusion[0].diffusion_name("xi.xarray") == "r.xi.xarray.xr1_0.r0"
+    assert array.units["step"].call() == "sky130_fd_pr__res_generic_nd w=0.5 l=1.1"
+    assert len(array.q2) == 8 and array.q1[0].name == "xq1"
+    with pytest.raises(netlist.NetlistError, match="no head"):
+        array.diffusion[0].resistor_name("xi.xarray")
+    with pytest.raises(netlist.NetlistError, match="not a diffusion"):
+        array.r1_poly[0].diffusion_name("xi.xarray")
+    divider = netlist.Divider(*netlist.read(CASES / "string_netlist.spice", "demo_divider"))
+    assert model.unit_counts(array, divider) == {"r2": 3, "r1": 2, "diffusion": 2, "ladder": 1, "step": 1,
+                                                 "top": 2, "bottom": 3}
+
+
+@pytest.mark.parametrize("edit, message", [
+    (("xr1_0 va r1n1", "xr1_0 r1n2 r1n3", "xr1_2 r1n2 r1n3", "xr1_2 va r1n1"), "next to va"),
+    (("xrl7 tm7 t8 vssa sky130_fd_pr__res_high_po w=5.73 l=1",
+      "xrl7 tm7 t8 vssa sky130_fd_pr__res_high_po w=5.73 l=1.1"), "differs"),
+    (("xq2_3 vssa vssa e2 sky130_fd_pr__pnp_05v5_W3p40L3p40",
+      "xq2_3 vssa vssa e2 sky130_fd_pr__pnp_05v5_W0p68L0p68"), "8 PNP units"),
+])
+def test_array_with_a_slip_fails(tmp_path, edit, message):
+    text = (CASES / "array_netlist.spice").read_text()
+    for old, new in zip(edit[::2], edit[1::2]):
+        assert old in text
+        text = text.replace(old, new)
+    path = tmp_path / "array.spice"
+    path.write_text(text)
+    with pytest.raises(netlist.NetlistError, match=message):
+        netlist.Array(*netlist.read(path, "demo_array"))
+
+
+def test_mirror_units_and_legs():
+    mirror = netlist.Mirror(*netlist.read(CASES / "mirror_netlist.spice", "demo_mirror"))
+    assert [device.name for device in mirror.mp1] == ["xmp1a", "xmp1b"]
+    assert mirror.mp2.name == "xmp2" and mirror.ratio == 2
+    assert [device.name for device in mirror.legs["xmp1b"]] == ["xrd1b1", "xrd1b2"]
+    assert mirror.unit.call() == "sky130_fd_pr__res_high_po w=0.69 l=105"
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("xmp2 vt2 vg", "xmp2 vt1 vg", "on vt2"),
+    ("xmp1b vt1 vg", "xmp1b vt1 vgx", "one gate"),
+    ("xrd22 d2 s2 vssa sky130_fd_pr__res_high_po w=0.69 l=105",
+     "xrd22 d2 s2 vssa sky130_fd_pr__res_high_po w=0.69 l=100", "differs"),
+])
+def test_mirror_with_a_slip_fails(tmp_path, old, new, message):
+    text = (CASES / "mirror_netlist.spice").read_text()
+    assert old in text
+    path = tmp_path / "mirror.spice"
+    path.write_text(text.replace(old, new))
+    with pytest.raises(netlist.NetlistError, match=message):
+        netlist.Mirror(*netlist.read(path, "demo_mirror"))
