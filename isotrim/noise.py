@@ -140,29 +140,31 @@ def selector_path(code):
     return [f"xs{level}_{int(code) >> level}" for level in range(SELECTOR_LEVELS)]
 
 
-def coefficients(r_e1, r_e2, r2, rtap, loop=1.0):
+def coefficients(r_e1, r_e2, r2, rtap, ratio, loop=1.0):
     """Gain of each source to vtap, V/V, or V/A for the mirror legs.
 
-    The core's equations linearised at the point, with T the core loop gain and
-    loop = T / (1 + T):
-        i2   = (r_e1 di_m + v_q1 - v_q2 - v_R2 - v_ea) / (R2 + r_e2 - r_e1)
-        i1   = i2 + di_m
+    The core's equations linearised at the point, with n the mirror ratio, T the core
+    loop gain and loop = T / (1 + T):
+        i2   = (r_e1 (di_1 - n di_2) + v_q1 - v_q2 - v_R2 - v_ea) / (R2 + r_e2 - n r_e1)
+        i1   = n (i2 - di_2) + di_1
         vtap = (r_e1 + Rtap) i1 + v_q1 + v_Rtap
-    hold where loop is 1. Above the loop's bandwidth the sources inside it fade and
-    each mirror leg reaches its own branch unchecked."""
+    hold where loop is 1, di_1 being the noise of MP1's units together and di_2 that of
+    MP2. Above the loop's bandwidth the sources inside it fade and each mirror leg
+    reaches its own branch unchecked."""
     r_e1, r_e2 = _scalar(r_e1, "r_e1", True), _scalar(r_e2, "r_e2", True)
     r2, rtap = _scalar(r2, "R2", True), _scalar(rtap, "Rtap", True)
+    ratio = _scalar(ratio, "mirror ratio", True)
     loop = np.asarray(loop, dtype=complex)
     if not np.all(np.isfinite(loop)):
         raise NoiseError("the loop factor is not finite")
     upper = r_e1 + rtap
-    lower = r2 + r_e2 - r_e1
+    lower = r2 + r_e2 - ratio * r_e1
     if lower <= 0:
-        raise NoiseError(f"R2 + r_e2 - r_e1 is {lower:g} ohm, so the loop has no stable point")
-    inside = -loop * upper / lower
+        raise NoiseError(f"R2 + r_e2 - n r_e1 is {lower:g} ohm, so the loop has no stable point")
+    inside = -loop * ratio * upper / lower
     ones = np.ones_like(loop)
     return {"q1": 1 - inside, "q2": inside, "r2": inside, "ea": inside, "rtap": ones, "selector": ones,
-            "mp1": upper * (1 + loop * r_e1 / lower), "mp2": inside * (r2 + r_e2)}
+            "mp1": upper * (1 + loop * ratio * r_e1 / lower), "mp2": inside * (r2 + r_e2)}
 
 
 def combine(freqs, sources, gains, buffer_gain, buffer_noise):
@@ -343,7 +345,8 @@ class Estimate:
             where = f"below {self.frequencies[0]:g} Hz"
         lines = [f"model point: I1 {point['i1'] * 1e6:.4f} uA, I2 {point['i2'] * 1e6:.4f} uA,"
                  f" r_e1 {point['r_e1'] / 1e3:.3f} kohm, r_e2 {point['r_e2'] / 1e3:.3f} kohm,"
-                 f" R2 {point['r2'] / 1e3:.3f} kohm, Rtap {point['rtap'] / 1e3:.3f} kohm, G {point['gain']:.5f}",
+                 f" R2 {point['r2'] / 1e3:.3f} kohm, Rtap {point['rtap'] / 1e3:.3f} kohm, n {point['ratio']},"
+                 f" G {point['gain']:.5f}",
                  f"model core loop: unity gain {where}",
                  f"model selector: the {SELECTOR_LEVELS} switches on the path count as resistors of their"
                  f" operating-point on-resistance with 4kTR thermal noise, {point['r_on'] / 1e3:.3f} kohm in all",
@@ -375,6 +378,7 @@ def _estimate(env, code, sweep):
     grid = frequencies(sweep)
     array = netlist.Array(*netlist.read(env["SIGNOFF_NETLIST"], "isotrim_array"))
     divider = netlist.Divider(*netlist.read(env["SIGNOFF_NETLIST"], "isotrim_buf"))
+    mirror = netlist.Mirror(*netlist.read(env["SIGNOFF_NETLIST"], "isotrim_mirror"))
     _, selector = netlist.read(env["SIGNOFF_NETLIST"], "isotrim_trimsel")
     path = selector_path(code)
     switches = {device.name: device for device in selector}
@@ -387,9 +391,9 @@ def _estimate(env, code, sweep):
     print(f"noise: model PNP and resistor units at {temp:g} C", flush=True)
     span = (temp, temp, 1)
     pnp = blocks.pnp_tables(env, folder, array, span)
-    units, _ = blocks.unit_tables(env, folder, array, divider, span)
-    core = model.Core(pnp, units["core"], units["ladder"], units["divider"])
-    part = model.nominal_part(pnp, len(array.r2), len(array.r1), len(divider.top), len(divider.bottom))
+    units, _ = blocks.unit_tables(env, folder, array, divider, mirror, span)
+    core = model.Core(pnp, units, mirror.ratio)
+    part = model.nominal_part(pnp, model.unit_counts(array, divider))
     solved = core.solve(0, code, part, 0.0, 0.0, 0.0, np.zeros(model.TAPS))
     point = {key: float(np.ravel(solved[key])[0]) for key in ("i1", "i2", "va", "r2", "rtap", "gain", "vtap")}
     taps = np.ravel(solved["taps"])
@@ -455,16 +459,19 @@ def _estimate(env, code, sweep):
     if np.any(buffer[:, 1] <= 0):
         raise NoiseError("the buffer's noise run gives no gain from vtap to vref")
 
-    # Shape the gains by the core loop gain T = L (R2 + r_e2 - r_e1), L being i1 per volt at the amplifier
+    # Shape the gains by the core loop gain T = L (R2 + r_e2 - n r_e1) / n, L being i1 per volt
+    # at the amplifier
     response = _spectrum(folder, "noise_model_loop.dat", grid, 2)
     transconductance = response[:, 0] + 1j * response[:, 1]
     # An integrating loop lags by about 90 deg at the lowest frequency; an inverted one leads
     if np.angle(transconductance[0]) > 0:
         raise NoiseError("the amplifier and mirror do not close the core loop with negative feedback")
-    point["loop_gain"] = transconductance * (point["r2"] + point["r_e2"] - point["r_e1"])
+    ratio = core.ratio
+    point["ratio"] = ratio
+    point["loop_gain"] = transconductance * (point["r2"] + point["r_e2"] - ratio * point["r_e1"]) / ratio
     loop = point["loop_gain"] / (1 + point["loop_gain"])
-    shaped = coefficients(point["r_e1"], point["r_e2"], point["r2"], point["rtap"], loop)
-    flat = coefficients(point["r_e1"], point["r_e2"], point["r2"], point["rtap"])
+    shaped = coefficients(point["r_e1"], point["r_e2"], point["r2"], point["rtap"], ratio, loop)
+    flat = coefficients(point["r_e1"], point["r_e2"], point["r2"], point["rtap"], ratio)
     density, parts = combine(grid, sources, shaped, buffer[:, 0] / buffer[:, 1], buffer[:, 0])
     flat_density, _ = combine(grid, sources, flat, point["gain"], buffer[:, 0])
     return Estimate(grid, density, flat_density, parts, point)

@@ -111,7 +111,7 @@ def test_sweep_rejects_garbled_input(sweep):
 # Gains of the core's equations
 
 def test_gains_of_a_balanced_core():
-    gains = noise.coefficients(10e3, 10e3, 20e3, 180e3)
+    gains = noise.coefficients(10e3, 10e3, 20e3, 180e3, 1)
     print({name: complex(gain).real for name, gain in gains.items()})
     assert complex(gains["q1"]) == pytest.approx(10.5)
     assert complex(gains["q2"]) == pytest.approx(-9.5)
@@ -125,16 +125,29 @@ def test_gains_of_a_balanced_core():
 
 def test_gains_tell_q1_from_q2_slopes():
     # r_e1 12k and r_e2 11k: R2 + r_e2 - r_e1 is 23k, and 25k if the two were swapped
-    gains = noise.coefficients(12e3, 11e3, 24e3, 180e3)
+    gains = noise.coefficients(12e3, 11e3, 24e3, 180e3, 1)
     assert complex(gains["q1"]) == pytest.approx(1 + 192 / 23)
     assert complex(gains["mp1"]) == pytest.approx(192e3 * (1 + 12 / 23))
     assert complex(gains["mp2"]) == pytest.approx(-192e3 / 23e3 * 35e3)
-    swapped = noise.coefficients(11e3, 12e3, 24e3, 180e3)
+    swapped = noise.coefficients(11e3, 12e3, 24e3, 180e3, 1)
     assert complex(swapped["q1"]) == pytest.approx(1 + 191 / 25)
 
 
+def test_gains_with_a_mirror_ratio_of_3():
+    # R2 + r_e2 - 3 r_e1 is 20k; MP2's noise reaches branch 1 three times over
+    gains = noise.coefficients(10e3, 10e3, 40e3, 180e3, 3)
+    print({name: complex(gain).real for name, gain in gains.items()})
+    assert complex(gains["q1"]) == pytest.approx(29.5)
+    assert complex(gains["q2"]) == pytest.approx(-28.5)
+    assert complex(gains["ea"]) == pytest.approx(-28.5)
+    assert complex(gains["mp1"]) == pytest.approx(475e3)
+    assert complex(gains["mp2"]) == pytest.approx(-1.425e6)
+    single = noise.coefficients(10e3, 10e3, 40e3, 180e3, 1)
+    assert complex(single["q1"]) == pytest.approx(1 + 190 / 40)
+
+
 def test_gains_without_loop_leave_only_direct_paths():
-    gains = noise.coefficients(10e3, 10e3, 20e3, 180e3, loop=0.0)
+    gains = noise.coefficients(10e3, 10e3, 20e3, 180e3, 1, loop=0.0)
     assert complex(gains["ea"]) == 0 and complex(gains["r2"]) == 0 and complex(gains["mp2"]) == 0
     assert complex(gains["q1"]) == pytest.approx(1.0)
     assert complex(gains["mp1"]) == pytest.approx(190e3)
@@ -142,14 +155,15 @@ def test_gains_without_loop_leave_only_direct_paths():
 
 def test_gains_follow_the_loop_factor():
     loop = np.array([1.0, 0.5, 0.5j])
-    gains = noise.coefficients(10e3, 10e3, 20e3, 180e3, loop=loop)
+    gains = noise.coefficients(10e3, 10e3, 20e3, 180e3, 1, loop=loop)
     assert np.allclose(gains["ea"], -9.5 * loop)
     assert np.allclose(gains["q1"], 1 + 9.5 * loop)
 
 
-@pytest.mark.parametrize("values", [(30e3, 10e3, 15e3, 180e3), (10e3, 10e3, 0.0, 180e3),
-                                    (10e3, float("nan"), 20e3, 180e3), (-10e3, 10e3, 20e3, 180e3),
-                                    (10e3, 10e3, 20e3, "garbled")])
+@pytest.mark.parametrize("values", [(30e3, 10e3, 15e3, 180e3, 1), (10e3, 10e3, 0.0, 180e3, 1),
+                                    (10e3, float("nan"), 20e3, 180e3, 1), (-10e3, 10e3, 20e3, 180e3, 1),
+                                    (10e3, 10e3, 20e3, "garbled", 1), (10e3, 10e3, 15e3, 180e3, 3),
+                                    (10e3, 10e3, 20e3, 180e3, 0), (10e3, 10e3, 20e3, 180e3, None)])
 def test_gains_reject_bad_points(values):
     with pytest.raises(NoiseError):
         noise.coefficients(*values)
