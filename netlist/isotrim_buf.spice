@@ -98,12 +98,13 @@ xcmiller1 zero out sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcmiller2 zero out sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * feedback divider
-* G = 1 + 2/41 maps the core's zero-TC voltage, 1.140 to 1.148 V at vtap over the corners
-* (trim bench), onto 1.200 V. G is a count of identical units, so head resistance and corners
-* cancel; change it by a count, never by one unit's length. 43 units of about 45 kohm draw
-* 0.6 uA from vref.
+* G = 1 + 3/61 maps the core's zero-TC voltage, 1.140 to 1.147 V at vtap over the corners
+* (trim bench), onto 1.200 V at the middle of that span. G is a count of identical units, so
+* head resistance and corners cancel; change it by a count, never by one unit's length. 64 units
+* of about 45 kohm draw 0.4 uA from vref.
 xrtop1 sense top1 vssa sky130_fd_pr__res_high_po w=0.35 l=50
-xrtop2 top1 fb vssa sky130_fd_pr__res_high_po w=0.35 l=50
+xrtop2 top1 top2 vssa sky130_fd_pr__res_high_po w=0.35 l=50
+xrtop3 top2 fb vssa sky130_fd_pr__res_high_po w=0.35 l=50
 xrbot1 fb bot1 vssa sky130_fd_pr__res_high_po w=0.35 l=50
 xrbot2 bot1 bot2 vssa sky130_fd_pr__res_high_po w=0.35 l=50
 xrbot3 bot2 bot3 vssa sky130_fd_pr__res_high_po w=0.35 l=50
@@ -144,7 +145,27 @@ xrbot37 bot36 bot37 vssa sky130_fd_pr__res_high_po w=0.35 l=50
 xrbot38 bot37 bot38 vssa sky130_fd_pr__res_high_po w=0.35 l=50
 xrbot39 bot38 bot39 vssa sky130_fd_pr__res_high_po w=0.35 l=50
 xrbot40 bot39 bot40 vssa sky130_fd_pr__res_high_po w=0.35 l=50
-xrbot41 bot40 vssa vssa sky130_fd_pr__res_high_po w=0.35 l=50
+xrbot41 bot40 bot41 vssa sky130_fd_pr__res_high_po w=0.35 l=50
+xrbot42 bot41 bot42 vssa sky130_fd_pr__res_high_po w=0.35 l=50
+xrbot43 bot42 bot43 vssa sky130_fd_pr__res_high_po w=0.35 l=50
+xrbot44 bot43 bot44 vssa sky130_fd_pr__res_high_po w=0.35 l=50
+xrbot45 bot44 bot45 vssa sky130_fd_pr__res_high_po w=0.35 l=50
+xrbot46 bot45 bot46 vssa sky130_fd_pr__res_high_po w=0.35 l=50
+xrbot47 bot46 bot47 vssa sky130_fd_pr__res_high_po w=0.35 l=50
+xrbot48 bot47 bot48 vssa sky130_fd_pr__res_high_po w=0.35 l=50
+xrbot49 bot48 bot49 vssa sky130_fd_pr__res_high_po w=0.35 l=50
+xrbot50 bot49 bot50 vssa sky130_fd_pr__res_high_po w=0.35 l=50
+xrbot51 bot50 bot51 vssa sky130_fd_pr__res_high_po w=0.35 l=50
+xrbot52 bot51 bot52 vssa sky130_fd_pr__res_high_po w=0.35 l=50
+xrbot53 bot52 bot53 vssa sky130_fd_pr__res_high_po w=0.35 l=50
+xrbot54 bot53 bot54 vssa sky130_fd_pr__res_high_po w=0.35 l=50
+xrbot55 bot54 bot55 vssa sky130_fd_pr__res_high_po w=0.35 l=50
+xrbot56 bot55 bot56 vssa sky130_fd_pr__res_high_po w=0.35 l=50
+xrbot57 bot56 bot57 vssa sky130_fd_pr__res_high_po w=0.35 l=50
+xrbot58 bot57 bot58 vssa sky130_fd_pr__res_high_po w=0.35 l=50
+xrbot59 bot58 bot59 vssa sky130_fd_pr__res_high_po w=0.35 l=50
+xrbot60 bot59 bot60 vssa sky130_fd_pr__res_high_po w=0.35 l=50
+xrbot61 bot60 vssa vssa sky130_fd_pr__res_high_po w=0.35 l=50
 
 * estimated wiring
 ctail tail vssa 30f
