@@ -18,7 +18,7 @@ OUT = ROOT / "build" / "crossings"
 DOC = ROOT / "doc" / "crossings.md"
 
 # Design aims, tighter than the limits
-AIMS = {"function_corners": 0.45, "phase_margin": 55.0, "settling": 40.0}
+AIMS = {"function_corners": 0.30, "phase_margin": 55.0, "settling": 40.0}
 
 
 def crossings():
@@ -137,7 +137,7 @@ def write_doc(corners, values, bounds, commands, status, date):
     lines += ["", "## Misses", ""]
     lines += [f"- {miss}" for miss in misses] if misses else ["Every binding row holds at every crossing."]
     lines += ["", "## Aims", "",
-              "The design aims are a deviation of at most 0.45%, a phase margin of at least 55 deg and",
+              "The design aims are a deviation of at most 0.30%, a phase margin of at least 55 deg and",
               "settling within 40 us.", ""]
     DOC.write_text("\n".join(lines))
     print(f"crossings: wrote {DOC.relative_to(ROOT)}")
