@@ -1,19 +1,19 @@
 # Isotrim
 
-Isotrim is a trimmed 1.2 V bandgap reference hard macro in SKY130 for an automotive sensor-interface chip. It runs from 3.0 to 3.6 V on g5v0d10v5 devices and drives 4 pF in parallel with 1 Mohm. A single production trim at 27 C selects a tap on the PTAT resistor, so one code corrects the output level and the PTAT slope together, and the output then holds within ±0.5% of 1.200 V from -40 to 125 C.
+Isotrim is a trimmed 1.2 V bandgap reference hard macro in SKY130 for an automotive sensor-interface chip. It runs from 3.0 to 3.6 V on g5v0d10v5 devices and drives 4 pF in parallel with 1 Mohm. A single production trim at 27 C selects a tap on the PTAT resistor, so one code corrects the output level and the PTAT slope together. @@FRACTION@@
 
-The core is an amplifier-forced loop around two pnp_05v5 branches at 1:8, each near 2.5 uA. The error amplifier drives a PMOS mirror, a 5-bit NMOS tree picks the tap, and a buffer with a gain of 1 + 1/200 carries the tap to vref.
+The core is an amplifier-forced loop around two W3p40L3p40 PNP units at 1:8. The mirror runs at a ratio of 3, with 7.5 uA in branch 1 and 2.5 uA in branch 2, and degenerated sources so that its ratio follows resistor matching. An n+ diffusion section in R1 gives K a positive temperature coefficient, which cancels the bow of VBE (doc/curvature.md). The error amplifier drives the mirror, a 5-bit NMOS tree picks the tap, and a buffer with a gain of 1 + 3/61 carries the tap to vref.
 
 ```
                       vdda
    +---------+    +---------+    +---------+
    | startup |--->| mirror  |<---|   ea    |<----- va, vb
-   +---------+ vg |MP1  MP2 | vg |two-stage|
+   +---------+ vg |3 MP1:MP2| vg |two-stage|
    +---------+    +-+-----+-+    +---------+
    |  bias   |  vt1 |     | vt2
    +---------+    +-+-----+----------------+    +---------+  vtap  +---------+
-    vbn, vbp      | array: R1 ladder, R1', |--->| trimsel |------->|   buf   |---> vref
-                  | R2, Q1 (1x), Q2 (8x)   |t0..|  5-bit  |        | 1+1/200 |  4 pF || 1 Mohm
+    vbn, vbp      | array: R1 ladder, n+,  |--->| trimsel |------->|   buf   |---> vref
+                  | R1', R2, Q1, Q2 (8x)   |t0..|  5-bit  |        | 1+3/61  |  4 pF || 1 Mohm
                   +------------------------+ t30+---------+        +---------+
                                                   ^ trim4..trim0
 ```
@@ -60,7 +60,7 @@ The sixteen crossings of the specification's ranges are recorded in doc/crossing
 | vdda | supply | 3.0 to 3.6 V | supply |
 | vssa | ground | 0 V | ground, substrate and PNP collectors |
 | vref | output | 1.200 V after trim | reference, up to 4 pF in parallel with 1 Mohm |
-| trim4 to trim0 | input | 0 or vdda | trim code, binary, 16 is nominal; each step up raises vref by about 3.0 mV |
+| trim4 to trim0 | input | 0 or vdda | trim code, binary, 16 is nominal; each step up raises vref by about 3.2 mV |
 
 ## Use
 
@@ -77,30 +77,31 @@ You need the SKY130 kit under PDK_ROOT, Python 3.11 and `signoff`, the sign-off 
 | `make plots` | runs the benches and draws the datasheet's curves into doc/ (about 7 minutes) |
 | `make records` | runs the model bench at every corner and over 30 samples, then trims 10,000 model parts at each corner and writes doc/records.md (about 10 minutes) |
 
-The production procedure is `python3 -m isotrim.trim VREF`, which takes the reading at code 16, 27 C and 3.3 V and prints the code. It divides by the step measured at 27 C on the typical part, 3.00 mV, and aims at 1.2029 V, which balances the trimmed deviation of slow parts with low passives against fast parts with high passives (doc/failures.md), and stops with an error that names the reading when the reading is not a finite number or needs a code outside 0 to 31.
+The production procedure is `python3 -m isotrim.trim VREF`, which takes the reading at code 16, 27 C and 3.3 V and prints the code n = 16 + round((1.200 V - VREF) / s), where s is the typical step of 3.181 mV scaled by the reading's PTAT part, (VREF - 0.769 V) / (1.200 V - 0.769 V). A ladder step is built like R1 below it, so its size follows K, which the kit's corners move by about 7% (doc/curvature.md). The procedure stops with an error that names the reading when the reading is not a finite number, lies below 0.769 V or needs a code outside 0 to 31.
 
 ## Layout
 
-The core array is the first drawn block. tools/array_layout.py draws it with gdstk into build/gds/isotrim_array.gds, which is built in CI and never committed, and doc/array_layout.png (written by tools/array_picture.py) shows it. The array measures about 97 by 136 um.
+The core array is the first drawn block. tools/array_layout.py draws it with gdstk into build/gds/isotrim_array.gds, which is built in CI and never committed, and doc/array_layout.png (written by tools/array_picture.py) shows it. The array measures about 219 by 85 um.
 
 | Part | Arrangement |
 |---|---|
-| Q1, Q2 | the kit's drawn pnp_05v5 W0p68L0p68 cell in a 3 by 3 block, Q1 at the centre; the cells overlap so their collector taps merge, and each emitter leaves on its own metal 2 track; Q2's eight join on metal 3 outside the block |
-| R1 below the ladder, R2 | five rows of 40 res_high_po units (w 1.41, l 2.98) at a 2.2 um pitch: 33 of R1, 5 of R2 in fixed columns, so R1 and R2 share a centroid, and a dummy at each end |
-| ladder | its own row of 31 units (w 1.41, l 4.18) above, a dummy at each end, each tap one unit from the next |
-| R1' | a row of 26 long units (w 1.41, l 31) with a dummy at each end |
+| Q1, Q2 | the kit's drawn pnp_05v5 W3p40L3p40 cell in a 3 by 3 block, Q1 at the centre; the cells overlap so their collector taps merge, and each emitter leaves on its own metal 2 track; Q2's eight join on metal 3 below the block |
+| n+ section of R1 | its own row of 7 res_generic_nd units (w 0.5, l 20.43) from va up, a dummy at each end |
+| R1 below the ladder, R2 | five rows of res_high_po units (w 1.41, l 6) at a 2.2 um pitch: 9 of R1 and 20 of R2 in four columns, placed so that R1 and R2 share a centroid, and a dummy at each end |
+| ladder | 31 steps, each an n+ unit (w 0.5, l 1.16) under a wide res_high_po unit (w 5.73, l 1.05), in two rows of their own with a dummy at each end and a substrate tap strip between them |
+| R1' | a row of 24 long units (w 1.41, l 31) with a dummy at each end |
 | ring | a substrate tap ring on vssa around the whole array |
 
-Every port is labelled on metal in the top cell, and the taps t0 to t30 and vt1 leave on metal 3 through the top edge, which faces the trim selector. tools/array_plan.py holds the unit sizes, counts and order, and both tools/array_netlist.py and tools/array_layout.py read it, so the schematic lists every drawn dummy. signoff/isotrim_array.toml judges the array alone: DRC (KLayout and Magic), LVS (Magic and Netgen), capacitance extraction, and the array bench (dVBE at the current that balances the two branches, row dvbe_27c). signoff/isotrim.toml gives the array its layout, so every bench of the macro simulates the extracted array.
+Every port is labelled on metal in the top cell, and the taps t0 to t30 and vt1 leave on metal 3 through the top edge, which faces the trim selector. tools/array_plan.py holds the unit sizes, counts and order, and both tools/array_netlist.py and tools/array_layout.py read it, so the schematic lists every drawn dummy. signoff/isotrim_array.toml judges the array alone: DRC (KLayout and Magic), LVS (Magic and Netgen), capacitance extraction, and the array bench (dVBE at the current that balances the two branches with branch 1 at three times branch 2, row dvbe_27c). signoff/isotrim.toml gives the array its layout, so every bench of the macro simulates the extracted array. The extraction takes each n+ unit's length from its resistor marker and leaves out the contacts' resistance, so the step and BASE_V must be measured again on the first silicon.
 
 ## Blocks
 
 | Block | File | Contents |
 |---|---|---|
-| isotrim_array | netlist/isotrim_array.spice | Q1 and Q2 (1:8) in a 3 by 3 array, R1 with its trim ladder, R1' and R2 of res_high_po units and every drawn dummy (written by tools/array_netlist.py from tools/array_plan.py); drawn by tools/array_layout.py |
-| isotrim_mirror | netlist/isotrim_mirror.spice | MP1 and MP2 at W 64 L 20 for a ratio sigma near 0.42%, and a bias leg of 1.25 times their width |
+| isotrim_array | netlist/isotrim_array.spice | Q1 and Q2 (1:8) in a 3 by 3 array, R1 with its n+ section and trim ladder, R1' and R2 of res_high_po units and every drawn dummy (written by tools/array_netlist.py from tools/array_plan.py); drawn by tools/array_layout.py |
+| isotrim_mirror | netlist/isotrim_mirror.spice | MP1 of three W 64 L 20 units against MP2 of one, each with 100 kohm of res_high_po source degeneration, and a bias leg of 1.25 times a unit's current |
 | isotrim_ea | netlist/isotrim_ea.spice | folded-cascode first stage with a 2304 um2 PMOS pair, PMOS output stage, resistor sink, Miller compensation |
-| isotrim_buf | netlist/isotrim_buf.spice | the same topology with a filtered sink and the 1 + 1/200 divider |
+| isotrim_buf | netlist/isotrim_buf.spice | the same topology with a filtered sink and the 1 + 3/61 divider |
 | isotrim_bias | netlist/isotrim_bias.spice | vbn and vbp from the mirror's bias leg |
 | isotrim_startup | netlist/isotrim_startup.spice | DC-acting injector on vg that turns itself off |
 | isotrim_trimsel | netlist/isotrim_trimsel.spice | five inverters and a binary NMOS tree (written by tools/trimsel_netlist.py) |
@@ -121,7 +122,7 @@ Each bench loads vref with 4 pF in parallel with 1 Mohm and feeds the code pins 
 | offset | deck: the amplifier alone at the core's common mode | 30 | 0.2 s |
 | noise | command: .noise from a solved point, then the error model's noise from the blocks' own .noise runs | 5 | 5 s |
 | model | command: the transistors trimmed as in trim, block runs, the error model at the transistors' code | 10 (5 corners and 5 samples) | 80 s |
-| array | deck: the extracted array alone, equal currents into both branches | 3 | about 1 s |
+| array | deck: the extracted array alone, branch 1 fed three times branch 2's current | 3 | about 1 s |
 
 The times per run are wall times inside the run, with eight runs in parallel. The whole CI (`.ci/run` on a fresh clone: set-up, unit tests, layout, both configurations and their planted faults) took about 23 minutes on this 8-core machine (22.9 minutes in the first run of this revision), against the aim of 30 minutes. The CPU time was not recorded.
 
@@ -136,9 +137,10 @@ The long records use the model: `make records` trims 10,000 parts at each locked
 | Fault | Patch | Caught by |
 |---|---|---|
 | the amplifier's Miller capacitors bypass the nulling resistor | tests/faults/ea_miller_bypass.patch | phase_margin (45.0 deg at ss_hot, stability bench on the patched copy) |
-| the buffer divider's top leg is two units, so G is 1 + 2/200; the model bench reads the same units and prints the wrong gain with the transistors | tests/faults/buf_divider_top.patch | function_corners (0.612% at ff_cold, trim bench on the patched copy) |
+| the buffer divider's top leg is four units, so G is 1 + 4/61; the model bench reads the same units and prints the wrong gain with the transistors | tests/faults/buf_divider_top.patch | function_corners (0.787% at ff_cold, trim bench on the patched copy, schematic) |
 | a layout join that skips one unit is drawn as an adjacent bar, shorting R1 to R2 | tests/faults/array_skip_short.patch | lvs of isotrim_array |
 | the gates of the selector's code 16 and 17 switch pair take trim0 and its complement swapped | tests/faults/trimsel_decode.patch | trim_step_min (-0.25% at every corner, trimsweep on the patched copy) |
+| R1's n+ section is netlisted and drawn as res_high_po units of the same resistance at 27 C, so K loses its TC | tests/faults/array_poly_section.patch | curvature (3.58 mV at tt, trim bench on the patched copy) |
 
 Each patch begins with a line that says it is a deliberate test bug. signoff applies it to a copy of the project; the product has no switch for it.
 
