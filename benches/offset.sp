@@ -6,8 +6,9 @@ ibias vdda vbn 3u
 xbias vdda 0 vbn vbp isotrim_bias
 
 * amplifier at the core common mode
+* 0.733 V is v(xi.va) of the trim bench's reading at tt (code 16, 27 C, 3.3 V, W3p40L3p40 core)
 xea vdda 0 inp inn out vbn vbp isotrim_ea
-vinp inp 0 0.77
+vinp inp 0 0.733
 cload out 0 16p
 
 * hold the output at its nominal level

@@ -8,87 +8,128 @@ xmnpbias pbias vbn vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 nf=1 ad=1.28 a
 xmppbias pbias pbias vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=6 l=8 nf=1 ad=3.84 as=3.84 pd=13.28 ps=13.28
 
 * tail current
-* 1.33 uA tail, same density as the pbias diode
-xmptail tail pbias vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=16 l=8 nf=4 ad=5.12 as=7.68 pd=18.56 ps=27.84
+* 2 uA tail, same density as the pbias diode. The input pair's gates load the tail, which
+* must climb about 1 V after a power-up: 1.33 uA into a 6912 um2 pair settled in 74 us at ss, -40 C.
+xmptail tail pbias vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=24 l=8 nf=6 ad=7.68 as=10.24 pd=27.84 ps=37.12
 
 * input pair
-* 2304 um2 each, above the 800 um2 offset floor; 0.67 uA in 288 um runs in weak inversion for the highest gm
-xmpinp foldp inp tail tail sky130_fd_pr__pfet_g5v0d10v5 w=288 l=8 nf=12 ad=92.16 as=107.52 pd=295.68 ps=344.96
+* 4608 um2 each, 0.18 mV threshold sigma against 0.25 mV at 2304 um2; 1 uA in 576 um runs
+* in weak inversion for the highest gm
+xmpinp foldp inp tail tail sky130_fd_pr__pfet_g5v0d10v5 w=576 l=8 nf=24 ad=184.32 as=199.68 pd=591.36 ps=640.64
 * matched to xmpinp, same finger count and orientation
-xmpinn foldn inn tail tail sky130_fd_pr__pfet_g5v0d10v5 w=288 l=8 nf=12 ad=92.16 as=107.52 pd=295.68 ps=344.96
+xmpinn foldn inn tail tail sky130_fd_pr__pfet_g5v0d10v5 w=576 l=8 nf=24 ad=184.32 as=199.68 pd=591.36 ps=640.64
 
 * fold sinks
-* three L 20 in series: 1.33 uA each at low gm/ID, so the sinks add little to the input-referred offset
-xmnsinkp1 foldp sinkbias sinkp1 vssa sky130_fd_pr__nfet_g5v0d10v5 w=8 l=20 nf=2 ad=2.56 as=5.12 pd=9.28 ps=18.56
-* second of the stack
-xmnsinkp2 sinkp1 sinkbias sinkp2 vssa sky130_fd_pr__nfet_g5v0d10v5 w=8 l=20 nf=2 ad=2.56 as=5.12 pd=9.28 ps=18.56
-* third of the stack
-xmnsinkp3 sinkp2 sinkbias vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=8 l=20 nf=2 ad=2.56 as=5.12 pd=9.28 ps=18.56
-* matched stack on the other fold node
-xmnsinkn1 foldn sinkbias sinkn1 vssa sky130_fd_pr__nfet_g5v0d10v5 w=8 l=20 nf=2 ad=2.56 as=5.12 pd=9.28 ps=18.56
-* second of the stack
-xmnsinkn2 sinkn1 sinkbias sinkn2 vssa sky130_fd_pr__nfet_g5v0d10v5 w=8 l=20 nf=2 ad=2.56 as=5.12 pd=9.28 ps=18.56
-* third of the stack
-xmnsinkn3 sinkn2 sinkbias vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=8 l=20 nf=2 ad=2.56 as=5.12 pd=9.28 ps=18.56
+* 1.33 uA each, twice the sink reference. W 16 L 20 keeps the saturation voltage near 0.17 V
+* above the degeneration drop
+xmnsinkp1 foldp sinkbias sinkp vssa sky130_fd_pr__nfet_g5v0d10v5 w=16 l=20 nf=4 ad=5.12 as=7.68 pd=18.56 ps=27.84
+* matched to xmnsinkp1
+xmnsinkn1 foldn sinkbias sinkn vssa sky130_fd_pr__nfet_g5v0d10v5 w=16 l=20 nf=4 ad=5.12 as=7.68 pd=18.56 ps=27.84
+
+* fold sink degeneration
+* About 300 kohm drops 0.4 V at 1.33 uA, gm R near 4, so a sink's threshold weighs 5 times
+* less in the offset. w 1.41 for 0.05% sigma a side; six 50 kohm units a side.
+xrsinkp1 sinkp rsinkp1 vssa sky130_fd_pr__res_high_po w=1.41 l=215
+xrsinkp2 rsinkp1 rsinkp2 vssa sky130_fd_pr__res_high_po w=1.41 l=215
+xrsinkp3 rsinkp2 rsinkp3 vssa sky130_fd_pr__res_high_po w=1.41 l=215
+xrsinkp4 rsinkp3 rsinkp4 vssa sky130_fd_pr__res_high_po w=1.41 l=215
+xrsinkp5 rsinkp4 rsinkp5 vssa sky130_fd_pr__res_high_po w=1.41 l=215
+xrsinkp6 rsinkp5 vssa vssa sky130_fd_pr__res_high_po w=1.41 l=215
+* matched to the units above
+xrsinkn1 sinkn rsinkn1 vssa sky130_fd_pr__res_high_po w=1.41 l=215
+xrsinkn2 rsinkn1 rsinkn2 vssa sky130_fd_pr__res_high_po w=1.41 l=215
+xrsinkn3 rsinkn2 rsinkn3 vssa sky130_fd_pr__res_high_po w=1.41 l=215
+xrsinkn4 rsinkn3 rsinkn4 vssa sky130_fd_pr__res_high_po w=1.41 l=215
+xrsinkn5 rsinkn4 rsinkn5 vssa sky130_fd_pr__res_high_po w=1.41 l=215
+xrsinkn6 rsinkn5 vssa vssa sky130_fd_pr__res_high_po w=1.41 l=215
 
 * nmos cascodes
-* 0.67 uA fold current, L 2 keeps the fold nodes fast
+* 0.35 uA fold current, L 2 keeps the fold nodes fast
 xmncasp stage1 casn foldp vssa sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 nf=1 ad=2.56 as=2.56 pd=9.28 ps=9.28
-* matched to xmncasp
-xmncasn mirror casn foldn vssa sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 nf=1 ad=2.56 as=2.56 pd=9.28 ps=9.28
+* matched to xmncasp; drains into the bottom of the cascode bias resistor
+xmncasn casp casn foldn vssa sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 nf=1 ad=2.56 as=2.56 pd=9.28 ps=9.28
 
 * pmos cascodes
-* 0.67 uA at 0.08 uA/um, wide for a low saturation voltage
+* 0.35 uA at 0.04 uA/um, wide for a low saturation voltage
 xmpcasp stage1 casp topp vdda sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 nf=2 ad=2.56 as=5.12 pd=9.28 ps=18.56
 * matched to xmpcasp
 xmpcasn mirror casp topn vdda sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 nf=2 ad=2.56 as=5.12 pd=9.28 ps=18.56
 
+* pmos cascode bias
+* The fold current across 800 kohm (four 200 kohm units) sets casp 0.27 V below the mirror gate, so the load keeps
+* its headroom as a PTAT drop and the cascodes stay on at any bias level during a start-up
+* (a resistor replica fed from vbn starved them for about 50 us at ss, -40 C).
+xrcasp1 mirror rcasp1 vssa sky130_fd_pr__res_high_po w=0.35 l=200
+xrcasp2 rcasp1 rcasp2 vssa sky130_fd_pr__res_high_po w=0.35 l=200
+xrcasp3 rcasp2 rcasp3 vssa sky130_fd_pr__res_high_po w=0.35 l=200
+xrcasp4 rcasp3 casp vssa sky130_fd_pr__res_high_po w=0.35 l=200
+
 * load mirror
-* two L 10 in series at the density of the replica below. The mirror gate wakes at vdda after a
-* supply ramp, and stage1 is pulled low until the fold sink brings the gate down. Two L 20 (960 um2
-* of gate) left a 47 us settling tail at ss, -40 C; 240 um2 gives 39 us for 0.51 mV offset sigma, not 0.44.
-xmptopp1 topp1 mirror vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=6 l=10 nf=3 ad=2.56 as=2.56 pd=10.56 ps=10.56
-* upper half of the load device
-xmptopp2 topp mirror topp1 vdda sky130_fd_pr__pfet_g5v0d10v5 w=6 l=10 nf=3 ad=2.56 as=2.56 pd=10.56 ps=10.56
+* 240 um2 each at gm/ID 15, a saturation voltage near 0.1 V, so the degeneration fits
+* the headroom at ff, 125 C
+xmptopp1 topp mirror topps vdda sky130_fd_pr__pfet_g5v0d10v5 w=24 l=10 nf=6 ad=7.68 as=10.24 pd=27.84 ps=37.12
 * diode side of the load mirror, matched to xmptopp1
-xmptopn1 topn1 mirror vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=6 l=10 nf=3 ad=2.56 as=2.56 pd=10.56 ps=10.56
-* upper half of the diode side
-xmptopn2 topn mirror topn1 vdda sky130_fd_pr__pfet_g5v0d10v5 w=6 l=10 nf=3 ad=2.56 as=2.56 pd=10.56 ps=10.56
+xmptopn1 topn mirror topns vdda sky130_fd_pr__pfet_g5v0d10v5 w=24 l=10 nf=6 ad=7.68 as=10.24 pd=27.84 ps=37.12
+
+* load mirror degeneration
+* About 500 kohm drops 0.17 V at 0.35 uA, gm R near 2.7, so a load's threshold weighs
+* 3.7 times less in the offset. Ten 50 kohm units a side, the mirror block's unit.
+xrtopp1 vdda rtopp1 vssa sky130_fd_pr__res_high_po w=0.69 l=105
+xrtopp2 rtopp1 rtopp2 vssa sky130_fd_pr__res_high_po w=0.69 l=105
+xrtopp3 rtopp2 rtopp3 vssa sky130_fd_pr__res_high_po w=0.69 l=105
+xrtopp4 rtopp3 rtopp4 vssa sky130_fd_pr__res_high_po w=0.69 l=105
+xrtopp5 rtopp4 rtopp5 vssa sky130_fd_pr__res_high_po w=0.69 l=105
+xrtopp6 rtopp5 rtopp6 vssa sky130_fd_pr__res_high_po w=0.69 l=105
+xrtopp7 rtopp6 rtopp7 vssa sky130_fd_pr__res_high_po w=0.69 l=105
+xrtopp8 rtopp7 rtopp8 vssa sky130_fd_pr__res_high_po w=0.69 l=105
+xrtopp9 rtopp8 rtopp9 vssa sky130_fd_pr__res_high_po w=0.69 l=105
+xrtopp10 rtopp9 topps vssa sky130_fd_pr__res_high_po w=0.69 l=105
+* matched to the units above
+xrtopn1 vdda rtopn1 vssa sky130_fd_pr__res_high_po w=0.69 l=105
+xrtopn2 rtopn1 rtopn2 vssa sky130_fd_pr__res_high_po w=0.69 l=105
+xrtopn3 rtopn2 rtopn3 vssa sky130_fd_pr__res_high_po w=0.69 l=105
+xrtopn4 rtopn3 rtopn4 vssa sky130_fd_pr__res_high_po w=0.69 l=105
+xrtopn5 rtopn4 rtopn5 vssa sky130_fd_pr__res_high_po w=0.69 l=105
+xrtopn6 rtopn5 rtopn6 vssa sky130_fd_pr__res_high_po w=0.69 l=105
+xrtopn7 rtopn6 rtopn7 vssa sky130_fd_pr__res_high_po w=0.69 l=105
+xrtopn8 rtopn7 rtopn8 vssa sky130_fd_pr__res_high_po w=0.69 l=105
+xrtopn9 rtopn8 rtopn9 vssa sky130_fd_pr__res_high_po w=0.69 l=105
+xrtopn10 rtopn9 topns vssa sky130_fd_pr__res_high_po w=0.69 l=105
 
 * sink bias
 * 0.67 uA into the sink reference, half a fold sink
 xmpsinkfeed sinkbias pbias vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=8 l=8 nf=2 ad=2.56 as=5.12 pd=9.28 ps=18.56
-* half the width of a fold sink stack, so each sink carries 1.33 uA
-xmnsinkref1 sinkbias sinkbias sinkref1 vssa sky130_fd_pr__nfet_g5v0d10v5 w=4 l=20 nf=1 ad=2.56 as=2.56 pd=9.28 ps=9.28
-* second of the reference stack
-xmnsinkref2 sinkref1 sinkbias sinkref2 vssa sky130_fd_pr__nfet_g5v0d10v5 w=4 l=20 nf=1 ad=2.56 as=2.56 pd=9.28 ps=9.28
-* third of the reference stack
-xmnsinkref3 sinkref2 sinkbias vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=4 l=20 nf=1 ad=2.56 as=2.56 pd=9.28 ps=9.28
+* half the width of a fold sink, so each sink carries 1.33 uA
+xmnsinkref1 sinkbias sinkbias sinkref vssa sky130_fd_pr__nfet_g5v0d10v5 w=8 l=20 nf=2 ad=2.56 as=5.12 pd=9.28 ps=18.56
+* twice a sink's degeneration, so the ratio holds as the resistors take over; three 200 kohm
+* units, common to both sinks, so their mismatch adds no offset
+xrsinkref1 sinkref rsinkref1 vssa sky130_fd_pr__res_high_po w=0.35 l=200
+xrsinkref2 rsinkref1 rsinkref2 vssa sky130_fd_pr__res_high_po w=0.35 l=200
+xrsinkref3 rsinkref2 vssa vssa sky130_fd_pr__res_high_po w=0.35 l=200
 
 * nmos cascode bias
 * 0.33 uA into the nmos cascode reference
 xmpcasnfeed casn pbias vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 nf=1 ad=2.56 as=2.56 pd=9.28 ps=9.28
-* narrow long stack sets casn high enough for the sinks to stay saturated
-xmncasnref1 casn casn casnref1 vssa sky130_fd_pr__nfet_g5v0d10v5 w=0.6 l=20 nf=1 ad=0.384 as=0.384 pd=2.48 ps=2.48
-* second of the stack
-xmncasnref2 casnref1 casn casnref2 vssa sky130_fd_pr__nfet_g5v0d10v5 w=0.6 l=20 nf=1 ad=0.384 as=0.384 pd=2.48 ps=2.48
-* third of the stack
-xmncasnref3 casnref2 casn vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=0.6 l=20 nf=1 ad=0.384 as=0.384 pd=2.48 ps=2.48
-
-* pmos cascode bias
-* 0.25 uA from vbn, fast for the same reason
-xmncaspsink casp vbn vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 nf=1 ad=0.64 as=0.64 pd=3.28 ps=3.28
-* narrow long replica of the load sets the pmos cascode headroom
-xmpcasptop1 casptop1 casp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 nf=1 ad=0.64 as=0.64 pd=3.28 ps=3.28
-* upper half of the replica
-xmpcasptop2 casptop casp casptop1 vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 nf=1 ad=0.64 as=0.64 pd=3.28 ps=3.28
-* cascode replica at about the cascode density
-xmpcaspcas casp casp casptop vdda sky130_fd_pr__pfet_g5v0d10v5 w=2.4 l=2 nf=1 ad=1.536 as=1.536 pd=6.08 ps=6.08
+* cascode replica at the cascode density
+xmncasnref casn casn casnref vssa sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 nf=1 ad=1.28 as=1.28 pd=5.28 ps=5.28
+* 2.2 Mohm (eleven 200 kohm units) puts the fold nodes near 0.75 V, a PTAT level that clears the sink drop and
+* saturation voltage at -40 C and stays below the input pair's tail at 125 C
+xrcasn1 casnref rcasn1 vssa sky130_fd_pr__res_high_po w=0.35 l=200
+xrcasn2 rcasn1 rcasn2 vssa sky130_fd_pr__res_high_po w=0.35 l=200
+xrcasn3 rcasn2 rcasn3 vssa sky130_fd_pr__res_high_po w=0.35 l=200
+xrcasn4 rcasn3 rcasn4 vssa sky130_fd_pr__res_high_po w=0.35 l=200
+xrcasn5 rcasn4 rcasn5 vssa sky130_fd_pr__res_high_po w=0.35 l=200
+xrcasn6 rcasn5 rcasn6 vssa sky130_fd_pr__res_high_po w=0.35 l=200
+xrcasn7 rcasn6 rcasn7 vssa sky130_fd_pr__res_high_po w=0.35 l=200
+xrcasn8 rcasn7 rcasn8 vssa sky130_fd_pr__res_high_po w=0.35 l=200
+xrcasn9 rcasn8 rcasn9 vssa sky130_fd_pr__res_high_po w=0.35 l=200
+xrcasn10 rcasn9 rcasn10 vssa sky130_fd_pr__res_high_po w=0.35 l=200
+xrcasn11 rcasn10 vssa vssa sky130_fd_pr__res_high_po w=0.35 l=200
 
 * output stage
-* second stage, 3 uA in W 64 L 4 runs near weak inversion: its VSG moves little as the
-* sink current follows vg, so stage1 follows a supply ramp closely (see the ramp balance)
-xmpout out stage1 outtop vdda sky130_fd_pr__pfet_g5v0d10v5 w=64 l=4 nf=16 ad=20.48 as=23.04 pd=74.24 ps=83.52
+* second stage, 3 uA in W 32 L 4 at gm/ID 12.6: its VSG moves little as the sink current
+* follows vg, and at W 32 it stands high enough for the pmos cascode at ff, 125 C
+xmpout out stage1 outtop vdda sky130_fd_pr__pfet_g5v0d10v5 w=32 l=4 nf=8 ad=10.24 as=12.8 pd=37.12 ps=46.4
 
 * output sink: a resistor, about 3 uA at vg near 2.1 V. It works from the first
 * microsecond of a start-up and only ever adds positive conductance at vg, so no
@@ -103,20 +144,17 @@ xrsink3 rsink2 vssa vssa sky130_fd_pr__res_high_po w=0.35 l=250
 xmplim outtop pbias vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=96 l=8 nf=8 ad=30.72 as=38.4 pd=101.12 ps=126.4
 
 * miller compensation
-* about 92 kohm nulling resistor, zero in the left half plane
-xrzero stage1 zero vssa sky130_fd_pr__res_high_po w=0.69 l=200
-* 7.2 pF in four units splits the poles against 16 pF of mirror gates on vg
-xcmiller1 zero out sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcmiller2 zero out sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcmiller3 zero out sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcmiller4 zero out sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* about 235 kohm nulling resistor, zero in the left half plane
+xrzero stage1 zero vssa sky130_fd_pr__res_high_po w=0.69 l=500
+* 4.1 pF in three units splits the poles against 16 pF of mirror gates on vg
+xcmiller1 zero out sky130_fd_pr__cap_mim_m3_1 w=26 l=26
+xcmiller2 zero out sky130_fd_pr__cap_mim_m3_1 w=26 l=26
+xcmiller3 zero out sky130_fd_pr__cap_mim_m3_1 w=26 l=26
 
 * ramp balance
-* In a supply ramp vg follows vdda at 1.00 and stage1 at 0.94 (ac run at tt), so the
-* Miller capacitor drives 0.06 x 7.2 pF x dV/dt into stage1. 0.65 pF from stage1 to
-* vssa draws it back out and a little more, which offsets the buffer's own lag. vref stood
-* 1.4 mV high through a 1 ms power-up without it, and 1.2 mV high at ff, -40 C with 0.5 pF,
-* at the edge of the band. More capacitance slows stage1's recovery at ss, -40 C.
+* 0.65 pF from stage1 to vssa offsets the charge that a supply ramp drives into stage1.
+* Without it vref stood up to 1.4 mV high after the supply passed 3.0 V in a 1 ms
+* power-up (ff, -40 C), beyond the 0.1% band; with it 0.74 mV at most at the five corners.
 xcramp stage1 vssa sky130_fd_pr__cap_mim_m3_1 w=18 l=18
 
 * estimated wiring

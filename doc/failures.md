@@ -108,3 +108,7 @@ The long record of 10,000 model parts (doc/records.md) keeps every part inside Â
 ## Model noise high above 20 kHz
 
 The first noise model carried every block's .noise density to vref through the flat gains of the linearised core equations. It read 166.4 uVrms at tt against the transistors' 143.9 uVrms (noise bench), and 159.4 against 123.8 uVrms at ff_cold. The sources inside the core loop fade once the loop gain falls towards 1, which flat gains ignore. The model now measures the loop gain on the amplifier and mirror alone and scales those sources by T / (1 + T). The loop block first left out the amplifier's bias leg, which hangs on the amplifier's own output through the mirror and cuts its gain by about a third; with that path in the deck the model integrates within 0.2% of the transistors at the five corners.
+
+## Degenerated amplifier settled slowly and its cascodes ran out of headroom
+
+The first degenerated isotrim_ea (offset bench 0.29 mV, 0.51 mV before) fed the pmos cascode gates from a resistor replica on vbn, grew the input pair to 6912 um2 and kept the 1.33 uA tail. It settled the 10 us ramp in 92 us at ss, -40 C (50 us before). After a start-up vbn stood low, the replica's current fell with it, casp rose and the cascodes starved the load for about 50 us, and the tail then needed about 30 us to charge the pair's gate capacitance through 1 V. At 125 C the fold nodes, set by a PTAT resistor drop, also put the input pair and the stage1 cascode in triode. Fix: the cascode gates hang 800 kohm below the mirror gate (self-biased, so they follow the fold current), the pair is 4608 um2 on a 2 uA tail, the fold-node and load drops were cut, and xmpout went to W 32 for more headroom. Tying the pair's body to vdda also fixed the tail, but its gate capacitance coupled a 1 ms supply ramp into vb and put vref 1.7 mV low, outside the 0.1% band. Schematic figures now: offset 0.31 mV, settling 37.2 us at worst (ss, -40 C, 20 samples), every device saturated with at least 0.11 V at the five corners from -40 to 125 C (xmplim, in triode by design, aside).
