@@ -128,3 +128,7 @@ The plan took the kit's resistor corners to move n+ by 10% and res_high_po by 14
 ## Trim span short at ss_cold
 
 With the 385 ohm ladder step the span from code 0 to 31 read 7.32% at ss_cold against the 7.5% limit (trimsweep, schematic), because the step follows K and K is lowest there. The step is now 401 ohm (n+ l 1.16, res_high_po l 1.05) and the n+ section below the ladder 0.17 um shorter a unit, so code 16 stays at the aim. ss_cold reads 7.64% and the largest step, at ff_hot, 0.291% against 0.3%. The longer ladder rows then put the ladder's n+ units more than 15 um from the ring's taps (Magic's LU.2), and a tap strip on li now runs between the ladder's two rows.
+
+## Degenerated amplifier settled slowly and its cascodes ran out of headroom
+
+The first degenerated isotrim_ea (offset bench 0.29 mV, 0.51 mV before) fed the pmos cascode gates from a resistor replica on vbn, grew the input pair to 6912 um2 and kept the 1.33 uA tail. It settled the 10 us ramp in 92 us at ss, -40 C (50 us before). After a start-up vbn stood low, the replica's current fell with it, casp rose and the cascodes starved the load for about 50 us, and the tail then needed about 30 us to charge the pair's gate capacitance through 1 V. At 125 C the fold nodes, set by a PTAT resistor drop, also put the input pair and the stage1 cascode in triode. Fix: the cascode gates hang 800 kohm below the mirror gate (self-biased, so they follow the fold current), the pair is 4608 um2 on a 2 uA tail, the fold-node and load drops were cut, and xmpout went to W 32 for more headroom. Tying the pair's body to vdda also fixed the tail, but its gate capacitance coupled a 1 ms supply ramp into vb and put vref 1.7 mV low, outside the 0.1% band. Schematic figures now: offset 0.31 mV, settling 37.2 us at worst (ss, -40 C, 20 samples), every device saturated with at least 0.11 V at the five corners from -40 to 125 C (xmplim, in triode by design, aside).
