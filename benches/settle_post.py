@@ -10,8 +10,10 @@ from isotrim import measure  # noqa: E402
 
 START_V = 3.0
 IDLE_WINDOW_S = 10e-6
-# the DC solution must be a started core inside the untrimmed spread of 1.2 V
-DC_WINDOW = (1.14, 1.26)
+# The DC solution must be a started core. The bench runs at code 16 at the corner's own
+# temperature, where the untrimmed output reaches 1.258 V (ff_hot, 125 C), and an unstarted
+# core reads near 0 V.
+DC_WINDOW = (1.10, 1.32)
 
 
 def main():
