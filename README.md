@@ -100,7 +100,7 @@ Every port is labelled on metal in the top cell, and the taps t0 to t30 and vt1 
 |---|---|---|
 | isotrim_array | netlist/isotrim_array.spice | Q1 and Q2 (1:8) in a 3 by 3 array, R1 with its n+ section and trim ladder, R1' and R2 of res_high_po units and every drawn dummy (written by tools/array_netlist.py from tools/array_plan.py); drawn by tools/array_layout.py |
 | isotrim_mirror | netlist/isotrim_mirror.spice | MP1 of three W 64 L 20 units against MP2 of one, each with 100 kohm of res_high_po source degeneration, and a bias leg of 1.25 times a unit's current |
-| isotrim_ea | netlist/isotrim_ea.spice | folded-cascode first stage with a 2304 um2 PMOS pair, PMOS output stage, resistor sink, Miller compensation |
+| isotrim_ea | netlist/isotrim_ea.spice | folded-cascode first stage with a 4608 um2 PMOS pair on a 2 uA tail, a load mirror with 500 kohm and fold sinks with 300 kohm of source degeneration, PMOS output stage, resistor sink, Miller compensation |
 | isotrim_buf | netlist/isotrim_buf.spice | the same topology with a filtered sink and the 1 + 3/61 divider |
 | isotrim_bias | netlist/isotrim_bias.spice | vbn and vbp from the mirror's bias leg |
 | isotrim_startup | netlist/isotrim_startup.spice | DC-acting injector on vg that turns itself off |
@@ -136,7 +136,7 @@ The long records use the model: `make records` trims 10,000 parts at each locked
 
 | Fault | Patch | Caught by |
 |---|---|---|
-| the amplifier's Miller capacitors bypass the nulling resistor | tests/faults/ea_miller_bypass.patch | phase_margin (45.0 deg at ss_hot, stability bench on the patched copy) |
+| the amplifier's Miller capacitors bypass the nulling resistor | tests/faults/ea_miller_bypass.patch | phase_margin (34.3 deg at ss_hot, stability bench on the patched copy, schematic) |
 | the buffer divider's top leg is four units, so G is 1 + 4/61; the model bench reads the same units and prints the wrong gain with the transistors | tests/faults/buf_divider_top.patch | function_corners (0.787% at ff_cold, trim bench on the patched copy, schematic) |
 | a layout join that skips one unit is drawn as an adjacent bar, shorting R1 to R2 | tests/faults/array_skip_short.patch | lvs of isotrim_array |
 | the gates of the selector's code 16 and 17 switch pair take trim0 and its complement swapped | tests/faults/trimsel_decode.patch | trim_step_min (-0.25% at every corner, trimsweep on the patched copy) |
