@@ -243,7 +243,8 @@ unless a row names another run.
      - No third PNP. An n+ section of R1 (7 units of res_generic_nd) gives K its
        positive TC, and each ladder step carries n+ in the same share, so a code moves
        K without moving V0 (doc/curvature.md). The trimmed curve's residue once its
-       line is removed is 0.1 to 0.5 mV at the locked corners.
+       line is removed is 0.41 to 0.71 mV at the locked corners, against 3.6 mV with
+       the section planted as res_high_po.
      - bench trim, figures v0_v, bow_mv and curvature_mv; rows curvature,
        function_corners and tc_box; fault tests/faults/array_poly_section.patch;
        ``make curvature``; ``make crossings``
@@ -255,7 +256,8 @@ unless a row names another run.
        parts would leave the window at the worst corner.
      - Mirror ratio 3 with 100 kohm of source degeneration in each unit, so the ratio
        follows resistor matching and the trim removes it. The amplifier's load mirror
-       and fold sinks are degenerated too. Divider and BF terms are in the model.
+       and fold sinks are degenerated too, for an offset sigma of 0.31 mV on the
+       offset bench. Divider and BF terms are in the model.
      - row offset_sigma; row samples_window; ``make records``
    * - 20
      - Neither proposed source of the third PNP's current was constant
