@@ -26,7 +26,7 @@ def main():
     mirror_error = (reading["mp1"][0] / (fixture.MIRROR_RATIO * reading["mp2"][0]) - 1.0) * 100.0
 
     # Judge the part as landed and at either side of the rounding
-    half_steps = measure.rounding_curves(temps, vref, vref27, trim.VAIM_V, step)
+    half_steps = measure.rounding_curves(temps, vref, vref27, trim.part_aim(vref16), step)
     curves = [vref, *half_steps]
     print(f"code = {code}")
     print(f"vref16_v = {vref16:.6f}")

@@ -11,6 +11,12 @@ TARGET_V = 1.200
 # the crossings, schematic). It lies above half the typical bow, 1.2 mV at tt.
 AIM_OFFSET_V = 0.0
 VAIM_V = TARGET_V + AIM_OFFSET_V
+# The corners move V0 against the reading: a part reading high at code 16 has a high K and a
+# low V0, so its trimmed curve rises towards 125 C, where the rounding residue also grows
+# most. The aim falls by 14 uV for each mV that the reading lies above it, which balances
+# the two ends of the trimmed curve at ss_cold and ff_hot (trim bench, schematic: worst
+# half-step deviation 0.350 to 0.305% at ss_cold and 0.401 to 0.335% at ff_hot).
+AIM_SLOPE = 0.014
 
 # Step scaling
 # Each ladder step is built like R1 below it, so a step is a fixed share of the PTAT part of
@@ -56,6 +62,13 @@ def _round_half_away(quotient):
     return int(math.copysign(math.floor(abs(quotient) + 0.5), quotient))
 
 
+def part_aim(reading_v, vaim_v=VAIM_V):
+    """Aim for a part that reads reading_v at code 16."""
+    reading = _volts(reading_v, "reading")
+    aim = _volts(vaim_v, "aim")
+    return aim - AIM_SLOPE * (reading - aim)
+
+
 def trim_code(reading_v, vaim_v=VAIM_V, step_v=STEP_V, base_v=BASE_V):
     # Check the inputs
     reading = _volts(reading_v, "reading")
@@ -70,8 +83,8 @@ def trim_code(reading_v, vaim_v=VAIM_V, step_v=STEP_V, base_v=BASE_V):
     # Scale the step to the part's PTAT part
     part_step = step * (reading - base) / (aim - base)
 
-    # Pick the code
-    quotient = (aim - reading) / part_step
+    # Pick the code towards the part's own aim
+    quotient = (part_aim(reading, aim) - reading) / part_step
     if not math.isfinite(quotient):
         raise TrimError(f"reading {reading_v!r} V is out of any code's reach")
     code = NOMINAL_CODE + _round_half_away(quotient)

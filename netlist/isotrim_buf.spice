@@ -101,71 +101,72 @@ xcmiller2 zero out sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * G = 1 + 3/61 maps the core's zero-TC voltage, 1.140 to 1.147 V at vtap over the corners
 * (trim bench), onto 1.200 V at the middle of that span. G is a count of identical units, so
 * head resistance and corners cancel; change it by a count, never by one unit's length. 64 units
-* of about 45 kohm draw 0.4 uA from vref.
-xrtop1 sense top1 vssa sky130_fd_pr__res_high_po w=0.35 l=50
-xrtop2 top1 top2 vssa sky130_fd_pr__res_high_po w=0.35 l=50
-xrtop3 top2 fb vssa sky130_fd_pr__res_high_po w=0.35 l=50
-xrbot1 fb bot1 vssa sky130_fd_pr__res_high_po w=0.35 l=50
-xrbot2 bot1 bot2 vssa sky130_fd_pr__res_high_po w=0.35 l=50
-xrbot3 bot2 bot3 vssa sky130_fd_pr__res_high_po w=0.35 l=50
-xrbot4 bot3 bot4 vssa sky130_fd_pr__res_high_po w=0.35 l=50
-xrbot5 bot4 bot5 vssa sky130_fd_pr__res_high_po w=0.35 l=50
-xrbot6 bot5 bot6 vssa sky130_fd_pr__res_high_po w=0.35 l=50
-xrbot7 bot6 bot7 vssa sky130_fd_pr__res_high_po w=0.35 l=50
-xrbot8 bot7 bot8 vssa sky130_fd_pr__res_high_po w=0.35 l=50
-xrbot9 bot8 bot9 vssa sky130_fd_pr__res_high_po w=0.35 l=50
-xrbot10 bot9 bot10 vssa sky130_fd_pr__res_high_po w=0.35 l=50
-xrbot11 bot10 bot11 vssa sky130_fd_pr__res_high_po w=0.35 l=50
-xrbot12 bot11 bot12 vssa sky130_fd_pr__res_high_po w=0.35 l=50
-xrbot13 bot12 bot13 vssa sky130_fd_pr__res_high_po w=0.35 l=50
-xrbot14 bot13 bot14 vssa sky130_fd_pr__res_high_po w=0.35 l=50
-xrbot15 bot14 bot15 vssa sky130_fd_pr__res_high_po w=0.35 l=50
-xrbot16 bot15 bot16 vssa sky130_fd_pr__res_high_po w=0.35 l=50
-xrbot17 bot16 bot17 vssa sky130_fd_pr__res_high_po w=0.35 l=50
-xrbot18 bot17 bot18 vssa sky130_fd_pr__res_high_po w=0.35 l=50
-xrbot19 bot18 bot19 vssa sky130_fd_pr__res_high_po w=0.35 l=50
-xrbot20 bot19 bot20 vssa sky130_fd_pr__res_high_po w=0.35 l=50
-xrbot21 bot20 bot21 vssa sky130_fd_pr__res_high_po w=0.35 l=50
-xrbot22 bot21 bot22 vssa sky130_fd_pr__res_high_po w=0.35 l=50
-xrbot23 bot22 bot23 vssa sky130_fd_pr__res_high_po w=0.35 l=50
-xrbot24 bot23 bot24 vssa sky130_fd_pr__res_high_po w=0.35 l=50
-xrbot25 bot24 bot25 vssa sky130_fd_pr__res_high_po w=0.35 l=50
-xrbot26 bot25 bot26 vssa sky130_fd_pr__res_high_po w=0.35 l=50
-xrbot27 bot26 bot27 vssa sky130_fd_pr__res_high_po w=0.35 l=50
-xrbot28 bot27 bot28 vssa sky130_fd_pr__res_high_po w=0.35 l=50
-xrbot29 bot28 bot29 vssa sky130_fd_pr__res_high_po w=0.35 l=50
-xrbot30 bot29 bot30 vssa sky130_fd_pr__res_high_po w=0.35 l=50
-xrbot31 bot30 bot31 vssa sky130_fd_pr__res_high_po w=0.35 l=50
-xrbot32 bot31 bot32 vssa sky130_fd_pr__res_high_po w=0.35 l=50
-xrbot33 bot32 bot33 vssa sky130_fd_pr__res_high_po w=0.35 l=50
-xrbot34 bot33 bot34 vssa sky130_fd_pr__res_high_po w=0.35 l=50
-xrbot35 bot34 bot35 vssa sky130_fd_pr__res_high_po w=0.35 l=50
-xrbot36 bot35 bot36 vssa sky130_fd_pr__res_high_po w=0.35 l=50
-xrbot37 bot36 bot37 vssa sky130_fd_pr__res_high_po w=0.35 l=50
-xrbot38 bot37 bot38 vssa sky130_fd_pr__res_high_po w=0.35 l=50
-xrbot39 bot38 bot39 vssa sky130_fd_pr__res_high_po w=0.35 l=50
-xrbot40 bot39 bot40 vssa sky130_fd_pr__res_high_po w=0.35 l=50
-xrbot41 bot40 bot41 vssa sky130_fd_pr__res_high_po w=0.35 l=50
-xrbot42 bot41 bot42 vssa sky130_fd_pr__res_high_po w=0.35 l=50
-xrbot43 bot42 bot43 vssa sky130_fd_pr__res_high_po w=0.35 l=50
-xrbot44 bot43 bot44 vssa sky130_fd_pr__res_high_po w=0.35 l=50
-xrbot45 bot44 bot45 vssa sky130_fd_pr__res_high_po w=0.35 l=50
-xrbot46 bot45 bot46 vssa sky130_fd_pr__res_high_po w=0.35 l=50
-xrbot47 bot46 bot47 vssa sky130_fd_pr__res_high_po w=0.35 l=50
-xrbot48 bot47 bot48 vssa sky130_fd_pr__res_high_po w=0.35 l=50
-xrbot49 bot48 bot49 vssa sky130_fd_pr__res_high_po w=0.35 l=50
-xrbot50 bot49 bot50 vssa sky130_fd_pr__res_high_po w=0.35 l=50
-xrbot51 bot50 bot51 vssa sky130_fd_pr__res_high_po w=0.35 l=50
-xrbot52 bot51 bot52 vssa sky130_fd_pr__res_high_po w=0.35 l=50
-xrbot53 bot52 bot53 vssa sky130_fd_pr__res_high_po w=0.35 l=50
-xrbot54 bot53 bot54 vssa sky130_fd_pr__res_high_po w=0.35 l=50
-xrbot55 bot54 bot55 vssa sky130_fd_pr__res_high_po w=0.35 l=50
-xrbot56 bot55 bot56 vssa sky130_fd_pr__res_high_po w=0.35 l=50
-xrbot57 bot56 bot57 vssa sky130_fd_pr__res_high_po w=0.35 l=50
-xrbot58 bot57 bot58 vssa sky130_fd_pr__res_high_po w=0.35 l=50
-xrbot59 bot58 bot59 vssa sky130_fd_pr__res_high_po w=0.35 l=50
-xrbot60 bot59 bot60 vssa sky130_fd_pr__res_high_po w=0.35 l=50
-xrbot61 bot60 vssa vssa sky130_fd_pr__res_high_po w=0.35 l=50
+* of about 21 kohm draw 0.9 uA from vref. Units of 45 kohm put 130 kohm on fb, whose pole with the
+* input pair's gates cost 5 deg of the buffer's phase margin at ff, 125 C.
+xrtop1 sense top1 vssa sky130_fd_pr__res_high_po w=0.35 l=22
+xrtop2 top1 top2 vssa sky130_fd_pr__res_high_po w=0.35 l=22
+xrtop3 top2 fb vssa sky130_fd_pr__res_high_po w=0.35 l=22
+xrbot1 fb bot1 vssa sky130_fd_pr__res_high_po w=0.35 l=22
+xrbot2 bot1 bot2 vssa sky130_fd_pr__res_high_po w=0.35 l=22
+xrbot3 bot2 bot3 vssa sky130_fd_pr__res_high_po w=0.35 l=22
+xrbot4 bot3 bot4 vssa sky130_fd_pr__res_high_po w=0.35 l=22
+xrbot5 bot4 bot5 vssa sky130_fd_pr__res_high_po w=0.35 l=22
+xrbot6 bot5 bot6 vssa sky130_fd_pr__res_high_po w=0.35 l=22
+xrbot7 bot6 bot7 vssa sky130_fd_pr__res_high_po w=0.35 l=22
+xrbot8 bot7 bot8 vssa sky130_fd_pr__res_high_po w=0.35 l=22
+xrbot9 bot8 bot9 vssa sky130_fd_pr__res_high_po w=0.35 l=22
+xrbot10 bot9 bot10 vssa sky130_fd_pr__res_high_po w=0.35 l=22
+xrbot11 bot10 bot11 vssa sky130_fd_pr__res_high_po w=0.35 l=22
+xrbot12 bot11 bot12 vssa sky130_fd_pr__res_high_po w=0.35 l=22
+xrbot13 bot12 bot13 vssa sky130_fd_pr__res_high_po w=0.35 l=22
+xrbot14 bot13 bot14 vssa sky130_fd_pr__res_high_po w=0.35 l=22
+xrbot15 bot14 bot15 vssa sky130_fd_pr__res_high_po w=0.35 l=22
+xrbot16 bot15 bot16 vssa sky130_fd_pr__res_high_po w=0.35 l=22
+xrbot17 bot16 bot17 vssa sky130_fd_pr__res_high_po w=0.35 l=22
+xrbot18 bot17 bot18 vssa sky130_fd_pr__res_high_po w=0.35 l=22
+xrbot19 bot18 bot19 vssa sky130_fd_pr__res_high_po w=0.35 l=22
+xrbot20 bot19 bot20 vssa sky130_fd_pr__res_high_po w=0.35 l=22
+xrbot21 bot20 bot21 vssa sky130_fd_pr__res_high_po w=0.35 l=22
+xrbot22 bot21 bot22 vssa sky130_fd_pr__res_high_po w=0.35 l=22
+xrbot23 bot22 bot23 vssa sky130_fd_pr__res_high_po w=0.35 l=22
+xrbot24 bot23 bot24 vssa sky130_fd_pr__res_high_po w=0.35 l=22
+xrbot25 bot24 bot25 vssa sky130_fd_pr__res_high_po w=0.35 l=22
+xrbot26 bot25 bot26 vssa sky130_fd_pr__res_high_po w=0.35 l=22
+xrbot27 bot26 bot27 vssa sky130_fd_pr__res_high_po w=0.35 l=22
+xrbot28 bot27 bot28 vssa sky130_fd_pr__res_high_po w=0.35 l=22
+xrbot29 bot28 bot29 vssa sky130_fd_pr__res_high_po w=0.35 l=22
+xrbot30 bot29 bot30 vssa sky130_fd_pr__res_high_po w=0.35 l=22
+xrbot31 bot30 bot31 vssa sky130_fd_pr__res_high_po w=0.35 l=22
+xrbot32 bot31 bot32 vssa sky130_fd_pr__res_high_po w=0.35 l=22
+xrbot33 bot32 bot33 vssa sky130_fd_pr__res_high_po w=0.35 l=22
+xrbot34 bot33 bot34 vssa sky130_fd_pr__res_high_po w=0.35 l=22
+xrbot35 bot34 bot35 vssa sky130_fd_pr__res_high_po w=0.35 l=22
+xrbot36 bot35 bot36 vssa sky130_fd_pr__res_high_po w=0.35 l=22
+xrbot37 bot36 bot37 vssa sky130_fd_pr__res_high_po w=0.35 l=22
+xrbot38 bot37 bot38 vssa sky130_fd_pr__res_high_po w=0.35 l=22
+xrbot39 bot38 bot39 vssa sky130_fd_pr__res_high_po w=0.35 l=22
+xrbot40 bot39 bot40 vssa sky130_fd_pr__res_high_po w=0.35 l=22
+xrbot41 bot40 bot41 vssa sky130_fd_pr__res_high_po w=0.35 l=22
+xrbot42 bot41 bot42 vssa sky130_fd_pr__res_high_po w=0.35 l=22
+xrbot43 bot42 bot43 vssa sky130_fd_pr__res_high_po w=0.35 l=22
+xrbot44 bot43 bot44 vssa sky130_fd_pr__res_high_po w=0.35 l=22
+xrbot45 bot44 bot45 vssa sky130_fd_pr__res_high_po w=0.35 l=22
+xrbot46 bot45 bot46 vssa sky130_fd_pr__res_high_po w=0.35 l=22
+xrbot47 bot46 bot47 vssa sky130_fd_pr__res_high_po w=0.35 l=22
+xrbot48 bot47 bot48 vssa sky130_fd_pr__res_high_po w=0.35 l=22
+xrbot49 bot48 bot49 vssa sky130_fd_pr__res_high_po w=0.35 l=22
+xrbot50 bot49 bot50 vssa sky130_fd_pr__res_high_po w=0.35 l=22
+xrbot51 bot50 bot51 vssa sky130_fd_pr__res_high_po w=0.35 l=22
+xrbot52 bot51 bot52 vssa sky130_fd_pr__res_high_po w=0.35 l=22
+xrbot53 bot52 bot53 vssa sky130_fd_pr__res_high_po w=0.35 l=22
+xrbot54 bot53 bot54 vssa sky130_fd_pr__res_high_po w=0.35 l=22
+xrbot55 bot54 bot55 vssa sky130_fd_pr__res_high_po w=0.35 l=22
+xrbot56 bot55 bot56 vssa sky130_fd_pr__res_high_po w=0.35 l=22
+xrbot57 bot56 bot57 vssa sky130_fd_pr__res_high_po w=0.35 l=22
+xrbot58 bot57 bot58 vssa sky130_fd_pr__res_high_po w=0.35 l=22
+xrbot59 bot58 bot59 vssa sky130_fd_pr__res_high_po w=0.35 l=22
+xrbot60 bot59 bot60 vssa sky130_fd_pr__res_high_po w=0.35 l=22
+xrbot61 bot60 vssa vssa sky130_fd_pr__res_high_po w=0.35 l=22
 
 * estimated wiring
 ctail tail vssa 30f

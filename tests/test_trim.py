@@ -6,8 +6,10 @@ import sys
 
 import pytest
 
+from isotrim import trim
 from isotrim.trim import (
     AIM_OFFSET_V,
+    AIM_SLOPE,
     BASE_V,
     CODES,
     NOMINAL_CODE,
@@ -15,6 +17,7 @@ from isotrim.trim import (
     TARGET_V,
     VAIM_V,
     TrimError,
+    part_aim,
     trim_code,
 )
 
@@ -25,9 +28,9 @@ def half_away(value):
     return int(decimal.Decimal(repr(value)).quantize(0, rounding=decimal.ROUND_HALF_UP))
 
 
-def reading_for(steps, aim=VAIM_V, step=STEP_V, base=BASE_V):
-    """Reading whose quotient is `steps` part steps under the aim."""
-    return (aim * (aim - base) + steps * step * base) / (aim - base + steps * step)
+def reading_for(steps, aim=VAIM_V, step=STEP_V, base=BASE_V, slope=AIM_SLOPE):
+    """Reading whose quotient is `steps` part steps under the part's own aim."""
+    return ((1 + slope) * aim * (aim - base) + steps * step * base) / ((1 + slope) * (aim - base) + steps * step)
 
 
 # Aim
@@ -36,6 +39,7 @@ def test_aim_constants():
     assert TARGET_V == 1.200
     assert STEP_V == 3.181e-3
     assert BASE_V == 0.769
+    assert AIM_SLOPE == 0.014
     assert NOMINAL_CODE == 16
     assert list(CODES) == list(range(32))
     assert VAIM_V == TARGET_V + AIM_OFFSET_V
@@ -49,6 +53,35 @@ def test_aim_between_codes():
     reading = reading_for(0.75)
     assert trim_code(reading) == 17
     assert trim_code(reading, vaim_v=VAIM_V - 0.5 * STEP_V) == 16
+
+
+# Part aim
+
+def test_part_aim_known_answer():
+    # 37.9 mV above the aim lowers it by 0.531 mV
+    assert part_aim(1.2379) == pytest.approx(1.2 - 0.014 * 0.0379, abs=1e-12)
+    assert part_aim(1.2379) == pytest.approx(1.1994694, abs=1e-7)
+
+
+def test_part_aim_moves_against_the_reading():
+    assert part_aim(VAIM_V) == VAIM_V
+    assert part_aim(VAIM_V + 0.02) < VAIM_V < part_aim(VAIM_V - 0.02)
+    assert part_aim(VAIM_V + 0.02) - VAIM_V == pytest.approx(VAIM_V - part_aim(VAIM_V - 0.02), rel=1e-9)
+
+
+def test_part_aim_moves_a_code_boundary(monkeypatch):
+    # Just past 10.5 part steps above the part's own aim the code rounds down to 5; a flat aim,
+    # 0.5 mV higher there, leaves the reading 10.36 steps above it and code 6
+    reading = reading_for(-10.5) + 1e-6
+    assert trim_code(reading) == 5
+    monkeypatch.setattr(trim, "AIM_SLOPE", 0.0)
+    assert trim_code(reading) == 6
+
+
+@pytest.mark.parametrize("reading", [float("nan"), None, "abc"])
+def test_part_aim_bad_reading_raises(reading):
+    with pytest.raises(TrimError):
+        part_aim(reading)
 
 
 # Known answers
