@@ -78,7 +78,7 @@ You need the SKY130 kit under PDK_ROOT, Python 3.11 and `signoff`, the sign-off 
 | `make records` | runs the model bench at every corner and over 30 samples, then trims 10,000 model parts at each corner and writes doc/records.md (about 10 minutes) |
 | `make curvature` | runs the trim bench at tt, ss and ff with the passives high and low, the n+ section's leakage at 125 C and 40 draws of the kit's process statistics, and writes doc/curvature_runs.md (about @@CURVTIME@@ minutes) |
 
-The production procedure is `python3 -m isotrim.trim VREF`, which takes the reading at code 16, 27 C and 3.3 V and prints the code n = 16 + round((1.200 V - VREF) / s), where s is the typical step of 3.181 mV scaled by the reading's PTAT part, (VREF - 0.769 V) / (1.200 V - 0.769 V). A ladder step is built like R1 below it, so its size follows K, which the kit's corners move by about 7% (doc/curvature.md). The procedure stops with an error that names the reading when the reading is not a finite number, lies below 0.769 V or needs a code outside 0 to 31.
+The production procedure is `python3 -m isotrim.trim VREF`, which takes the reading at code 16, 27 C and 3.3 V and prints the code n = 16 + round((A - VREF) / s). The step s is the typical step of 3.181 mV scaled by the reading's PTAT part, (VREF - 0.769 V) / (1.200 V - 0.769 V), because a ladder step is built like R1 below it and follows K, which the kit's corners move by about 7% (doc/curvature.md). The aim A is 1.200 V less 0.014 times (VREF - 1.200 V), because a part that reads high sits at a corner with a low V0, whose trimmed curve rises towards 125 C. The procedure stops with an error that names the reading when the reading is not a finite number, lies below 0.769 V or needs a code outside 0 to 31.
 
 ## Layout
 

@@ -132,3 +132,11 @@ With the 385 ohm ladder step the span from code 0 to 31 read 7.32% at ss_cold ag
 ## Degenerated amplifier settled slowly and its cascodes ran out of headroom
 
 The first degenerated isotrim_ea (offset bench 0.29 mV, 0.51 mV before) fed the pmos cascode gates from a resistor replica on vbn, grew the input pair to 6912 um2 and kept the 1.33 uA tail. It settled the 10 us ramp in 92 us at ss, -40 C (50 us before). After a start-up vbn stood low, the replica's current fell with it, casp rose and the cascodes starved the load for about 50 us, and the tail then needed about 30 us to charge the pair's gate capacitance through 1 V. At 125 C the fold nodes, set by a PTAT resistor drop, also put the input pair and the stage1 cascode in triode. Fix: the cascode gates hang 800 kohm below the mirror gate (self-biased, so they follow the fold current), the pair is 4608 um2 on a 2 uA tail, the fold-node and load drops were cut, and xmpout went to W 32 for more headroom. Tying the pair's body to vdda also fixed the tail, but its gate capacitance coupled a 1 ms supply ramp into vb and put vref 1.7 mV low, outside the 0.1% band. Schematic figures now: offset 0.31 mV, settling 37.2 us at worst (ss, -40 C, 20 samples), every device saturated with at least 0.11 V at the five corners from -40 to 125 C (xmplim, in triode by design, aside).
+
+## Settle bench took a fast part for an unstarted core
+
+The settle bench checks that its DC solution is a started core before it judges the transient, and it took 1.14 to 1.26 V as the window. The bench runs at code 16 at the corner's own temperature, where the untrimmed output of the new core reaches 1.255 to 1.267 V over the samples at ff_hot (125 C), so those samples stopped the bench. An unstarted core reads near 0 V, so the window is now 1.10 to 1.32 V.
+
+## Buffer phase margin with the larger divider
+
+G = 1 + 3/61 first used 64 units of 45 kohm, which put about 130 kohm on the buffer's feedback node. Its pole with the input pair's gates cut the buffer's phase margin to 52.1 deg at ff_hot and 52.4 deg at the crossing ff, 3.6 V, 125 C, passives low (stability bench, schematic), above the limit but below the 55 deg aim. Units of 21 kohm (w 0.35 l 22) give 61.2 deg at ff_hot for 0.9 uA from vref.
