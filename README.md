@@ -129,9 +129,9 @@ The times per run are wall times inside the run, with eight runs in parallel. Th
 
 ## Error model
 
-isotrim/model.py computes the trimmed output from the core's equations (branch currents from VBE1, VBE2, R2 and the amplifier's offset, the mirror ratio, the tap resistance, the buffer gain and offset, and the selector's leakage). isotrim/blocks.py makes its tables at the corner: the PNP units alone with forced emitter currents and their sensitivity to each mismatch term, the resistor units over temperature, and the mirror, amplifiers and selector at the model's own operating point. The model bench trims the transistors as the trim bench does, reads the part's own unit draws from that run, evaluates the model at the transistors' code, and prints max_error_mv with every parameter it used. At a mismatch sample the amplifier and buffer offsets and the mirror error come from the sample's own 27 C reading, and the mirror's draw is scaled with its gm/ID over temperature (doc/failures.md).
+isotrim/model.py computes the trimmed output from the core's equations: I2 = (VBE1 - VBE2 - Vos_ea) / R2 with I1 = n (1 + e_m) I2, vtap = VBE1 + I1 Rtap with Rtap of its res_high_po and n+ parts, and vref = G (vtap + Vos_buf), with the selector's leakage. isotrim/blocks.py makes its tables at the corner: the PNP units alone with forced emitter currents and their sensitivity to each mismatch term, the resistor units over temperature with the n+ units' junction leakage, and the mirror, amplifiers and selector at the model's own operating point. The model bench trims the transistors as the trim bench does, reads the part's own unit draws from that run, evaluates the model at the transistors' code, and prints max_error_mv with every parameter it used. At a mismatch sample the amplifier and buffer offsets and the mirror's error come from the sample's own 27 C reading, and the mirror's error is split into its degeneration and threshold parts, each weighed over temperature by the block's own run.
 
-The long records use the model: `make records` trims 10,000 parts at each locked corner and records yield, deviation and box TC in doc/records.md. In that record (model figures), 94.1% of parts at tt stay within ±0.5% from -40 to 125 C and the worst box TC is 95.1 ppm/C; doc/datasheet.md explains the spread that a one-point trim cannot remove.
+The long records use the model: `make records` trims 10,000 parts at each locked corner, judges each part on its own trimmed curve and writes doc/records.md. In that record (model figures, extracted array) the yield inside ±0.5% from -40 to 125 C is 99.98% at tt, 99.73% at ss_cold, 99.63% at ff_hot, 99.99% at ss_hot and 100% at ff_cold, against the design aim of 99.9%. The 30 transistor samples at tt in the same record all stay inside the window (worst 0.301%), and the model's 0.02% outside at tt lies inside their binomial interval of 0 to 11.6%.
 
 ## Planted faults
 

@@ -1,6 +1,6 @@
 # Long records from the error model
 
-These records trim many parts of the Python error model (isotrim/model.py) at each locked corner, with the model's tables taken from the model bench at that corner, and set the model's share of parts outside the window beside that of the transistor samples. They take too long for CI. You rerun them with `make records`, which rewrites this file. This record was written on 2026-12-26 from revision 635236c by `python3 tools/records.py --jobs 8`, with the core array as its extracted layout and every other block as its schematic. Every figure is the model's except where a section names the transistors.
+These records trim many parts of the Python error model (isotrim/model.py) at each locked corner, with the model's tables taken from the model bench at that corner, and set the model's share of parts outside the window beside that of the transistor samples. They take too long for CI. You rerun them with `make records`, which rewrites this file. This record was written on 2026-12-26 from revision 4d949ca by `python3 tools/records.py --jobs 8`, with the core array as its extracted layout and every other block as its schematic. Every figure is the model's except where a section names the transistors.
 
 | Run | Command |
 |---|---|
@@ -14,13 +14,13 @@ The model's tables of tt come from the nominal run of the model bench samples, t
 
 | Corner | Yield | Failures | Codes | Deviation median, 99%, 99.9%, worst | Box TC median, 99%, worst | Parts over 50 ppm/C |
 |---|---|---|---|---|---|---|
-| tt | 99.99% | 1 (0 out of range) | 13 to 19 | 0.130, 0.329, 0.389, 0.502% | 6.5, 23.0, 37.5 ppm/C | 0 |
-| ss_cold | 99.11% | 89 (0 out of range) | 23 to 29 | 0.211, 0.494, 0.574, 0.631% | 18.1, 38.3, 49.3 ppm/C | 0 |
-| ff_hot | 98.03% | 197 (0 out of range) | 1 to 7 | 0.222, 0.526, 0.590, 0.684% | 16.7, 37.0, 50.7 ppm/C | 1 |
-| ss_hot | 100.00% | 0 (0 out of range) | 15 to 21 | 0.128, 0.335, 0.407, 0.441% | 6.5, 23.5, 34.2 ppm/C | 0 |
-| ff_cold | 100.00% | 0 (0 out of range) | 8 to 14 | 0.132, 0.344, 0.428, 0.472% | 6.7, 22.7, 33.3 ppm/C | 0 |
+| tt | 99.98% | 2 (0 out of range) | 13 to 19 | 0.131, 0.333, 0.427, 0.517% | 6.6, 23.3, 38.7 ppm/C | 0 |
+| ss_cold | 99.73% | 27 (0 out of range) | 23 to 29 | 0.200, 0.455, 0.534, 0.626% | 16.8, 37.2, 49.3 ppm/C | 0 |
+| ff_hot | 99.63% | 37 (0 out of range) | 1 to 6 | 0.194, 0.467, 0.534, 0.591% | 14.7, 35.9, 48.6 ppm/C | 0 |
+| ss_hot | 99.99% | 1 (0 out of range) | 15 to 21 | 0.129, 0.346, 0.423, 0.519% | 6.6, 23.8, 39.6 ppm/C | 0 |
+| ff_cold | 100.00% | 0 (0 out of range) | 8 to 14 | 0.132, 0.339, 0.414, 0.459% | 6.6, 22.7, 33.3 ppm/C | 0 |
 
-The lowest yield is 98.03% at ff_hot.
+The lowest yield is 99.63% at ff_hot.
 
 ## Each term alone
 
@@ -28,23 +28,23 @@ The same parts are drawn again with one term at a time and every other term at n
 
 | Term | tt | ss_cold | ff_hot | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| none (nominal part) | 0.081 | 0.147 | 0.276 | 0.072 | 0.112 |
-| PNP IS | 0.177 | 0.360 | 0.381 | 0.171 | 0.237 |
+| none (nominal part) | 0.081 | 0.147 | 0.275 | 0.072 | 0.112 |
+| PNP IS | 0.177 | 0.221 | 0.346 | 0.171 | 0.212 |
 | PNP XTI | 0.207 | 0.264 | 0.423 | 0.206 | 0.262 |
-| PNP BF (with ISE, which the card draws with BF) | 0.121 | 0.189 | 0.324 | 0.113 | 0.253 |
-| ea offset | 0.239 | 0.397 | 0.473 | 0.240 | 0.267 |
-| mirror ratio error (threshold and degeneration) | 0.203 | 0.376 | 0.416 | 0.195 | 0.242 |
-| buf offset | 0.229 | 0.398 | 0.385 | 0.222 | 0.248 |
-| buf divider | 0.114 | 0.181 | 0.309 | 0.105 | 0.146 |
-| resistor ratios of R1, R2 and the ladder | 0.197 | 0.373 | 0.415 | 0.189 | 0.238 |
+| PNP BF (with ISE, which the card draws with BF) | 0.121 | 0.188 | 0.318 | 0.113 | 0.227 |
+| ea offset | 0.242 | 0.357 | 0.416 | 0.249 | 0.260 |
+| mirror ratio error (threshold and degeneration) | 0.205 | 0.328 | 0.351 | 0.198 | 0.220 |
+| buf offset | 0.232 | 0.366 | 0.331 | 0.247 | 0.230 |
+| buf divider | 0.132 | 0.201 | 0.323 | 0.125 | 0.204 |
+| resistor ratios of R1, R2 and the ladder | 0.200 | 0.326 | 0.348 | 0.194 | 0.214 |
 
-At tt the term that leaves the largest deviation alone is the ea offset (0.239%).
+At tt the term that leaves the largest deviation alone is the ea offset (0.242%).
 
 ## Model against the transistor samples
 
-The trim bench ran 30 fixed-seed mismatch samples at tt on the transistors, and each sample's own trimmed curve from -40 to 125 C (vref_dev_actual_pct) is judged against the same 0.5% window. 0 of the 30 samples lie outside it (0.0%, the worst sample 28 at 0.310%). The exact binomial interval (Clopper-Pearson, 95%) of that fraction runs from 0.0 to 11.6%. The model puts 0.01% of its 10,000 parts at tt outside the window, which lies inside that interval.
+The trim bench ran 30 fixed-seed mismatch samples at tt on the transistors, and each sample's own trimmed curve from -40 to 125 C (vref_dev_actual_pct) is judged against the same 0.5% window. 0 of the 30 samples lie outside it (0.0%, the worst sample 28 at 0.301%). The exact binomial interval (Clopper-Pearson, 95%) of that fraction runs from 0.0 to 11.6%. The model puts 0.02% of its 10,000 parts at tt outside the window, which lies inside that interval.
 
-The model bench ran 30 fixed-seed mismatch samples at tt, each sample's draws read from its own transistor run. The largest difference between the model's and the transistors' trimmed output is 0.198 mV (median 0.067 mV), against 2 mV.
+The model bench ran 30 fixed-seed mismatch samples at tt, each sample's draws read from its own transistor run. The largest difference between the model's and the transistors' trimmed output is 0.198 mV (median 0.066 mV), against 2 mV.
 
 ## Spreads
 
@@ -60,7 +60,7 @@ The PNP and resistor spreads come from 200 copies of each unit in one run at tt 
 | core head | 4.827% |
 | ladder body | 0.817% |
 | ladder head | 2.372% |
-| divider body | 0.505% |
+| divider body | 0.761% |
 | divider head | 11.152% |
 | degeneration body | 0.232% |
 | degeneration head | 7.985% |
@@ -68,10 +68,10 @@ The PNP and resistor spreads come from 200 copies of each unit in one run at tt 
 | step body | 0.000% |
 | ea offset | 0.303 mV |
 | mirror threshold mismatch, MP1's mean less MP2 | 0.319 mV |
-| buffer offset | 0.843 mV |
+| buffer offset | 0.860 mV |
 
 The kit gives the n+ diffusion resistor no mismatch term, so its units read the same in every copy (the diffusion and step rows above) and its share of the ratio error is not simulated, here or in the transistor samples.
 
 The correlation between a unit's IS and XTI draws is +0.122 over the 200 copies. The card writes both from one mismatch parameter, but ngspice draws that parameter afresh at each use, so the two are independent in simulation (within ±0.21, three sigma of independent draws) and are drawn independently here.
 
-As a check of the drawn spreads, the untrimmed reading at code 16 has a sigma of 2.41 mV over the model's parts at tt, against 2.40 mV over the 30 model bench samples, whose codes run from 14 to 18.
+As a check of the drawn spreads, the untrimmed reading at code 16 has a sigma of 2.43 mV over the model's parts at tt, against 2.41 mV over the 30 model bench samples, whose codes run from 14 to 18.
