@@ -184,8 +184,9 @@ def codes_of(readings):
 
 def reach_pct():
     """Readings at code 16 that the procedure sends to codes 0 and 31, against the aim."""
-    aim, step, base = trim.VAIM_V, trim.STEP_V, trim.BASE_V
-    ends = [(aim * (aim - base) + steps * step * base) / (aim - base + steps * step) for steps in (-16.5, 15.5)]
+    aim, step, base, slope = trim.VAIM_V, trim.STEP_V, trim.BASE_V, trim.AIM_SLOPE
+    ends = [((1 + slope) * aim * (aim - base) + steps * step * base) / ((1 + slope) * (aim - base) + steps * step)
+            for steps in (-16.5, 15.5)]
     return [(end / aim - 1.0) * 100.0 for end in ends]
 
 

@@ -17,27 +17,29 @@ At code 16 the n+ share of R1 below the tap is 68.8% at tt, and K rises by 649 p
 
 | Process, passives | Code | V0 (V) | Bow at code 16 (mV) | Trimmed residue (mV) | n+ share |
 |---|---|---|---|---|---|
-| tt, typical | 16 | 1.1444 | -0.15 | 0.41 | 68.8% |
-| tt, high | 19 | 1.1461 | -0.02 | 0.47 | 68.1% |
-| tt, low | 11 | 1.1422 | -0.33 | 0.56 | 69.9% |
-| ss, high | 26 | 1.1471 | 0.01 | 0.59 | 66.4% |
-| ss, low | 18 | 1.1431 | -0.24 | 0.44 | 68.3% |
-| ff, high | 11 | 1.1436 | -0.10 | 0.47 | 69.9% |
-| ff, low | 3 | 1.1399 | -0.40 | 0.70 | 71.6% |
+| tt, typical | 16 | 1.1445 | -0.15 | 0.41 | 68.7% |
+| tt, high | 19 | 1.1462 | -0.02 | 0.47 | 68.0% |
+| tt, low | 11 | 1.1422 | -0.33 | 0.54 | 69.8% |
+| ss, high | 26 | 1.1483 | 0.03 | 0.52 | 66.4% |
+| ss, low | 18 | 1.1443 | -0.29 | 0.44 | 68.2% |
+| ff, high | 11 | 1.1438 | -0.08 | 0.50 | 69.8% |
+| ff, low | 4 | 1.1399 | -0.40 | 0.71 | 71.5% |
 
-V0 is the zero-TC voltage at vtap and the bow is V0 less the mean of its two ends, both read at code 16. The trimmed residue is the peak-to-peak of the trimmed output once its least-squares straight line is removed, which the curvature row holds to 1 mV at the five locked corners. V0 spans 1.1399 to 1.1471 V, so the buffer's gain is G = 1 + 2/41 (1.0488), which puts V0 near the middle of that span on 1.200 V. The aim of the production procedure is 1.200 V, because the bow left is small and of either sign. The typical step, measured at code 16 and 27 C on the typical part, is 3.048 mV.
+V0 is the zero-TC voltage at vtap and the bow is V0 less the mean of its two ends, both read at code 16. The trimmed residue is the peak-to-peak of the trimmed output once its least-squares straight line is removed, which the curvature row holds to 1 mV at the five locked corners. V0 spans 1.1399 to 1.1483 V, so the buffer's gain is G = 1 + 3/61 (1.0492), which puts the middle of that span on 1.200 V. The typical step, measured at code 16 and 27 C on the typical part, is 3.181 mV.
 
 ## Corners and the trim
 
-The kit's n+ resistor takes its width from the transistor corner as well as its sheet from the resistor corner. At ss with the passives high a w 0.5 unit rises by only 1.2% while res_high_po rises by 12.8%, and the reverse holds at ff with the passives low. K therefore moves by about 7% between the locked corners, and the untrimmed output at code 16 moves from 1.1703 V (ss, high) to 1.2421 V (ff, low). The trim absorbs it with codes 3 to 26. Because a ladder step is built like R1, a step is a fixed share of the PTAT part of the output, and its size follows K, from 2.839 mV to 3.342 mV. The production procedure therefore scales the typical step by the reading's PTAT part (isotrim/trim.py), and the trimmed parts land within 0.12% at 27 C at every locked corner.
+The kit's n+ resistor takes its width from the transistor corner as well as its sheet from the resistor corner. At ss with the passives high a w 0.5 unit rises by only 1.2% while res_high_po rises by 12.8%, and the reverse holds at ff with the passives low. K therefore moves by about 7% between the locked corners, and the untrimmed output at code 16 moves from 1.1710 V (ss, high) to 1.2425 V (ff, low). The trim absorbs it with codes 4 to 26. Because a ladder step is built like R1, a step is a fixed share of the PTAT part of the output, and its size follows K, from 2.964 mV to 3.492 mV. The production procedure therefore scales the typical step by the reading's PTAT part (isotrim/trim.py), and the trimmed parts land within 0.10% at 27 C at every locked corner.
+
+V0 moves against K as well, because the n+ share of R1, and so the TC of K, is highest where K is highest. A part that reads high at code 16 therefore has a low V0, and its trimmed curve rises towards 125 C, where the rounding residue also grows most (the step grows as the n+ does). The aim of the procedure is 1.200 V for a typical reading and falls by 0.014 times the reading's excess, which balances the two ends of the trimmed curve at ss_cold and ff_hot. The worst deviation at either half step is then 0.305% at ss_cold and 0.335% at ff_hot, against 0.350 and 0.401% with a fixed aim (trim bench, schematic).
 
 ## Leakage
 
-The n+ section's junctions to the substrate leak 4.98 nA at 125 C and tt with 7.5 uA through it, 0.066% of branch 1. At the plan's branch currents of 2.5 and 0.83 uA the section was three times longer and its leakage bent the curve by 2 to 2.5 mV at the hot end (doc/failures.md), which set the present currents.
+The n+ section's junctions to the substrate leak 4.94 nA at 125 C and tt with 7.5 uA through it, 0.066% of branch 1. At the plan's branch currents of 2.5 and 0.83 uA the section was three times longer and its leakage bent the curve by 2 to 2.5 mV at the hot end (doc/failures.md), which set the present currents.
 
 ## Process statistics
 
-signoff's samples draw mismatch only. The kit writes its sheets' process statistics as GAUSS(0, sigma, 1), which draws nothing in ngspice because the nominal is zero. tools/curvature.py therefore draws the n+ sheet, the res_high_po sheet and its heads with those sigmas taken as relative (2.5%, 3.5% and 2.5%), and every other process parameter as the kit writes it. Over 40 draws at tt the untrimmed output at code 16 has a sigma of 1.54% and spans -2.50 to +4.09%. The n+ sheet alone contributes 0.71% sigma, 27% of the trim range at 3 sigma. The procedure reaches readings from -3.55% to +4.74%, and a normal spread with the draws' mean and sigma puts 1.4% of parts outside that reach. This is more than the plan's budget of 3.0% at 3 sigma, because the res_high_po sheet moves K through R2 and the n+ section moves it the other way. It stands in signoff/pending.
+signoff's samples draw mismatch only. The kit writes its sheets' process statistics as GAUSS(0, sigma, 1), which draws nothing in ngspice because the nominal is zero. tools/curvature.py therefore draws the n+ sheet, the res_high_po sheet and its heads with those sigmas taken as relative (2.5%, 3.5% and 2.5%), and every other process parameter as the kit writes it. Over 40 draws at tt the untrimmed output at code 16 has a sigma of 1.56% and spans -2.44 to +3.38%. The n+ sheet alone contributes 0.71% sigma, 26% of the trim range at 3 sigma. The procedure reaches readings from -3.64% to +4.90%, and a normal spread with the draws' mean and sigma puts 1.4% of parts outside that reach. This is more than the plan's budget of 3.0% at 3 sigma, because the res_high_po sheet moves K through R2 and the n+ section moves it the other way. It stands in signoff/pending.
 
 ## Limits of the simulation
 

@@ -6,18 +6,18 @@ doc/curvature.md explains the design; this file holds its figures.
 
 | Corner | Code | vref at code 16 (V) | V0 (V) | Bow at code 16 (mV) | Trimmed curvature (mV) | Step (mV) | Trimmed deviation (%) | n+ share of R1 at code 16 | TC of R1 (ppm/C) | TC of R2 (ppm/C) | TC of K (ppm/C) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt, passives typical | 16 | 1.2002 | 1.1444 | -0.15 | 0.41 | 3.048 | 0.053 | 68.8% | 1133 | 473 | 649 |
-| tt, passives high | 19 | 1.1908 | 1.1461 | -0.02 | 0.47 | 2.978 | 0.102 | 68.1% | 1127 | 473 | 641 |
-| tt, passives low | 11 | 1.2159 | 1.1422 | -0.33 | 0.56 | 3.164 | 0.126 | 69.9% | 1143 | 471 | 660 |
-| ss, passives high | 26 | 1.1703 | 1.1471 | 0.01 | 0.59 | 2.839 | 0.292 | 66.4% | 1110 | 473 | 625 |
-| ss, passives low | 18 | 1.1935 | 1.1431 | -0.24 | 0.44 | 3.014 | 0.044 | 68.3% | 1127 | 471 | 644 |
-| ff, passives high | 11 | 1.2149 | 1.1436 | -0.10 | 0.47 | 3.140 | 0.069 | 69.9% | 1145 | 474 | 659 |
-| ff, passives low | 3 | 1.2421 | 1.1399 | -0.40 | 0.70 | 3.342 | 0.155 | 71.6% | 1161 | 471 | 677 |
+| tt, passives typical | 16 | 1.2006 | 1.1445 | -0.15 | 0.41 | 3.182 | 0.081 | 68.7% | 1133 | 473 | 648 |
+| tt, passives high | 19 | 1.1912 | 1.1462 | -0.02 | 0.47 | 3.108 | 0.093 | 68.0% | 1126 | 473 | 641 |
+| tt, passives low | 11 | 1.2162 | 1.1422 | -0.33 | 0.54 | 3.304 | 0.070 | 69.8% | 1143 | 471 | 659 |
+| ss, passives high | 26 | 1.1710 | 1.1483 | 0.03 | 0.52 | 2.964 | 0.152 | 66.4% | 1109 | 473 | 624 |
+| ss, passives low | 18 | 1.1942 | 1.1443 | -0.29 | 0.44 | 3.147 | 0.074 | 68.2% | 1126 | 471 | 643 |
+| ff, passives high | 11 | 1.2153 | 1.1438 | -0.08 | 0.50 | 3.280 | 0.112 | 69.8% | 1144 | 474 | 658 |
+| ff, passives low | 4 | 1.2425 | 1.1399 | -0.40 | 0.71 | 3.492 | 0.274 | 71.5% | 1160 | 471 | 676 |
 
-Leakage of the diffusion section to the substrate at 125 C, tt, with 7.5 uA through it and its bottom at 0.5 V: 4.98 nA (0.066% of branch 1).
+Leakage of the diffusion section to the substrate at 125 C, tt, with 7.5 uA through it and its bottom at 0.5 V: 4.94 nA (0.066% of branch 1).
 
 The kit writes the sheets' process statistics as GAUSS(0, sigma, 1), which draws nothing in ngspice because its nominal is zero. The run below draws the n+ sheet, the res_high_po sheet and its heads with those sigmas taken as relative (2.5%, 3.5% and 2.5%), and every other process parameter as the kit writes it.
 
-Process statistics at tt, 27 C, code 16, 40 draws (no mismatch): vref sigma 1.539%, range -2.50 to +4.09%. With the n+ sheet's draw weighed by zero and every other draw the same, the sigma is 1.264%. The n+ sheet alone moves vref by 0.709% sigma, 27.0% of the trim range of 7.87% at 3 sigma.
+Process statistics at tt, 27 C, code 16, 40 draws (no mismatch): vref sigma 1.557%, range -2.44 to +3.38%. With the n+ sheet's draw weighed by zero and every other draw the same, the sigma is 1.318%. The n+ sheet alone moves vref by 0.705% sigma, 25.7% of the trim range of 8.22% at 3 sigma.
 
-The procedure reaches readings from -3.55% to +4.74% of the aim at code 16. The draws need codes 2 to 27, and 0 of 40 lie outside the range. A normal spread with the draws' mean and sigma puts 1.40% of parts outside it.
+The procedure reaches readings from -3.64% to +4.90% of the aim at code 16. The draws need codes 4 to 26, and 0 of 40 lie outside the range. A normal spread with the draws' mean and sigma puts 1.43% of parts outside it.

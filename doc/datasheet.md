@@ -35,7 +35,7 @@ The code pins are CMOS inputs in the vdda domain. They must be static while you 
 3. Run `python3 -m isotrim.trim VREF`, with VREF in volts. It returns n = 16 + round((A - VREF) / s), with the aim A = 1.200 V - 0.014 (VREF - 1.200 V) and the step s = 3.181 mV (VREF - 0.769 V) / (1.200 V - 0.769 V).
 4. Store n and apply it to trim4 to trim0 in every later power-up.
 
-The step of 3.181 mV is the typical step measured at code 16 and 27 C, and 0.769 V is the part of vref that does not scale with the code (G times VBE1 at 27 C on the typical part). Each ladder step contains n+ diffusion in the same share as the resistor below it, so a step is a fixed share of the PTAT part of vref, and the procedure scales the typical step by the reading's PTAT part. The kit's corners move that part by about 7%, and the step with it, from 2.97 mV (ss_cold) to 3.49 mV (ff_hot). The aim moves against the reading because the corners that raise the reading (ff with the passives low) also lower V0, so their trimmed curves rise towards 125 C, where the rounding residue grows most, and the corners that lower it do the opposite. The procedure stops with an error that names the reading when the reading is not a finite number, lies below 0.769 V or needs a code outside 0 to 31. It reaches readings from -3.55% to +4.74% of 1.200 V. Note that the extraction leaves out the n+ units' contact resistance, so the step and 0.769 V must be measured again on the first silicon.
+The step of 3.181 mV is the typical step measured at code 16 and 27 C, and 0.769 V is the part of vref that does not scale with the code (G times VBE1 at 27 C on the typical part). Each ladder step contains n+ diffusion in the same share as the resistor below it, so a step is a fixed share of the PTAT part of vref, and the procedure scales the typical step by the reading's PTAT part. The kit's corners move that part by about 7%, and the step with it, from 2.97 mV (ss_cold) to 3.49 mV (ff_hot). The aim moves against the reading because the corners that raise the reading (ff with the passives low) also lower V0, so their trimmed curves rise towards 125 C, where the rounding residue grows most, and the corners that lower it do the opposite. The procedure stops with an error that names the reading when the reading is not a finite number, lies below 0.769 V or needs a code outside 0 to 31. It reaches readings from -3.64% to +4.90% of 1.200 V. Note that the extraction leaves out the n+ units' contact resistance, so the step and 0.769 V must be measured again on the first silicon.
 
 ## Curvature correction
 
