@@ -138,7 +138,7 @@ The long records use the model: `make records` trims 10,000 parts at each locked
 | Fault | Patch | Caught by |
 |---|---|---|
 | the amplifier's Miller capacitors bypass the nulling resistor | tests/faults/ea_miller_bypass.patch | phase_margin (34.3 deg at ss_hot, stability bench on the patched copy, schematic) |
-| the buffer divider's top leg is four units, so G is 1 + 4/61; the model bench reads the same units and prints the wrong gain with the transistors | tests/faults/buf_divider_top.patch | function_corners (0.787% at ff_cold, trim bench on the patched copy, schematic) |
+| one unit of the buffer divider's top leg is drawn at half length, so G is about 1 + 2.5/61; the model bench reads the same units | tests/faults/buf_divider_top.patch | function_corners (0.636% at ff_hot, trim bench on the patched copy, schematic) |
 | a layout join that skips one unit is drawn as an adjacent bar, shorting R1 to R2 | tests/faults/array_skip_short.patch | lvs of isotrim_array |
 | the gates of the selector's code 16 and 17 switch pair take trim0 and its complement swapped | tests/faults/trimsel_decode.patch | trim_step_min (-0.25% at every corner, trimsweep on the patched copy) |
 | R1's n+ section is netlisted and drawn as res_high_po units of the same resistance at 27 C, so K loses its TC | tests/faults/array_poly_section.patch | curvature (3.58 mV at tt, trim bench on the patched copy) |
