@@ -243,8 +243,8 @@ unless a row names another run.
      - No third PNP. An n+ section of R1 (7 units of res_generic_nd) gives K its
        positive TC, and each ladder step carries n+ in the same share, so a code moves
        K without moving V0 (doc/curvature.md). The trimmed curve's residue once its
-       line is removed is 0.41 to 0.71 mV at the locked corners, against 3.6 mV with
-       the section planted as res_high_po.
+       line is removed is 0.41 to 0.71 mV at the locked corners, against 3.44 to
+       3.65 mV with the section planted as res_high_po (sign-off run).
      - bench trim, figures v0_v, bow_mv and curvature_mv; rows curvature,
        function_corners and tc_box; fault tests/faults/array_poly_section.patch;
        ``make curvature``; ``make crossings``
@@ -272,6 +272,8 @@ unless a row names another run.
      - medium
      - 3 of 30 samples at tt left the window on their own trimmed curves, and the long
        record put 5.9 to 19.5% of parts outside.
-     - README and datasheet state the measured fraction inside the window until the
-       samples row is met.
+     - The samples row holds every one of 30 samples at tt inside the window on its
+       own trimmed curve (worst 0.301%), and README and datasheet state the measured
+       fraction of parts inside the window from the records, not a promise for every
+       part.
      - row samples_window; doc/records.md

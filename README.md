@@ -1,6 +1,6 @@
 # Isotrim
 
-Isotrim is a trimmed 1.2 V bandgap reference hard macro in SKY130 for an automotive sensor-interface chip. It runs from 3.0 to 3.6 V on g5v0d10v5 devices and drives 4 pF in parallel with 1 Mohm. A single production trim at 27 C selects a tap on the PTAT resistor, so one code corrects the output level and the PTAT slope together. @@FRACTION@@
+Isotrim is a trimmed 1.2 V bandgap reference hard macro in SKY130 for an automotive sensor-interface chip. It runs from 3.0 to 3.6 V on g5v0d10v5 devices and drives 4 pF in parallel with 1 Mohm. A single production trim at 27 C selects a tap on the PTAT resistor, so one code corrects the output level and the PTAT slope together. The trimmed output then holds 1.200 V within ±0.5% from -40 to 125 C at every locked corner, and on its own trimmed curve for each of the 30 mismatch samples at tt in the sign-off run (worst 0.301%). The error model puts 99.63 to 100% of parts inside that window at the five locked corners (doc/records.md), so the window is a measured fraction of parts, not a promise for every part.
 
 The core is an amplifier-forced loop around two W3p40L3p40 PNP units at 1:8. The mirror runs at a ratio of 3, with 7.5 uA in branch 1 and 2.5 uA in branch 2, and degenerated sources so that its ratio follows resistor matching. An n+ diffusion section in R1 gives K a positive temperature coefficient, which cancels the bow of VBE (doc/curvature.md). The error amplifier drives the mirror, a 5-bit NMOS tree picks the tap, and a buffer with a gain of 1 + 3/61 carries the tap to vref.
 
@@ -20,38 +20,40 @@ The core is an amplifier-forced loop around two W3p40L3p40 PNP units at 1:8. The
 
 ## Results
 
-Every figure below comes from the sign-off run `signoff run signoff/isotrim.toml` of this revision (2026-12-25). The core array is simulated as its extracted layout (capacitance only); every other block is its schematic. A row with samples is the worst of its mismatch run.
+Every figure below comes from the sign-off run `signoff run signoff/isotrim.toml` of this revision (2026-12-26, `.ci/run` on a clean clone, 16.4 minutes in all). The core array is simulated as its extracted layout (capacitance only); every other block is its schematic. A row with samples is the worst of its mismatch run.
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
-| function_tt, deviation after trim, -40 to 125 C | 0.5% | 0.372% | tt |
-| function_corners | 0.5% | 0.432% | ff_cold (0.425% at ss_hot) |
-| function_half_step, rounding at either half step | 0.5% | 0.432% | ff_cold |
-| output_27c, 30 samples a corner | ±0.5% | 0.363% | ff_hot, sample 19 |
-| tc_box | 50 ppm/C | 35.5 ppm/C | ff_cold |
-| tc_mismatch, 30 samples | 90 ppm/C | 87.3 ppm/C | tt, sample 15 |
-| trim_span at 27 C | at least 7.5% | 7.70% | ff_cold |
-| trim_step_min at 27 C | at least 0.2% | 0.248% | ss_cold |
-| trim_step_max at 27 C | 0.3% | 0.251% | ss_hot |
-| psrr_dc | at least 50 dB | 70.8 dB | ss_cold |
-| settling, 10 us and 1 ms ramps, 20 samples, five corners | 50 us | 42.4 us | ff_cold, 10 us ramp, sample 17 |
-| settle_end_error against the DC solution | 0.1% | 0.0104% | ss_cold, 1 ms ramp, sample 5 |
-| phase_margin, core loop and buffer | at least 50 deg | 58.6 deg (buffer) | ff_hot |
-| supply_current | 60 uA | 23.9 uA | tt |
+| function_tt, deviation after trim, -40 to 125 C | 0.5% | 0.188% | tt |
+| function_corners | 0.5% | 0.335% | ff_hot |
+| function_half_step, rounding at either half step | 0.5% | 0.335% | ff_hot |
+| samples_window, each sample's own trimmed curve, 30 samples (project row) | 0.5% | 0.301% | tt, sample 28 |
+| curvature, trimmed residue once its line is removed (project row) | 1.0 mV | 0.711 mV | ff_hot (0.414 mV at tt) |
+| output_27c, 30 samples a corner | ±0.5% | -0.173% | ff_hot, sample 9 |
+| tc_box | 50 ppm/C | 20.9 ppm/C | ss_cold |
+| tc_mismatch, 30 samples | 90 ppm/C | 19.4 ppm/C | tt, sample 28 |
+| trim_span at 27 C | at least 7.5% | 7.65% | ss_cold |
+| trim_step_min at 27 C | at least 0.2% | 0.246% | ss_cold |
+| trim_step_max at 27 C | 0.3% | 0.291% | ff_hot |
+| psrr_dc | at least 50 dB | 80.3 dB | ss_hot |
+| settling, 10 us and 1 ms ramps, 20 samples, five corners | 50 us | 36.4 us | ss_cold, 10 us ramp, sample 14 |
+| settle_end_error against the DC solution | 0.1% | 0.00085% | ss_hot, 10 us ramp, sample 8 |
+| phase_margin, core loop and buffer | at least 50 deg | 61.6 deg (buffer) | ff_hot |
+| supply_current | 60 uA | 29.8 uA | tt |
 | startup_off | 10 nA | 0.021 nA | ff_hot |
-| offset_sigma, 30 samples | 1.0 mV | 0.51 mV | tt, the amplifier and bias alone (schematic) |
-| model_match, the error model against the transistors | 2.0 mV | 0.100 mV | ss_hot |
-| model_match_mismatch, 5 samples | 2.0 mV | 0.291 mV | tt, sample 2 |
-| noise (stretch), 10 Hz to 100 kHz | 60 uVrms | 144 uVrms (the error model's own figure 144 uVrms) | tt |
-| noise_corners (stretch) | 60 uVrms | 169 uVrms | ss_hot |
-| settle_peak (stretch), highest vref during power-up | 1.32 V | 2.62 V | ff_cold, 10 us ramp |
-| dvbe_27c, the array alone (signoff/isotrim_array.toml) | 54 to 60 mV | 57.6 to 58.4 mV | ss_low (ss, res low) at 27 C |
+| offset_sigma, 30 samples | 1.0 mV | 0.31 mV | tt, the amplifier and bias alone (schematic) |
+| model_match, the error model against the transistors | 2.0 mV | 0.045 mV | ff_cold |
+| model_match_mismatch, 5 samples | 2.0 mV | 0.150 mV | tt, sample 5 |
+| noise (stretch), 10 Hz to 100 kHz | 60 uVrms | 89.2 uVrms (the error model's own figure 89.1 uVrms) | tt |
+| noise_corners (stretch) | 60 uVrms | 109.2 uVrms | ff_hot |
+| settle_peak (stretch), highest vref during power-up | 1.32 V | 2.66 V | ff_hot, 10 us ramp |
+| dvbe_27c, the array alone (signoff/isotrim_array.toml) | 83.35 to 83.65 mV | 83.43 to 83.57 mV | ff_high (ff, res high) at 27 C |
 
-The trimmed output at typical is drawn in doc/typical_curve.png (written by `python3 tools/typical.py --plot doc/typical_curve.png`). The untrimmed zero-TC voltage V0 is 1.2005 V at tt, 1.1918 V at ss_hot and 1.2054 V at ff_cold; the sixteen crossings span 1.1918 to 1.2054 V.
+The trimmed output at the five corners is drawn in doc/vref_corners.png (`make plots`). The untrimmed zero-TC voltage V0 is 1.1445 V at tt, 1.1399 V at ff_hot and 1.1483 V at ss_cold, and the sixteen crossings span 1.1399 to 1.1484 V.
 
-The noise rows and settle_peak are stretch rows and gate nothing. vref rises to 2.62 V during a power-up, well above the stretch bound of 1.32 V, while the start-up kick acts and before the buffer's sink is up. A load that must not see more than the reference during power-up needs its own clamp. Every binding row is met and all four planted faults are caught, so the run ends SIGNOFF PASS, as does signoff/isotrim_array.toml, which judges the drawn array alone. signoff/pending holds two notes on statements of the plan that the design or the simulator does not follow.
+The noise rows and settle_peak are stretch rows and gate nothing. vref rises to 2.66 V during a power-up, well above the stretch bound of 1.32 V, while the start-up kick acts and before the buffer's sink is up. A load that must not see more than the reference during power-up needs its own clamp. Every binding row is met and all five planted faults are caught, so both configurations end SIGNOFF PASS. signoff/pending holds notes on statements of the plan that the design or the kit does not follow, the process spread that the trim cannot reach, and the model's yield below its aim at two corners.
 
-The sixteen crossings of the specification's ranges are recorded in doc/crossings.md (`make crossings`, outside CI, schematic blocks around the extracted array): every binding row holds at each of them, with a worst deviation of 0.432% (aim 0.45%) and a worst phase margin of 58.4 deg in the buffer loop (70.7 deg in the core loop at the same crossing, ff, 3.0 V, 125 C, passives low). Settling misses the 40 us aim at one crossing (40.2 us at ss, 3.6 V, -40 C, passives high), well inside the 50 us limit.
+The sixteen crossings of the specification's ranges are recorded in doc/crossings.md (`make crossings`, outside CI, schematic blocks around the extracted array): every binding row holds at each of them, with a worst deviation of 0.335% and a worst phase margin of 61.5 deg in the buffer loop. The deviation exceeds its 0.30% aim at the eight crossings with ff and the passives low or ss and the passives high, where K sits at the ends of its corner spread (doc/curvature.md). Settling stays within 35.2 us, inside its 40 us aim.
 
 ## Pins
 
@@ -75,8 +77,8 @@ You need the SKY130 kit under PDK_ROOT, Python 3.11 and `signoff`, the sign-off 
 | `make noise-spectrum` | runs .noise on the transistors and the error model's noise at typical from 0.1 Hz to 1 MHz and writes doc/noise_spectrum.md (about 15 s) |
 | `make layout`, `make picture` | draws the core array into build/gds, and its picture into doc/array_layout.png |
 | `make plots` | runs the benches and draws the datasheet's curves into doc/ (about 7 minutes) |
-| `make records` | runs the model bench at every corner and over 30 samples, then trims 10,000 model parts at each corner and writes doc/records.md (about 10 minutes) |
-| `make curvature` | runs the trim bench at tt, ss and ff with the passives high and low, the n+ section's leakage at 125 C and 40 draws of the kit's process statistics, and writes doc/curvature_runs.md (about @@CURVTIME@@ minutes) |
+| `make records` | runs the model bench at every corner and over 30 samples and the trim bench over 30 samples, then trims 10,000 model parts at each corner and writes doc/records.md (13 minutes as `python3 tools/records.py --jobs 8`) |
+| `make curvature` | runs the trim bench at tt, ss and ff with the passives high and low, the n+ section's leakage at 125 C and 40 draws of the kit's process statistics, and writes doc/curvature_runs.md (about 6 minutes) |
 
 The production procedure is `python3 -m isotrim.trim VREF`, which takes the reading at code 16, 27 C and 3.3 V and prints the code n = 16 + round((A - VREF) / s). The step s is the typical step of 3.181 mV scaled by the reading's PTAT part, (VREF - 0.769 V) / (1.200 V - 0.769 V), because a ladder step is built like R1 below it and follows K, which the kit's corners move by about 7% (doc/curvature.md). The aim A is 1.200 V less 0.014 times (VREF - 1.200 V), because a part that reads high sits at a corner with a low V0, whose trimmed curve rises towards 125 C. The procedure stops with an error that names the reading when the reading is not a finite number, lies below 0.769 V or needs a code outside 0 to 31.
 
@@ -115,17 +117,17 @@ Each bench loads vref with 4 pF in parallel with 1 Mohm and feeds the code pins 
 
 | Bench | Kind | Runs in CI | Time per run |
 |---|---|---|---|
-| trim | command: reading, production trim, -40 to 125 C at the corner supply | 95 (5 corners and 90 samples) | 64 s |
-| trimsweep | command: all 32 codes at 27 C | 5 | 31 s |
-| settle | deck: vdda ramped from 0 V, run until 100 us after the ramp ends | 210 (2 ramps, 5 corners, 20 samples, and the plain runs) | 6.2 s |
-| psrr | deck: AC on vdda | 5 | 3.4 s |
-| stability | deck: each loop broken in turn with its bias path inside | 5 | 9.6 s |
+| trim | command: reading, production trim, -40 to 125 C at the corner supply | 95 (5 corners and 90 samples) | 44 s |
+| trimsweep | command: all 32 codes at 27 C | 5 | 22 s |
+| settle | deck: vdda ramped from 0 V, run until 100 us after the ramp ends | 210 (2 ramps, 5 corners, 20 samples, and the plain runs) | 3.6 s |
+| psrr | deck: AC on vdda | 5 | 2.5 s |
+| stability | deck: each loop broken in turn with its bias path inside | 5 | 5.9 s |
 | offset | deck: the amplifier alone at the core's common mode | 30 | 0.2 s |
-| noise | command: .noise from a solved point, then the error model's noise from the blocks' own .noise runs | 5 | 5 s |
-| model | command: the transistors trimmed as in trim, block runs, the error model at the transistors' code | 10 (5 corners and 5 samples) | 80 s |
+| noise | command: .noise from a solved point, then the error model's noise from the blocks' own .noise runs | 5 | 8 s |
+| model | command: the transistors trimmed as in trim, block runs, the error model at the transistors' code | 10 (5 corners and 5 samples) | 83 s |
 | array | deck: the extracted array alone, branch 1 fed three times branch 2's current | 3 | about 1 s |
 
-The times per run are wall times inside the run, with eight runs in parallel. The whole CI (`.ci/run` on a fresh clone: set-up, unit tests, layout, both configurations and their planted faults) took about 23 minutes on this 8-core machine (22.9 minutes in the first run of this revision), against the aim of 30 minutes. The CPU time was not recorded.
+The times per run are median wall times inside the run (from its files' times), with eight runs in parallel. The whole CI (`.ci/run` on a fresh clone: set-up, unit tests, layout, both configurations and their planted faults) took 16.4 minutes on this 8-core machine, against the aim of 30 minutes. The CPU time was not recorded.
 
 ## Error model
 
@@ -137,14 +139,14 @@ The long records use the model: `make records` trims 10,000 parts at each locked
 
 | Fault | Patch | Caught by |
 |---|---|---|
-| the amplifier's Miller capacitors bypass the nulling resistor | tests/faults/ea_miller_bypass.patch | phase_margin (34.3 deg at ss_hot, stability bench on the patched copy, schematic) |
-| one unit of the buffer divider's top leg is drawn at half length, so G is about 1 + 2.5/61; the model bench reads the same units | tests/faults/buf_divider_top.patch | function_corners (0.636% at ff_hot, trim bench on the patched copy, schematic) |
+| the amplifier's Miller capacitors bypass the nulling resistor | tests/faults/ea_miller_bypass.patch | phase_margin (34.3 deg at ss_hot) |
+| one unit of the buffer divider's top leg is drawn at half length, so G is about 1 + 2.5/61; the model bench reads the same units | tests/faults/buf_divider_top.patch | function_corners (0.636% at ff_hot) |
 | a layout join that skips one unit is drawn as an adjacent bar, shorting R1 to R2 | tests/faults/array_skip_short.patch | lvs of isotrim_array |
-| the gates of the selector's code 16 and 17 switch pair take trim0 and its complement swapped | tests/faults/trimsel_decode.patch | trim_step_min (-0.25% at every corner, trimsweep on the patched copy) |
-| R1's n+ section is netlisted and drawn as res_high_po units of the same resistance at 27 C, so K loses its TC | tests/faults/array_poly_section.patch | curvature (3.58 mV at tt, trim bench on the patched copy) |
+| the gates of the selector's code 16 and 17 switch pair take trim0 and its complement swapped | tests/faults/trimsel_decode.patch | trim_step_min (-0.25 to -0.29% at every corner) |
+| R1's n+ section is netlisted and drawn as res_high_po units of the same resistance at 27 C, so K loses its TC | tests/faults/array_poly_section.patch | curvature (3.44 to 3.65 mV at every corner) |
 
-Each patch begins with a line that says it is a deliberate test bug. signoff applies it to a copy of the project; the product has no switch for it.
+The figures are those of the patched copies in the sign-off run. Each patch begins with a line that says it is a deliberate test bug. signoff applies it to a copy of the project; the product has no switch for it.
 
 ## Documents
 
-doc/datasheet.md is the macro's datasheet for integration. doc/records.md holds the long records of the error model, and doc/noise_spectrum.md compares the output noise of the transistors with that of the error model (isotrim/noise.py), which the noise bench also prints as model_vn_uvrms. doc/design_review.rst holds the review of the plan and of the first circuit, and the run that covers each fault. doc/failures.md records each design failure with its cause and fix. doc/crossings.md holds the crossings run.
+doc/datasheet.md is the macro's datasheet for integration. doc/records.md holds the long records of the error model, and doc/noise_spectrum.md compares the output noise of the transistors with that of the error model (isotrim/noise.py), which the noise bench also prints as model_vn_uvrms. doc/curvature.md explains the curvature correction, and doc/curvature_runs.md holds its runs at tt, ss and ff with the passives high and low, the n+ section's leakage and the process statistics. doc/design_review.rst holds the reviews of the plan, of the first circuit and of the curvature-corrected core, and the run that covers each fault. doc/failures.md records each design failure with its cause and fix. doc/crossings.md holds the crossings run.

@@ -1,8 +1,8 @@
 # Isotrim datasheet
 
-Isotrim is a trimmed 1.2 V bandgap reference hard macro in SKY130 for sensor-interface chips. It runs from 3.0 to 3.6 V on g5v0d10v5 devices and drives an ADC reference buffer of up to 4 pF in parallel with 1 Mohm. You trim it once at 27 C with a 5-bit code, which selects a tap on the PTAT resistor. The one code sets the output level and the PTAT slope together. @@FRACTION@@
+Isotrim is a trimmed 1.2 V bandgap reference hard macro in SKY130 for sensor-interface chips. It runs from 3.0 to 3.6 V on g5v0d10v5 devices and drives an ADC reference buffer of up to 4 pF in parallel with 1 Mohm. You trim it once at 27 C with a 5-bit code, which selects a tap on the PTAT resistor. The one code sets the output level and the PTAT slope together. The trimmed output then holds 1.200 V within ±0.5% from -40 to 125 C at every process and supply corner, and each of the 30 mismatch samples at typical stays inside that window on its own trimmed curve (worst 0.301%). Over 10,000 parts of the error model at each corner, 99.63 to 100% stay inside it (doc/records.md), so a small fraction of parts at the slow and fast ends of the resistor corners can leave it.
 
-The core is an amplifier-forced loop around a 1:8 pair of W3p40L3p40 PNP units, with 7.5 uA in branch 1 and 2.5 uA in branch 2 from a degenerated PMOS mirror of ratio 3. An n+ diffusion section in the upper resistor gives the PTAT term a temperature coefficient of its own, which cancels the curvature of VBE. A two-stage error amplifier drives the mirror, an NMOS tree picks one of 32 taps on the upper resistor, and a buffer with a gain of 1 + 3/61 carries the tap to vref. The macro draws about @@IDD@@ uA.
+The core is an amplifier-forced loop around a 1:8 pair of W3p40L3p40 PNP units, with 7.5 uA in branch 1 and 2.5 uA in branch 2 from a degenerated PMOS mirror of ratio 3. An n+ diffusion section in the upper resistor gives the PTAT term a temperature coefficient of its own, which cancels the curvature of VBE. A two-stage error amplifier drives the mirror, an NMOS tree picks one of 32 taps on the upper resistor, and a buffer with a gain of 1 + 3/61 carries the tap to vref. The macro draws about 30 uA.
 
 ## Pins
 
@@ -26,7 +26,36 @@ The code pins are CMOS inputs in the vdda domain. They must be static while you 
 
 ## Electrical characteristics
 
-@@TABLE@@
+Figures are after trim unless marked otherwise. The limit is the specification's. The worst figure is taken over the five locked corners (tt at 3.3 V and 27 C; ss_cold at ss, 3.0 V, -40 C with passives high; ff_hot at ff, 3.6 V, 125 C with passives low; ss_hot at ss, 3.0 V, 125 C with passives low; ff_cold at ff, 3.6 V, -40 C with passives high) and, where a row says so, over its fixed-seed mismatch samples. In the Source column, "signoff run" is `signoff run signoff/isotrim.toml` of this revision, and "extracted array" means the core array simulated as its extracted layout (capacitance only) with every other block as its schematic. The model figures come from the same run's model bench.
+
+| Parameter | Conditions | Limit | Worst figure | Where | Source |
+|---|---|---|---|---|---|
+| Output deviation from 1.200 V | -40 to 125 C, typical part | ±0.5% | 0.188% | tt | signoff run, extracted array |
+| Output deviation from 1.200 V | -40 to 125 C, every corner | ±0.5% | 0.335% | ff_hot | signoff run, extracted array |
+| Output deviation, trim rounding at either half step | -40 to 125 C, every corner | ±0.5% | 0.335% | ff_hot | signoff run, extracted array |
+| Output deviation of each part as trimmed | -40 to 125 C, 30 samples at tt | ±0.5% | 0.301% | tt, sample 28 | signoff run, extracted array |
+| Residue of the trimmed curve once its line is removed | -40 to 125 C, every corner | 1.0 mV (project) | 0.711 mV | ff_hot | signoff run, extracted array |
+| Output at 27 C | 30 samples a corner at tt, ss_cold, ff_hot | ±0.5% | -0.173% | ff_hot, sample 9 | signoff run, extracted array |
+| Box temperature coefficient | every corner | 50 ppm/C | 20.9 ppm/C | ss_cold | signoff run, extracted array |
+| Box temperature coefficient | 30 samples at tt | 90 ppm/C | 19.4 ppm/C | tt, sample 28 | signoff run, extracted array |
+| Trim span, code 0 to 31 | 27 C | at least 7.5% | 7.65% | ss_cold | signoff run, extracted array |
+| Trim step | 27 C | 0.2 to 0.3% | 0.246 to 0.291% | ss_cold, ff_hot | signoff run, extracted array |
+| PSRR at DC | every corner | at least 50 dB | 80.3 dB | ss_hot | signoff run, extracted array |
+| Settling to 0.1% after vdda passes 3.0 V | 10 us and 1 ms ramps, 20 samples, five corners | 50 us | 36.4 us | ss_cold, 10 us ramp, sample 14 | signoff run, extracted array |
+| Phase margin | core loop and buffer, every corner | at least 50 deg | 61.6 deg (buffer) | ff_hot | signoff run, extracted array |
+| Supply current | tt | 60 uA | 29.8 uA | tt | signoff run, extracted array |
+| Start-up injection once the loop is up | every corner | 10 nA | 0.021 nA | ff_hot | signoff run, extracted array |
+| Error amplifier offset, sigma | 30 samples at tt | 1.0 mV | 0.31 mV | tt | signoff run, schematic (amplifier and bias alone) |
+| Model against transistors, trimmed output | -40 to 125 C, every corner | 2.0 mV | 0.045 mV | ff_cold | signoff run, model against extracted array |
+| Model against transistors, trimmed output | 5 samples at tt | 2.0 mV | 0.150 mV | tt, sample 5 | signoff run, model against extracted array |
+| Output noise, 10 Hz to 100 kHz | tt (stretch row) | 60 uVrms | 89.2 uVrms (model 89.1 uVrms) | tt | signoff run, extracted array (.noise); model |
+| Output noise, 10 Hz to 100 kHz | every corner (stretch row) | 60 uVrms | 109.2 uVrms | ff_hot | signoff run, extracted array (.noise) |
+| Output noise, 0.1 to 10 Hz | tt | none | 36.7 uVrms | tt | make noise-spectrum, extracted array (.noise) |
+| Highest vref during power-up | 10 us and 1 ms ramps (stretch row) | 1.32 V | 2.66 V | ff_hot, 10 us ramp | signoff run, extracted array |
+
+The two stretch rows are not met. The noise comes mostly from the error amplifier and the core, and the specification leaves it as a stretch aim. The power-up peak is described below.
+
+Over mismatch the one-point trim scales only the PTAT term, so the parts of the mismatch that are not PTAT (each PNP unit's own XTI, and offsets that change with temperature) stay after trim. The long record of 10,000 parts from the error model (doc/records.md, `make records`) puts 99.98% of typical parts inside ±0.5% from -40 to 125 C, 99.73% at ss_cold, 99.63% at ff_hot, 99.99% at ss_hot and 100% at ff_cold, with every part trimmable. At ss_cold and ff_hot the resistor corners leave K at the ends of its spread, where the step is largest and V0 furthest from the middle, so the nominal part already uses 0.31 and 0.34% of the window at either half step.
 
 ## Trim procedure
 
@@ -39,11 +68,11 @@ The step of 3.181 mV is the typical step measured at code 16 and 27 C, and 0.769
 
 ## Curvature correction
 
-The trimmed curve keeps a residue of 0.4 to 0.7 mV from end to end once its straight line is removed, at every locked corner (trim bench, curvature row). doc/curvature.md gives the design, and doc/curvature_runs.md the runs at tt, ss and ff with the passives high and low. Over the kit's process statistics (run outside CI with the resistor sheets drawn at the kit's stated sigmas) the untrimmed output at code 16 has a sigma of @@PROCESS@@, and about @@REACH@@ of parts would need a code outside 0 to 31.
+The trimmed curve keeps a residue of 0.4 to 0.7 mV from end to end once its straight line is removed, at every locked corner (trim bench, curvature row). doc/curvature.md gives the design, and doc/curvature_runs.md the runs at tt, ss and ff with the passives high and low. Over the kit's process statistics (run outside CI with the resistor sheets drawn at the kit's stated sigmas) the untrimmed output at code 16 has a sigma of 1.56%, and about 1.4% of parts would need a code outside 0 to 31 (doc/curvature.md). Such parts cannot be trimmed into the window.
 
 ## Power-up
 
-vref follows the supply during the first microseconds while the start-up circuit pulls the mirror gate low, then overshoots and settles (doc/power_up.png). @@POWERUP@@ A load that must not see more than the reference during power-up needs its own clamp, or must wait 50 us after the supply is up.
+vref follows the supply during the first microseconds while the start-up circuit pulls the mirror gate low, then overshoots and settles (doc/power_up.png). The output reaches 0.1% of its final value within 36.4 us of vdda passing 3.0 V at every corner and sample, for supply ramps of 10 us and 1 ms. During a fast ramp vref rises as high as 2.66 V (ff_hot, 10 us ramp) before the buffer's sink is up. A load that must not see more than the reference during power-up needs its own clamp, or must wait 50 us after the supply is up.
 
 ## Layout
 
