@@ -20,7 +20,7 @@ The core is an amplifier-forced loop around two W3p40L3p40 PNP units at 1:8. The
 
 ## Results
 
-Every figure below comes from the sign-off run `signoff run signoff/isotrim.toml` of this revision (2026-12-26, `.ci/run` on a clean clone, 16.4 minutes in all). The core array is simulated as its extracted layout (capacitance only); every other block is its schematic. A row with samples is the worst of its mismatch run.
+Every figure below comes from the sign-off run `signoff run signoff/isotrim.toml` of this revision (2026-12-26, `.ci/run` on a clean clone, 17.2 minutes in all). The core array is simulated as its extracted layout (capacitance only); every other block is its schematic. A row with samples is the worst of its mismatch run.
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
@@ -127,7 +127,7 @@ Each bench loads vref with 4 pF in parallel with 1 Mohm and feeds the code pins 
 | model | command: the transistors trimmed as in trim, block runs, the error model at the transistors' code | 10 (5 corners and 5 samples) | 83 s |
 | array | deck: the extracted array alone, branch 1 fed three times branch 2's current | 3 | about 1 s |
 
-The times per run are median wall times inside the run (from its files' times), with eight runs in parallel. The whole CI (`.ci/run` on a fresh clone: set-up, unit tests, layout, both configurations and their planted faults) took 16.4 minutes on this 8-core machine, against the aim of 30 minutes. The CPU time was not recorded.
+The times per run are median wall times inside the run (from its files' times), with eight runs in parallel. The whole CI (`.ci/run` on a fresh clone: set-up, unit tests, layout, both configurations and their planted faults) took 17.2 minutes on this 8-core machine, against the aim of 30 minutes. The CPU time was not recorded.
 
 ## Error model
 
