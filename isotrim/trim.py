@@ -6,11 +6,9 @@ import sys
 
 # Trim aim
 TARGET_V = 1.200
-# The aim sits where the trimmed deviation of ss parts with low passives, which rises
-# towards 125 C, equals that of ff parts with high passives, which falls (trim bench at
-# the crossings, schematic). It lies above half the typical bow, 1.2 mV at tt.
-AIM_OFFSET_V = 0.0
-VAIM_V = TARGET_V + AIM_OFFSET_V
+# A typical reading aims at the target itself, because the corrected curve bows by
+# well under a millivolt and either way (trim bench, schematic)
+VAIM_V = TARGET_V
 # The corners move V0 against the reading: a part reading high at code 16 has a high K and a
 # low V0, so its trimmed curve rises towards 125 C, where the rounding residue also grows
 # most. The aim falls by 14 uV for each mV that the reading lies above it, which balances

@@ -112,7 +112,6 @@ def test_sweep_rejects_garbled_input(sweep):
 
 def test_gains_of_a_balanced_core():
     gains = noise.coefficients(10e3, 10e3, 20e3, 180e3, 1)
-    print({name: complex(gain).real for name, gain in gains.items()})
     assert complex(gains["q1"]) == pytest.approx(10.5)
     assert complex(gains["q2"]) == pytest.approx(-9.5)
     assert complex(gains["r2"]) == pytest.approx(-9.5)
@@ -136,7 +135,6 @@ def test_gains_tell_q1_from_q2_slopes():
 def test_gains_with_a_mirror_ratio_of_3():
     # R2 + r_e2 - 3 r_e1 is 20k; MP2's noise reaches branch 1 three times over
     gains = noise.coefficients(10e3, 10e3, 40e3, 180e3, 3)
-    print({name: complex(gain).real for name, gain in gains.items()})
     assert complex(gains["q1"]) == pytest.approx(29.5)
     assert complex(gains["q2"]) == pytest.approx(-28.5)
     assert complex(gains["ea"]) == pytest.approx(-28.5)

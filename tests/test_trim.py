@@ -8,7 +8,6 @@ import pytest
 
 from isotrim import trim
 from isotrim.trim import (
-    AIM_OFFSET_V,
     AIM_SLOPE,
     BASE_V,
     CODES,
@@ -42,7 +41,7 @@ def test_aim_constants():
     assert AIM_SLOPE == 0.014
     assert NOMINAL_CODE == 16
     assert list(CODES) == list(range(32))
-    assert VAIM_V == TARGET_V + AIM_OFFSET_V
+    assert VAIM_V == TARGET_V
 
 
 def test_reading_at_aim_keeps_nominal():

@@ -51,10 +51,7 @@ def netlist():
     for k in range(plan.LADDER_UNITS):
         index = plan.R1_BASE_UNITS + k
         middle = plan.ladder_mid_net(k)
-        if plan.LADDER_DIFFUSION_L:
-            lines.append(f"xrln{k} {plan.r1_net(index)} {middle} vssa {plan.DIFFUSION} {LADDER_DIFFUSION_UNIT}")
-        else:
-            middle = plan.r1_net(index)
+        lines.append(f"xrln{k} {plan.r1_net(index)} {middle} vssa {plan.DIFFUSION} {LADDER_DIFFUSION_UNIT}")
         lines.append(f"xrl{k} {middle} {plan.r1_top_net(index)} vssa {RES} {LADDER_UNIT}")
     lines.append("")
 
@@ -73,7 +70,7 @@ def netlist():
     ladder = sum(name == "dummy" for name, _ in plan.ladder_row())
     for k in range(ladder):
         lines.append(f"xrdt{k} vssa vssa vssa {RES} {LADDER_UNIT}")
-    ladder = sum(name == "dummy" for name, _ in plan.ladder_diffusion_row()) if plan.LADDER_DIFFUSION_L else 0
+    ladder = sum(name == "dummy" for name, _ in plan.ladder_diffusion_row())
     for k in range(ladder):
         lines.append(f"xrdtn{k} vssa vssa vssa {plan.DIFFUSION} {LADDER_DIFFUSION_UNIT}")
     long = sum(name == "dummy" for name, _ in plan.long_row())

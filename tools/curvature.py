@@ -195,6 +195,9 @@ def write_doc(results, shares, leak, process, step_mv):
     drawn, held = process[False], process[True]
     nd_part = drawn - held
     codes = codes_of(drawn)
+    trimmed = [code for code in codes if code is not None]
+    if not trimmed:
+        sys.exit("curvature: no process draw lies inside the trim range")
     low, high = reach_pct()[1], reach_pct()[0]
     mean, sigma = (np.mean(drawn) / 1.2 - 1) * 100, np.std(drawn, ddof=1) / 1.2 * 100
     outside = 0.5 * (math.erfc((high - mean) / sigma / math.sqrt(2)) + math.erfc((mean - low) / sigma / math.sqrt(2)))
@@ -228,9 +231,8 @@ def write_doc(results, shares, leak, process, step_mv):
         f" {np.std(nd_part, ddof=1) / 1.2 * 100:.3f}% sigma, {np.std(nd_part, ddof=1) / 1.2 * 100 * 3 / span_pct * 100:.1f}%"
         f" of the trim range of {span_pct:.2f}% at 3 sigma.", "",
         f"The procedure reaches readings from {reach_pct()[1]:+.2f}% to {reach_pct()[0]:+.2f}% of the aim at code 16."
-        f" The draws need codes {min(c for c in codes if c is not None) if any(c is not None for c in codes) else 'none'}"
-        f" to {max(c for c in codes if c is not None) if any(c is not None for c in codes) else 'none'},"
-        f" and {sum(c is None for c in codes)} of {len(codes)} lie outside the range. A normal spread with the draws'"
+        f" The draws inside it need codes {min(trimmed)} to {max(trimmed)},"
+        f" and {len(codes) - len(trimmed)} of {len(codes)} lie outside the range. A normal spread with the draws'"
         f" mean and sigma puts {outside * 100:.2f}% of parts outside it.", "",
     ]
     DOC.with_name("curvature_runs.md").write_text("\n".join(lines))

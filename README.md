@@ -1,6 +1,6 @@
 # Isotrim
 
-Isotrim is a trimmed 1.2 V bandgap reference hard macro in SKY130 for an automotive sensor-interface chip. It runs from 3.0 to 3.6 V on g5v0d10v5 devices and drives 4 pF in parallel with 1 Mohm. A single production trim at 27 C selects a tap on the PTAT resistor, so one code corrects the output level and the PTAT slope together. The trimmed output then holds 1.200 V within ±0.5% from -40 to 125 C at every locked corner, and on its own trimmed curve for each of the 30 mismatch samples at tt in the sign-off run (worst 0.301%). The error model puts 99.63 to 100% of parts inside that window at the five locked corners (doc/records.md), so the window is a measured fraction of parts, not a promise for every part.
+Isotrim is a trimmed 1.2 V bandgap reference hard macro in SKY130 for an automotive sensor-interface chip. It runs from 3.0 to 3.6 V on g5v0d10v5 devices and drives 4 pF in parallel with 1 Mohm. A single production trim at 27 C selects a tap on the PTAT resistor, so one code corrects the output level and the PTAT slope together. The trimmed output then holds 1.200 V within ±0.5% from -40 to 125 C at every locked corner, and on its own trimmed curve for each of the 30 mismatch samples at tt (worst 0.301%, sign-off run, extracted array). The error model puts 99.63 to 100% of parts inside that window at the five locked corners (model figures, `make records`, doc/records.md), so the window is a measured fraction of parts, not a promise for every part.
 
 The core is an amplifier-forced loop around two W3p40L3p40 PNP units at 1:8. The mirror runs at a ratio of 3, with 7.5 uA in branch 1 and 2.5 uA in branch 2, and degenerated sources so that its ratio follows resistor matching. An n+ diffusion section in R1 gives K a positive temperature coefficient, which cancels the bow of VBE (doc/curvature.md). The error amplifier drives the mirror, a 5-bit NMOS tree picks the tap, and a buffer with a gain of 1 + 3/61 carries the tap to vref.
 
@@ -80,11 +80,11 @@ You need the SKY130 kit under PDK_ROOT, Python 3.11 and `signoff`, the sign-off 
 | `make records` | runs the model bench at every corner and over 30 samples and the trim bench over 30 samples, then trims 10,000 model parts at each corner and writes doc/records.md (13 minutes as `python3 tools/records.py --jobs 8`) |
 | `make curvature` | runs the trim bench at tt, ss and ff with the passives high and low, the n+ section's leakage at 125 C and 40 draws of the kit's process statistics, and writes doc/curvature_runs.md (about 6 minutes) |
 
-The production procedure is `python3 -m isotrim.trim VREF`, which takes the reading at code 16, 27 C and 3.3 V and prints the code n = 16 + round((A - VREF) / s). The step s is the typical step of 3.181 mV scaled by the reading's PTAT part, (VREF - 0.769 V) / (1.200 V - 0.769 V), because a ladder step is built like R1 below it and follows K, which the kit's corners move by about 7% (doc/curvature.md). The aim A is 1.200 V less 0.014 times (VREF - 1.200 V), because a part that reads high sits at a corner with a low V0, whose trimmed curve rises towards 125 C. The procedure stops with an error that names the reading when the reading is not a finite number, lies below 0.769 V or needs a code outside 0 to 31.
+The production procedure is `python3 -m isotrim.trim VREF`, which takes the reading at code 16, 27 C and 3.3 V and prints the code n = 16 + round((A - VREF) / s). The step s is the typical step of 3.181 mV (trim bench, tt, schematic) scaled by the reading's PTAT part, (VREF - 0.769 V) / (1.200 V - 0.769 V), because a ladder step is built like R1 below it and follows K, which the kit's corners move by about 7% (doc/curvature.md). The aim A is 1.200 V less 0.014 times (VREF - 1.200 V), because a part that reads high sits at a corner with a low V0, whose trimmed curve rises towards 125 C. The procedure stops with an error that names the reading when the reading is not a finite number, lies below 0.769 V or needs a code outside 0 to 31.
 
 ## Layout
 
-The core array is the first drawn block. tools/array_layout.py draws it with gdstk into build/gds/isotrim_array.gds, which is built in CI and never committed, and doc/array_layout.png (written by tools/array_picture.py) shows it. The array measures about 219 by 85 um.
+The core array is the first drawn block. tools/array_layout.py draws it with gdstk into build/gds/isotrim_array.gds, which is built in CI and never committed, and doc/array_layout.png (written by tools/array_picture.py) shows it. The array measures about 219 by 85 um (the drawn GDS of this revision).
 
 | Part | Arrangement |
 |---|---|

@@ -20,4 +20,4 @@ The kit writes the sheets' process statistics as GAUSS(0, sigma, 1), which draws
 
 Process statistics at tt, 27 C, code 16, 40 draws (no mismatch): vref sigma 1.557%, range -2.44 to +3.38%. With the n+ sheet's draw weighed by zero and every other draw the same, the sigma is 1.318%. The n+ sheet alone moves vref by 0.705% sigma, 25.7% of the trim range of 8.22% at 3 sigma.
 
-The procedure reaches readings from -3.64% to +4.90% of the aim at code 16. The draws need codes 4 to 26, and 0 of 40 lie outside the range. A normal spread with the draws' mean and sigma puts 1.43% of parts outside it.
+The procedure reaches readings from -3.64% to +4.90% of the aim at code 16. The draws inside it need codes 4 to 26, and 0 of 40 lie outside the range. A normal spread with the draws' mean and sigma puts 1.43% of parts outside it.

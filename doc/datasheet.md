@@ -1,8 +1,8 @@
 # Isotrim datasheet
 
-Isotrim is a trimmed 1.2 V bandgap reference hard macro in SKY130 for sensor-interface chips. It runs from 3.0 to 3.6 V on g5v0d10v5 devices and drives an ADC reference buffer of up to 4 pF in parallel with 1 Mohm. You trim it once at 27 C with a 5-bit code, which selects a tap on the PTAT resistor. The one code sets the output level and the PTAT slope together. The trimmed output then holds 1.200 V within ±0.5% from -40 to 125 C at every process and supply corner, and each of the 30 mismatch samples at typical stays inside that window on its own trimmed curve (worst 0.301%). Over 10,000 parts of the error model at each corner, 99.63 to 100% stay inside it (doc/records.md), so a small fraction of parts at the slow and fast ends of the resistor corners can leave it.
+Isotrim is a trimmed 1.2 V bandgap reference hard macro in SKY130 for sensor-interface chips. It runs from 3.0 to 3.6 V on g5v0d10v5 devices and drives an ADC reference buffer of up to 4 pF in parallel with 1 Mohm. You trim it once at 27 C with a 5-bit code, which selects a tap on the PTAT resistor. The one code sets the output level and the PTAT slope together. The trimmed output then holds 1.200 V within ±0.5% from -40 to 125 C at every process and supply corner, and each of the 30 mismatch samples at typical stays inside that window on its own trimmed curve (worst 0.301%, signoff run, extracted array). Over 10,000 parts of the error model at each corner, 99.63 to 100% stay inside it (model figures, `make records`, doc/records.md), so a small fraction of parts at the slow and fast ends of the resistor corners can leave it.
 
-The core is an amplifier-forced loop around a 1:8 pair of W3p40L3p40 PNP units, with 7.5 uA in branch 1 and 2.5 uA in branch 2 from a degenerated PMOS mirror of ratio 3. An n+ diffusion section in the upper resistor gives the PTAT term a temperature coefficient of its own, which cancels the curvature of VBE. A two-stage error amplifier drives the mirror, an NMOS tree picks one of 32 taps on the upper resistor, and a buffer with a gain of 1 + 3/61 carries the tap to vref. The macro draws about 30 uA.
+The core is an amplifier-forced loop around a 1:8 pair of W3p40L3p40 PNP units, with 7.5 uA in branch 1 and 2.5 uA in branch 2 from a degenerated PMOS mirror of ratio 3. An n+ diffusion section in the upper resistor gives the PTAT term a temperature coefficient of its own, which cancels the curvature of VBE. A two-stage error amplifier drives the mirror, an NMOS tree picks one of 32 taps on the upper resistor, and a buffer with a gain of 1 + 3/61 carries the tap to vref. The macro draws about 30 uA (29.8 uA at tt, signoff run, extracted array).
 
 ## Pins
 
@@ -64,19 +64,19 @@ Over mismatch the one-point trim scales only the PTAT term, so the parts of the 
 3. Run `python3 -m isotrim.trim VREF`, with VREF in volts. It returns n = 16 + round((A - VREF) / s), with the aim A = 1.200 V - 0.014 (VREF - 1.200 V) and the step s = 3.181 mV (VREF - 0.769 V) / (1.200 V - 0.769 V).
 4. Store n and apply it to trim4 to trim0 in every later power-up.
 
-The step of 3.181 mV is the typical step measured at code 16 and 27 C, and 0.769 V is the part of vref that does not scale with the code (G times VBE1 at 27 C on the typical part). Each ladder step contains n+ diffusion in the same share as the resistor below it, so a step is a fixed share of the PTAT part of vref, and the procedure scales the typical step by the reading's PTAT part. The kit's corners move that part by about 7%, and the step with it, from 2.97 mV (ss_cold) to 3.49 mV (ff_hot). The aim moves against the reading because the corners that raise the reading (ff with the passives low) also lower V0, so their trimmed curves rise towards 125 C, where the rounding residue grows most, and the corners that lower it do the opposite. The procedure stops with an error that names the reading when the reading is not a finite number, lies below 0.769 V or needs a code outside 0 to 31. It reaches readings from -3.64% to +4.90% of 1.200 V. Note that the extraction leaves out the n+ units' contact resistance, so the step and 0.769 V must be measured again on the first silicon.
+The step of 3.181 mV is the typical step measured at code 16 and 27 C (trim bench, tt, schematic), and 0.769 V is the part of vref that does not scale with the code (G times VBE1 at 27 C on the typical part). Each ladder step contains n+ diffusion in the same share as the resistor below it, so a step is a fixed share of the PTAT part of vref, and the procedure scales the typical step by the reading's PTAT part. The kit's corners move that part by about 7%, and the step with it, from 2.97 mV (ss_cold) to 3.49 mV (ff_hot, trim bench, schematic). The aim moves against the reading because the corners that raise the reading (ff with the passives low) also lower V0, so their trimmed curves rise towards 125 C, where the rounding residue grows most, and the corners that lower it do the opposite. The procedure stops with an error that names the reading when the reading is not a finite number, lies below 0.769 V or needs a code outside 0 to 31. It reaches readings from -3.64% to +4.90% of 1.200 V (computed from its constants). Note that the extraction leaves out the n+ units' contact resistance, so the step and 0.769 V must be measured again on the first silicon.
 
 ## Curvature correction
 
-The trimmed curve keeps a residue of 0.4 to 0.7 mV from end to end once its straight line is removed, at every locked corner (trim bench, curvature row). doc/curvature.md gives the design, and doc/curvature_runs.md the runs at tt, ss and ff with the passives high and low. Over the kit's process statistics (run outside CI with the resistor sheets drawn at the kit's stated sigmas) the untrimmed output at code 16 has a sigma of 1.56%, and about 1.4% of parts would need a code outside 0 to 31 (doc/curvature.md). Such parts cannot be trimmed into the window.
+The trimmed curve keeps a residue of 0.4 to 0.7 mV from end to end once its straight line is removed, at every locked corner (curvature row, signoff run, extracted array). doc/curvature.md gives the design, and doc/curvature_runs.md the runs at tt, ss and ff with the passives high and low. Over the kit's process statistics (`make curvature` outside CI, schematic, with the resistor sheets drawn at the kit's stated sigmas) the untrimmed output at code 16 has a sigma of 1.56%, and about 1.4% of parts would need a code outside 0 to 31 (doc/curvature.md). Such parts cannot be trimmed into the window.
 
 ## Power-up
 
-vref follows the supply during the first microseconds while the start-up circuit pulls the mirror gate low, then overshoots and settles (doc/power_up.png). The output reaches 0.1% of its final value within 36.4 us of vdda passing 3.0 V at every corner and sample, for supply ramps of 10 us and 1 ms. During a fast ramp vref rises as high as 2.66 V (ff_hot, 10 us ramp) before the buffer's sink is up. A load that must not see more than the reference during power-up needs its own clamp, or must wait 50 us after the supply is up.
+vref follows the supply during the first microseconds while the start-up circuit pulls the mirror gate low, then overshoots and settles (doc/power_up.png). The output reaches 0.1% of its final value within 36.4 us of vdda passing 3.0 V at every corner and sample, for supply ramps of 10 us and 1 ms (signoff run, extracted array). During a fast ramp vref rises as high as 2.66 V (ff_hot, 10 us ramp) before the buffer's sink is up. A load that must not see more than the reference during power-up needs its own clamp, or must wait 50 us after the supply is up.
 
 ## Layout
 
-Only the core array is drawn. It measures about 219 by 85 um (doc/array_layout.png). The nine PNP units stand in a 3 by 3 block with Q1 at the centre. The n+ section has its own row, R1 and R2 share their rows so their centroids coincide, and the ladder's n+ and res_high_po units have a row each. A substrate tap ring on vssa surrounds the array. The taps t0 to t30 and vt1 leave on metal 3 through the top edge, which faces the trim selector, and every port is labelled on metal in the top cell. The amplifiers, mirror, bias, start-up and selector are schematics with estimated wire loads, so the macro's full outline and its pin placement are not drawn yet.
+Only the core array is drawn. It measures about 219 by 85 um (the drawn GDS of this revision, doc/array_layout.png). The nine PNP units stand in a 3 by 3 block with Q1 at the centre. The n+ section has its own row, R1 and R2 share their rows so their centroids coincide, and the ladder's n+ and res_high_po units have a row each. A substrate tap ring on vssa surrounds the array. The taps t0 to t30 and vt1 leave on metal 3 through the top edge, which faces the trim selector, and every port is labelled on metal in the top cell. The amplifiers, mirror, bias, start-up and selector are schematics with estimated wire loads, so the macro's full outline and its pin placement are not drawn yet.
 
 ![Core array layout](array_layout.png)
 

@@ -140,3 +140,7 @@ The settle bench checks that its DC solution is a started core before it judges 
 ## Buffer phase margin with the larger divider
 
 G = 1 + 3/61 first used 64 units of 45 kohm, which put about 130 kohm on the buffer's feedback node. Its pole with the input pair's gates cut the buffer's phase margin to 52.1 deg at ff_hot and 52.4 deg at the crossing ff, 3.6 V, 125 C, passives low (stability bench, schematic), above the limit but below the 55 deg aim. Units of 21 kohm (w 0.35 l 22) give 61.2 deg at ff_hot for 0.9 uA from vref.
+
+## Divider fault left a corner untrimmable
+
+The planted buffer-divider fault first drew the top leg as four units where G needs three, which raises vref by 1.6% before the trim. At ff_hot the reading then needed code -1, so the trim bench stopped with an error there, and signoff counted function_corners as not run rather than failed, so the fault was not caught (first clean-clone run). The fault now draws one top unit at half its length (0.8%), every corner still trims, and function_corners reads 0.636% at ff_hot.
