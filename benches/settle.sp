@@ -14,8 +14,8 @@ rpin2 0 pin2 1k
 rpin1 0 pin1 1k
 rpin0 0 pin0 1k
 
-* run until 100 us after the ramp ends
-.tran 0.1u {ramp+100u} 0 0.25u
+* run until 250 us after the ramp ends, past the opening of the filter's bypass
+.tran 0.1u {ramp+250u} 0 0.25u
 
 .control
 set num_threads=1
@@ -24,13 +24,14 @@ set num_threads=1
 optran 1 1 1 1e-15 1e-15 0
 set wr_singlescale
 option numdgt=8
-save v(vdda) v(vref) i(vvdd) @m.xi.xstartup.xminj.msky130_fd_pr__nfet_g5v0d10v5[id]
+save v(vdda) v(vref) v(xi.bypass) i(vvdd) @m.xi.xstartup.xminj.msky130_fd_pr__nfet_g5v0d10v5[id]
+run
+wrdata settle.dat v(vdda) v(vref) v(xi.bypass) i(vvdd) @m.xi.xstartup.xminj.msky130_fd_pr__nfet_g5v0d10v5[id]
 
-* final value from the DC solution at full supply
+* Take the final value from the DC solution at full supply. It runs after the transient,
+* because an operating point that needs gmin stepping leaves a conductance of 1e-12 S on
+* every node for the analyses after it, which pulled the filter's node 0.3 mV low.
 op
 wrdata settle_dc.dat v(vref)
-
-run
-wrdata settle.dat v(vdda) v(vref) i(vvdd) @m.xi.xstartup.xminj.msky130_fd_pr__nfet_g5v0d10v5[id]
 .endc
 .end

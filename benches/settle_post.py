@@ -26,13 +26,20 @@ def main():
         sys.exit(f"settle: the DC solution at full supply reads {final:.4f} V, not a started core")
 
     # Find where the supply passes 3.0 V
-    trace = measure.read_table(folder / "settle.dat", ["vdda", "vref", "idd", "injector"])
+    trace = measure.read_table(folder / "settle.dat", ["vdda", "vref", "bypass", "idd", "injector"])
     time = trace["sweep"]
     start = measure.rising_crossing_s(time, trace["vdda"], START_V)
 
     print(f"settle: supply at {START_V} V at {start * 1e6:.3f} us, DC final {final:.6f} V, "
           f"transient end {trace['vref'][-1]:.6f} V")
     print(f"end_error_pct = {abs(measure.error_pct(trace['vref'][-1], final)):.5f}")
+
+    # Find where the filter's bypass opens for good, its gate falling through half the supply
+    try:
+        opened = measure.last_fall_s(time, trace["bypass"], 0.5 * trace["vdda"])
+    except measure.MeasureError as error:
+        sys.exit(f"settle: the filter's bypass gate: {error}")
+    print(f"bypass_open_us = {(opened - start) * 1e6:.4f}")
 
     # Report the overshoot over the whole power-up
     print(f"peak_v = {measure.peak_value(trace['vref']):.5f}")

@@ -277,7 +277,7 @@ xea vdda 0 inp inn eaout vbn vbp isotrim_ea
 * selector fed from the ladder's levels, buffer on the selected tap
 {taps}
 xtrimsel vdda 0 pin4 pin3 pin2 pin1 pin0 {tap_nodes} vtap isotrim_trimsel
-xbuf vdda 0 vtap vref vref vbn vbp isotrim_buf
+xbuf vdda 0 vtap vref vref vbn vbp vdda isotrim_buf
 cload vref 0 4p
 rload vref 0 1meg
 """

@@ -334,3 +334,27 @@ def rising_crossing_s(times_s, values, level):
     k = int(above[0])
     fraction = (level - values[k - 1]) / (values[k] - values[k - 1])
     return float(times[k - 1] + fraction * (times[k] - times[k - 1]))
+
+
+def last_fall_s(times_s, values, levels):
+    """Time at which values falls below levels for the last time.
+
+    levels is one number, or a curve on the same times such as half the supply."""
+    times, values = _curves((times_s, "times_s"), (values, "values"))
+    if np.ndim(levels) == 0:
+        levels = np.full(times.size, _scalar(levels, "level"))
+    else:
+        levels = _curves((levels, "levels"), (times, "times_s"))[0]
+    if np.any(np.diff(times) <= 0.0):
+        raise MeasureError("times_s does not increase")
+    above = np.flatnonzero(values > levels)
+    if above.size == 0:
+        raise MeasureError("the record never rises above its level")
+    k = int(above[-1])
+    if k == times.size - 1:
+        raise MeasureError(f"the record ends above its level ({values[-1]:.6g} against {levels[-1]:.6g})")
+
+    # Interpolate the crossing of the difference between the two samples around it
+    first, last = values[k] - levels[k], values[k + 1] - levels[k + 1]
+    fraction = first / (first - last)
+    return float(times[k] + fraction * (times[k + 1] - times[k]))

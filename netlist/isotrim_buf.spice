@@ -1,6 +1,6 @@
 * Isotrim output buffer
 
-.subckt isotrim_buf vdda vssa in out sense vbn vbp
+.subckt isotrim_buf vdda vssa in out sense vbn vbp run
 * tail current
 * 2 uA at 0.083 uA/um, L 8 as the vbp diode
 xmptail tail vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=24 l=8 nf=2 ad=7.68 as=15.36 pd=25.28 ps=50.56
@@ -71,6 +71,11 @@ xrcasp9 rcasp8 caspref vssa sky130_fd_pr__res_high_po w=0.35 l=100
 xmpout out stage1 vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=128 l=3 nf=8 ad=40.96 as=51.2 pd=133.12 ps=166.4
 * 2 uA at 0.25 uA/um from the filtered vbn
 xmnout out vbnslow vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=8 l=8 nf=2 ad=2.56 as=5.12 pd=9.28 ps=18.56
+
+* output hold
+* holds the output device off until run rises, because during a power-up the first
+* stage is not biased and the output followed the supply to 2.2 V
+xmhold stage1 run vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=4 ad=0.32 as=0.32 pd=2.28 ps=2.28
 
 * sink bias filter
 * 1 Mohm and 3.6 pF, corner near 44 kHz

@@ -1,6 +1,6 @@
 * Isotrim start-up
 
-.subckt isotrim_startup vdda vssa vg vbn
+.subckt isotrim_startup vdda vssa vg vbn kick
 * weak pull-up of the kick node
 * four W 0.5 L 20 in series, about 0.2 uA with the gate at ground, so the kill device wins early
 xmpu1 vdda vssa pu1 vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.32 as=0.32 pd=2.28 ps=2.28

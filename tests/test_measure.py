@@ -15,6 +15,7 @@ from isotrim.measure import (
     peak_value,
     read_table,
     rounding_curves,
+    last_fall_s,
     rising_crossing_s,
     settling_time_us,
     time_average,
@@ -445,6 +446,45 @@ def test_rising_crossing_takes_the_first():
 def test_rising_crossing_refuses_bad_input(times, values, level):
     with pytest.raises(MeasureError):
         rising_crossing_s(times, values, level)
+
+
+# Last fall below a level
+
+def test_last_fall_of_a_gate():
+    times = np.arange(0.0, 11.0) * 1e-6
+    gate = [0.0, 3.0, 3.0, 3.0, 3.0, 1.0, 0.0, 0.0, 0.0, 0.0, 0.0]
+    assert last_fall_s(times, gate, 1.5) == pytest.approx(4.75e-6)
+    assert last_fall_s(times, gate, np.full(11, 2.5)) == pytest.approx(4.25e-6)
+
+
+def test_last_fall_takes_the_later_of_two_pulses():
+    times = np.arange(0.0, 11.0) * 1e-6
+    low_first = [0.0, 2.0, 0.0, 0.0, 0.0, 3.0, 3.0, 0.0, 0.0, 0.0, 0.0]
+    high_first = [0.0, 3.0, 3.0, 0.0, 0.0, 2.0, 0.0, 0.0, 0.0, 0.0, 0.0]
+    assert last_fall_s(times, low_first, 1.0) == pytest.approx(6.0e-6 + 2.0 / 3.0 * 1e-6)
+    assert last_fall_s(times, high_first, 1.0) == pytest.approx(5.5e-6)
+
+
+def test_last_fall_against_half_a_rising_supply():
+    # The gate follows the supply up to 3 V, so it stays above half of it until it falls
+    times = np.arange(0.0, 8.0) * 1e-6
+    supply = np.minimum(times * 1e6, 3.0)
+    gate = np.array([0.0, 1.0, 2.0, 3.0, 3.0, 0.0, 0.0, 0.0])
+    assert last_fall_s(times, gate, 0.5 * supply) == pytest.approx(4.5e-6)
+
+
+@pytest.mark.parametrize("times, values, levels", [
+    ([0.0, 1.0, 2.0], [0.0, 0.5, 1.0], 2.0),
+    ([0.0, 1.0, 2.0], [3.0, 3.0, 3.0], 1.5),
+    ([0.0, 2.0, 1.0], [3.0, 0.0, 0.0], 1.5),
+    ([0.0, 1.0, 2.0], [3.0, NAN, 0.0], 1.5),
+    ([0.0, 1.0, 2.0], [3.0, 0.0], 1.5),
+    ([0.0, 1.0, 2.0], [3.0, 0.0, 0.0], [1.5, 1.5]),
+    ([0.0, 1.0, 2.0], [3.0, 0.0, 0.0], "half"),
+])
+def test_last_fall_refuses_bad_input(times, values, levels):
+    with pytest.raises(MeasureError):
+        last_fall_s(times, values, levels)
 
 
 # Peak

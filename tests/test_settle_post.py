@@ -43,13 +43,14 @@ def test_known_trace(tmp_path):
 
     # Check the overshoot, the entry into the band and the idle currents
     assert result["peak_v"] == pytest.approx(2.31)
+    assert result["bypass_open_us"] == pytest.approx(40.0)
     assert result["settle_us"] == pytest.approx(25.0 + 5.0 * 0.0088 / 0.0095 - 10.0, abs=1e-3)
     assert result["end_error_pct"] == pytest.approx(0.0)
     assert result["idd_ua"] == pytest.approx(20.0)
     assert result["startup_na"] == pytest.approx(0.001)
 
 
-@pytest.mark.parametrize("trace", ["settle_run_garbled.txt", None])
+@pytest.mark.parametrize("trace", ["settle_run_garbled.txt", "settle_run_closed.txt", None])
 def test_bad_trace_fails(tmp_path, trace):
     stage(tmp_path, trace)
     done = run_post(tmp_path)
