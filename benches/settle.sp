@@ -14,17 +14,28 @@ rpin2 0 pin2 1k
 rpin1 0 pin1 1k
 rpin0 0 pin0 1k
 
+* started core as the operating point's first guess
+* Without it the DC solution at full supply failed gmin and source stepping for one
+* mismatch sample in 20 at ff_hot and ss_hot, and fell back on the unstarted core. The
+* two amplifiers' stage1 nodes and the sequencer's states matter most.
+.nodeset v(xi.vg)={vdd-1.6} v(xi.vbp)={vdd-1.15} v(xi.vbn)=0.97 v(xi.vt1)=1.22 v(xi.vt2)=1.16
++ v(xi.va)=0.56 v(xi.vb)=0.56 v(xi.vtap)=1.17 v(xi.vfilt)=1.17 v(vref)=1.22 v(xi.kick)=0
++ v(xi.xea.stage1)={vdd-1.0} v(xi.xbuf.stage1)={vdd-0.95} v(xi.run)={vdd} v(xi.bypass)=0
++ v(xi.xsequencer.ramp1)={vdd} v(xi.xsequencer.ramp2)={vdd} v(xi.xsequencer.done2)={vdd}
++ v(xi.xsequencer.wait1)=0 v(xi.xsequencer.wait2)=0 v(xi.xsequencer.low)=0
+
 * run until 250 us after the ramp ends, past the opening of the filter's bypass
 .tran 0.1u {ramp+250u} 0 0.25u
 
 .control
 set num_threads=1
-* A failed operating point must stop the deck. ngspice would otherwise fall back on a
-* transient whose end is not a DC solution; 1 fs of it fails loudly instead.
+* Cut the transient fallback of a failed operating point to 1 fs. It then ends near the
+* unstarted core, which the post rejects, rather than at a transient's end that looks
+* like a DC solution.
 optran 1 1 1 1e-15 1e-15 0
 set wr_singlescale
 option numdgt=8
-save v(vdda) v(vref) v(xi.bypass) i(vvdd) @m.xi.xstartup.xminj.msky130_fd_pr__nfet_g5v0d10v5[id]
+save v(vdda) v(vref) v(xi.bypass) v(xi.vtap) v(xi.vfilt) i(vvdd) @m.xi.xstartup.xminj.msky130_fd_pr__nfet_g5v0d10v5[id]
 run
 wrdata settle.dat v(vdda) v(vref) v(xi.bypass) i(vvdd) @m.xi.xstartup.xminj.msky130_fd_pr__nfet_g5v0d10v5[id]
 
@@ -32,6 +43,6 @@ wrdata settle.dat v(vdda) v(vref) v(xi.bypass) i(vvdd) @m.xi.xstartup.xminj.msky
 * because an operating point that needs gmin stepping leaves a conductance of 1e-12 S on
 * every node for the analyses after it, which pulled the filter's node 0.3 mV low.
 op
-wrdata settle_dc.dat v(vref)
+wrdata settle_dc.dat v(vref) v(xi.vtap) v(xi.vfilt)
 .endc
 .end

@@ -277,3 +277,62 @@ unless a row names another run.
        fraction of parts inside the window from the records, not a promise for every
        part.
      - row samples_window; doc/records.md
+
+Output filter and power-up
+--------------------------
+
+These cases were found while the output filter, its bypass and the buffer's output hold
+were built. Figures come from ``signoff sim`` runs with the extracted array unless a row
+names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 26 24 16
+
+   * - #
+     - Fault
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 29
+     - A powered load saw the supply during a power-up
+     - high
+     - vref followed the supply to 2.2 V at tt and 2.66 V at ff_hot on a 10 us ramp,
+       because the buffer's first stage had no bias yet and its output device pulled
+       vref up.
+     - A hold device keeps the buffer's output device off until the sequencer's run
+       output rises, 3 to 4 us after the start-up kick ends. vref now peaks at 1.262 V
+       (ff_hot).
+     - bench settle, figure peak_v; row settle_peak (binding); bench brownout, row
+       brownout_peak
+   * - 30
+     - The filter's bypass never opening would pass unnoticed
+     - high
+     - With the bypass delay held in reset the output noise returns to about 89 uVrms,
+       and no binding row judged noise, because the specification's noise rows are
+       stretch rows.
+     - A binding project row holds the filtered noise at tt to 50 uVrms (44.8 uVrms),
+       and the settle bench times the opening at every corner and sample.
+     - row noise_filtered; row bypass_open; fault
+       tests/faults/sequencer_bypass_reset.patch
+   * - 31
+     - The settle bench's DC solution fell back on the unstarted core
+     - medium
+     - With the filter and sequencer in the macro, the operating point at full supply
+       failed gmin and source stepping for sample 10 at ff_hot and sample 1 at ss_hot
+       (20 samples each), and the bench stopped on a DC solution of 0.02 V.
+     - Nodesets of a started core, with both amplifiers' stage1 nodes and the
+       sequencer's states, in the settle and brown-out benches. Every sample then
+       converges.
+     - rows settling, settle_end_error (every sample measured)
+   * - 32
+     - A shallow supply dip did not restart the core
+     - medium
+     - A dip to 0.5 V for 40 us (0.2 V at 125 C) left the bias alive, so the start-up
+       kick did not fire and the supply monitor's output stayed low. The bypass delay
+       kept 0.54 V and the bypass opened again 21 us after the return at ss_hot, while
+       vref had settled in 14 us (scratch runs).
+     - Open. The brown-out bench drops the supply to 0 V, where the kick fires at every
+       corner, and the datasheet states the early opening after a shallow dip.
+     - bench brownout, rows brownout_kick and brownout_recovery

@@ -358,3 +358,20 @@ def last_fall_s(times_s, values, levels):
     first, last = values[k] - levels[k], values[k + 1] - levels[k + 1]
     fraction = first / (first - last)
     return float(times[k] + fraction * (times[k + 1] - times[k]))
+
+
+def falling_crossing_s(times_s, values, level):
+    times, values = _curves((times_s, "times_s"), (values, "values"))
+    level = _scalar(level, "level")
+    if np.any(np.diff(times) <= 0.0):
+        raise MeasureError("times_s does not increase")
+    if values[0] < level:
+        raise MeasureError(f"the record starts at {values[0]:.6g}, already below {level:.6g}")
+    below = np.flatnonzero(values < level)
+    if below.size == 0:
+        raise MeasureError(f"the record never falls below {level:.6g} (smallest {values.min():.6g})")
+
+    # Interpolate between the last sample at or above the level and the first below it
+    k = int(below[0])
+    fraction = (values[k - 1] - level) / (values[k - 1] - values[k])
+    return float(times[k - 1] + fraction * (times[k] - times[k - 1]))

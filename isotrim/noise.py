@@ -22,11 +22,20 @@ SLOPE_STEP = 0.02
 SERVO_TOLERANCE = 0.01
 # seed of the mirror gates, one VSG below vdda
 VSG_SEED = 1.2
-# sources referred to vtap; the buffer's own noise is taken at vref
+# sources referred to vtap; the filter resistor's noise is taken at vfilt and the
+# buffer's own noise at vref
 SOURCES = ("q1", "q2", "r2", "rtap", "mp1", "mp2", "ea", "selector")
 LABELS = {"q1": "Q1 VBE", "q2": "Q2 group VBE", "r2": "R2 string", "rtap": "R1 and ladder below the tap",
           "mp1": "MP1 drain current", "mp2": "MP2 drain current", "ea": "error amplifier, input-referred",
-          "selector": "selector switches as 4kT Ron", "buffer": "buffer and divider"}
+          "selector": "selector switches as 4kT Ron", "filter": "filter resistor", "buffer": "buffer and divider"}
+# the bypass gate must rest this close to ground in the macro, or the filter is not in
+BYPASS_LOW = 0.3
+# current of the filter's DC probe, a few tens of millivolts across its resistor
+FILTER_PROBE = 1e-9
+# the filter must pass DC this closely
+FILTER_DC_TOLERANCE = 0.01
+# the sweep must start this far below the filter's corner for its thermal check
+FILTER_LOW_SPAN = 10.0
 
 
 class NoiseError(ValueError):
@@ -167,11 +176,12 @@ def coefficients(r_e1, r_e2, r2, rtap, ratio, loop=1.0):
             "mp1": upper * (1 + loop * ratio * r_e1 / lower), "mp2": inside * (r2 + r_e2)}
 
 
-def combine(freqs, sources, gains, buffer_gain, buffer_noise):
+def combine(freqs, sources, gains, filter_gain, filter_noise, buffer_gain, buffer_noise):
     """Return the density at vref and each source's part of it, all in V/rtHz.
 
     sources maps each of SOURCES to its density, gains to its gain to vtap (complex
-    where the loop shapes it), buffer_gain is vref / vtap and buffer_noise the
+    where the loop shapes it), filter_gain is vfilt / vtap and filter_noise the filter
+    resistor's own density at vfilt, buffer_gain is vref / vfilt and buffer_noise the
     buffer's own density at vref."""
     grid = _grid(freqs)
     missing = [name for name in SOURCES if name not in sources or name not in gains]
@@ -186,8 +196,10 @@ def combine(freqs, sources, gains, buffer_gain, buffer_noise):
         return _density(size, label, grid.size)
 
     carry = magnitude(buffer_gain, "buffer gain")
-    parts = {name: carry * magnitude(gains[name], f"gain of the {LABELS[name]}")
+    through = carry * magnitude(filter_gain, "filter gain")
+    parts = {name: through * magnitude(gains[name], f"gain of the {LABELS[name]}")
              * _density(sources[name], f"density of the {LABELS[name]}", grid.size) for name in SOURCES}
+    parts["filter"] = carry * _density(filter_noise, "filter density", grid.size)
     parts["buffer"] = _density(buffer_noise, "buffer density", grid.size)
     return np.sqrt(sum(part ** 2 for part in parts.values())), parts
 
@@ -209,6 +221,77 @@ def unity_gain(freqs, loop_gain):
     index = int(falls[0])
     share = math.log(size[index]) / math.log(size[index] / size[index + 1])
     return float(grid[index] * (grid[index + 1] / grid[index]) ** share)
+
+
+def half_power(freqs, transfer):
+    """First frequency where |H| falls through 1/sqrt(2), or None where it does not.
+
+    1/|H|^2 - 1 is interpolated as a power law of frequency, so a single pole lands
+    exactly on its corner however sparse the grid."""
+    grid = _grid(freqs)
+    size = _density(np.abs(np.asarray(transfer, dtype=complex)), "transfer", grid.size)
+    if np.any(size == 0):
+        return None
+    excess = 1.0 / size ** 2 - 1
+    falls = np.flatnonzero((excess[:-1] < 1) & (excess[1:] >= 1))
+    if falls.size == 0:
+        return None
+    index = int(falls[0])
+
+    # Where the point before passes everything, take the single-pole corner of the point past
+    if excess[index] <= 0:
+        return float(grid[index + 1] / math.sqrt(excess[index + 1]))
+    power = math.log(excess[index + 1] / excess[index]) / math.log(grid[index + 1] / grid[index])
+    return float(grid[index] * excess[index] ** (-1 / power))
+
+
+def read_filter(noise_path, ac_path, dc_path, freqs, temp_c):
+    """The output filter's transfer, own density and values from the tables of its run.
+
+    noise_path holds the .noise output density at vfilt, ac_path the .ac response of
+    vfilt to a unit source on in, and dc_path vfilt against the probe current from
+    -FILTER_PROBE to FILTER_PROBE in three points."""
+    grid = _grid(freqs)
+    try:
+        density = _table(noise_path, grid, 1)[:, 0]
+        response = _table(ac_path, grid, 2)
+        probe = blocks.table(dc_path, 3, 2)
+    except blocks.BlockError as error:
+        raise NoiseError(str(error)) from None
+    density = _density(density, f"{pathlib.Path(noise_path).name}: the filter's density", grid.size)
+    transfer = response[:, 0] + 1j * response[:, 1]
+
+    # Take the resistance from the probe's sweep
+    if not np.allclose(probe[:, 0], [-FILTER_PROBE, 0.0, FILTER_PROBE], rtol=1e-6, atol=FILTER_PROBE * 1e-6):
+        raise NoiseError(f"{pathlib.Path(dc_path).name}: the probe currents are {probe[:, 0].tolist()},"
+                         f" not -{FILTER_PROBE:g} to {FILTER_PROBE:g} A")
+    resistance = (probe[2, 1] - probe[0, 1]) / (2 * FILTER_PROBE)
+    if resistance <= 0:
+        raise NoiseError(f"{pathlib.Path(dc_path).name}: the filter's resistance comes out as {resistance:.4g} ohm")
+
+    # Find the corner where the transfer falls through 3 dB, lagging
+    if abs(abs(transfer[0]) - 1) > FILTER_DC_TOLERANCE:
+        raise NoiseError(f"{pathlib.Path(ac_path).name}: the filter passes {abs(transfer[0]):.4f} of the tap at"
+                         f" {grid[0]:g} Hz, not 1")
+    corner = half_power(grid, transfer)
+    if corner is None:
+        raise NoiseError(f"{pathlib.Path(ac_path).name}: the filter does not fall through 3 dB from {grid[0]:g} to"
+                         f" {grid[-1]:g} Hz, so its bypass may be closed")
+    past = min(int(np.searchsorted(grid, corner)), grid.size - 1)
+    if not -0.5 * math.pi < np.angle(transfer[past]) < 0:
+        raise NoiseError(f"{pathlib.Path(ac_path).name}: the filter's phase at {grid[past]:g} Hz is"
+                         f" {math.degrees(np.angle(transfer[past])):.1f} deg, not a lag of a low-pass")
+    if grid[0] * FILTER_LOW_SPAN > corner:
+        raise NoiseError(f"the sweep starts at {grid[0]:g} Hz, too close to the filter's {corner:.4g} Hz corner"
+                         " to check its thermal noise")
+
+    # Check that the resistor makes its thermal noise, carried as the tap is
+    thermal = density[0] / (abs(transfer[0]) * thermal_density(resistance, temp_c))
+    if thermal < THERMAL_FLOOR:
+        raise NoiseError(f"the {LABELS['filter']} makes {thermal:.3f} of its 4kTR noise at {grid[0]:g} Hz; the kit's"
+                         " poly resistors must make thermal noise")
+    return {"transfer": transfer, "density": density, "resistance": resistance, "corner": corner,
+            "capacitance": 1.0 / (2 * math.pi * resistance * corner), "thermal": thermal}
 
 
 ARRAY = """\
@@ -280,9 +363,31 @@ cbiasp biasloadp vbpea 1
 xtrimsel vdda 0 pin4 pin3 pin2 pin1 pin0 {tap_nodes} vtapsel isotrim_trimsel
 cvtap vtapsel 0 40f
 
-* buffer on an ideal tap
-vtap vtap 0 dc {vtap:.9g} ac 1
-xbuf vdda 0 vtap vref vref vbn vbp isotrim_buf
+* buffer on an ideal source at the tap's level, as no DC current crosses the filter
+vfilt vfilt 0 dc {vtap:.9g} ac 1
+xbuf vdda 0 vfilt vref vref vbn vbp vdda isotrim_buf
+cvref vref 0 60f
+cload vref 0 4p
+rload vref 0 1meg
+"""
+
+FILTER = """\
+* Isotrim output filter for the noise model
+{header}.include {netlist}
+.option reltol=1e-5 vntol=1e-8
+vvdd vdda 0 dc {vdd:.9g}
+
+* filter on an ideal tap with its bypass open, probed at its output
+vin vin 0 dc {vtap:.9g} ac 1
+vbypass bypass 0 dc 0
+xfilter 0 vin vfilt bypass isotrim_filter
+iprobe 0 vfilt dc 0
+
+* The buffer's gate loads the filter. Its biases come from the loop run through
+* noiseless sources, because the bias block alone has no mirror leg to feed it.
+vbn vbn 0 dc {vbn:.9g}
+vbp vbp 0 dc {vbp:.9g}
+xbuf vdda 0 vfilt vref vref vbn vbp vdda isotrim_buf
 cvref vref 0 60f
 cload vref 0 4p
 rload vref 0 1meg
@@ -313,11 +418,15 @@ def _run(folder, name, text):
     return log
 
 
-def _spectrum(folder, name, grid, columns):
-    data = blocks.table(pathlib.Path(folder) / name, grid.size, 1 + columns)
+def _table(path, grid, columns):
+    data = blocks.table(path, grid.size, 1 + columns)
     if not np.allclose(data[:, 0], grid, rtol=1e-6):
-        raise NoiseError(f"{name}: the frequencies are not those of the sweep")
+        raise NoiseError(f"{pathlib.Path(path).name}: the frequencies are not those of the sweep")
     return data[:, 1:]
+
+
+def _spectrum(folder, name, grid, columns):
+    return _table(pathlib.Path(folder) / name, grid, columns)
 
 
 class Estimate:
@@ -351,7 +460,10 @@ class Estimate:
                  f"model selector: the {SELECTOR_LEVELS} switches on the path count as resistors of their"
                  f" operating-point on-resistance with 4kTR thermal noise, {point['r_on'] / 1e3:.3f} kohm in all",
                  f"model poly strings make {point['r2_thermal']:.3f} (R2) and {point['rtap_thermal']:.3f}"
-                 " (below the tap) of their 4kTR noise"]
+                 " (below the tap) of their 4kTR noise",
+                 f"model filter: {point['filter_resistance'] / 1e6:.3f} Mohm from its DC probe, corner"
+                 f" {point['filter_corner']:.1f} Hz from its .ac run, so {point['filter_capacitance'] * 1e12:.3f} pF"
+                 f" in all, and its resistor makes {point['filter_thermal']:.3f} of its 4kTR noise"]
         for name, part in self.parts.items():
             lines.append(f"model {LABELS[name]}: {integrate(self.frequencies, part, low, high) * 1e6:.3f} uVrms"
                          f" from {low:g} to {high:g} Hz")
@@ -429,13 +541,13 @@ def _estimate(env, code, sweep):
                        taps="\n".join(f"vtap{index} t{index} 0 dc {level:.9g}" for index, level in enumerate(taps)),
                        tap_nodes=" ".join(f"t{index}" for index in range(model.TAPS)))
     conductances = [f"@m.xtrimsel.{name}.{NMOS}[gds]" for name in path]
-    levels = ["v(vg)", "v(eaout)", "i(vmt1)", "i(vml1)"]
+    levels = ["v(vg)", "v(eaout)", "i(vmt1)", "i(vml1)", "v(vbn)", "v(vbp)"]
     commands = ["op", f"print {' '.join(levels + conductances)}", f"ac {sweep_text(sweep)}",
                 "wrdata noise_model_loop.dat i(vml1)"]
-    runs = [("v(hmp1)", "vtap", "noise_model_mp1.dat", "onoise_spectrum"),
-            ("v(hmp2)", "vtap", "noise_model_mp2.dat", "onoise_spectrum"),
+    runs = [("v(hmp1)", "vfilt", "noise_model_mp1.dat", "onoise_spectrum"),
+            ("v(hmp2)", "vfilt", "noise_model_mp2.dat", "onoise_spectrum"),
             ("v(eaout)", "vdiff", "noise_model_ea.dat", "inoise_spectrum"),
-            ("v(vref)", "vtap", "noise_model_buffer.dat", "onoise_spectrum inoise_spectrum")]
+            ("v(vref)", "vfilt", "noise_model_buffer.dat", "onoise_spectrum inoise_spectrum")]
     log = _run(folder, "noise_model_loop", deck + blocks.control("\n".join(commands + _noise_runs(runs, sweep))))
     values = blocks.printed(log, levels + conductances)
 
@@ -457,7 +569,25 @@ def _estimate(env, code, sweep):
         sources[name] = _spectrum(folder, f"noise_model_{name}.dat", grid, 1)[:, 0]
     buffer = _spectrum(folder, "noise_model_buffer.dat", grid, 2)
     if np.any(buffer[:, 1] <= 0):
-        raise NoiseError("the buffer's noise run gives no gain from vtap to vref")
+        raise NoiseError("the buffer's noise run gives no gain from vfilt to vref")
+
+    # Run the filter alone on the tap's level with the buffer's gate as its load
+    print("noise: model output filter", flush=True)
+    if not (0 < values["v(vbn)"] < vdd and 0 < values["v(vbp)"] < vdd):
+        raise NoiseError(f"the biases rest at {values['v(vbn)']:.4g} and {values['v(vbp)']:.4g} V,"
+                         f" outside the {vdd:g} V supply")
+    deck = FILTER.format(header=blocks.nominal_header(env), netlist=env["SIGNOFF_NETLIST"], vdd=vdd,
+                         vtap=point["vtap"], vbn=values["v(vbn)"], vbp=values["v(vbp)"])
+    commands = [f"noise v(vfilt) vin {sweep_text(sweep)}", "setplot noise1",
+                "wrdata noise_model_filter.dat onoise_spectrum", f"ac {sweep_text(sweep)}",
+                "wrdata noise_model_filter_ac.dat v(vfilt)",
+                f"dc iprobe {-FILTER_PROBE:g} {FILTER_PROBE:g} {FILTER_PROBE:g}",
+                "wrdata noise_model_filter_dc.dat v(vfilt)"]
+    _run(folder, "noise_model_filter", deck + blocks.control("\n".join(commands)))
+    filtered = read_filter(folder / "noise_model_filter.dat", folder / "noise_model_filter_ac.dat",
+                           folder / "noise_model_filter_dc.dat", grid, temp)
+    for key in ("resistance", "corner", "capacitance", "thermal"):
+        point[f"filter_{key}"] = filtered[key]
 
     # Shape the gains by the core loop gain T = L (R2 + r_e2 - n r_e1) / n, L being i1 per volt
     # at the amplifier
@@ -472,6 +602,8 @@ def _estimate(env, code, sweep):
     loop = point["loop_gain"] / (1 + point["loop_gain"])
     shaped = coefficients(point["r_e1"], point["r_e2"], point["r2"], point["rtap"], ratio, loop)
     flat = coefficients(point["r_e1"], point["r_e2"], point["r2"], point["rtap"], ratio)
-    density, parts = combine(grid, sources, shaped, buffer[:, 0] / buffer[:, 1], buffer[:, 0])
-    flat_density, _ = combine(grid, sources, flat, point["gain"], buffer[:, 0])
+    density, parts = combine(grid, sources, shaped, filtered["transfer"], filtered["density"],
+                             buffer[:, 0] / buffer[:, 1], buffer[:, 0])
+    flat_density, _ = combine(grid, sources, flat, filtered["transfer"], filtered["density"], point["gain"],
+                              buffer[:, 0])
     return Estimate(grid, density, flat_density, parts, point)

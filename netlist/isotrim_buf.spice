@@ -73,8 +73,9 @@ xmpout out stage1 vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=128 l=3 nf=8 ad=40.96
 xmnout out vbnslow vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=8 l=8 nf=2 ad=2.56 as=5.12 pd=9.28 ps=18.56
 
 * output hold
-* holds the output device off until run rises, because during a power-up the first
-* stage is not biased and the output followed the supply to 2.2 V
+* Holds the output device off until run rises. During a power-up the first stage is not
+* biased yet, and the output followed the supply to 2.2 V (2.66 V at ff, 125 C). W 0.5 L 4
+* leaks little into stage1 once off.
 xmhold stage1 run vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=4 ad=0.32 as=0.32 pd=2.28 ps=2.28
 
 * sink bias filter

@@ -29,8 +29,9 @@ xrdb9 rdb8 rdb9 vssa sky130_fd_pr__res_high_po w=0.35 l=500
 xrdb10 rdb9 vssa vssa sky130_fd_pr__res_high_po w=0.35 l=500
 
 * supply comparator
-* 0.25 uA tail from vbn; cmp rises while vt1 stands above vdiv
+* 0.25 uA tail from vbn, 0.25 uA/um at L 8; cmp rises while vt1 stands above vdiv
 xmctail ctail vbn vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.64 as=0.64 pd=3.28 ps=3.28
+* weak inversion at 0.12 uA, a few mV of offset against 90 mV of margin at 3.0 V
 xmcdiv cmp vdiv ctail vssa sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=2.56 as=2.56 pd=9.28 ps=9.28
 xmcref cmpd vt1 ctail vssa sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=2.56 as=2.56 pd=9.28 ps=9.28
 xmcload cmp cmpd vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=1.28 as=1.28 pd=5.28 ps=5.28
@@ -43,18 +44,21 @@ xmlowp2 low cmpb vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.64 as=0.64 
 xmlown2 low cmpb vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.64 as=0.64 pd=3.28 ps=3.28
 
 * hold delay
-* 41 nA from vbp into 0.21 pF reaches the inverter's trip near 1.3 V in about 7 us
+* About 40 nA from vbp into 0.21 pF reaches the inverter's trip 3 to 4 us after the kick
+* ends, once the core's overshoot has passed. Only the kick resets it. Reset by the supply
+* monitor as well, the operating point crossed the monitor's trip during source stepping
+* with the buffer held, and failed at four of the five corners.
 xmq1 ramp1 vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=8 ad=0.32 as=0.32 pd=2.28 ps=2.28
 xc1 ramp1 vssa sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xmr1k ramp1 kick vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.64 as=0.64 pd=3.28 ps=3.28
-xmr1l ramp1 vssa vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.64 as=0.64 pd=3.28 ps=3.28
+xmr1 ramp1 kick vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.64 as=0.64 pd=3.28 ps=3.28
 xmi1p wait1 ramp1 vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=2 ad=0.32 as=0.32 pd=2.28 ps=2.28
 xmi1n wait1 ramp1 vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=2 ad=0.32 as=0.32 pd=2.28 ps=2.28
 xmd1p run wait1 vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.64 as=0.64 pd=3.28 ps=3.28
 xmd1n run wait1 vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.64 as=0.64 pd=3.28 ps=3.28
 
 * bypass delay
-* the same current into 1.27 pF takes about 45 us
+* About 20 nA into 1.6 pF opens the bypass 45 to 80 us after the kick ends and the supply
+* monitor clears, after the core's 0.1% settling at every corner and sample
 xmq2 ramp2 vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=16 ad=0.32 as=0.32 pd=2.28 ps=2.28
 xc2 ramp2 vssa sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 xmr2k ramp2 kick vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.64 as=0.64 pd=3.28 ps=3.28

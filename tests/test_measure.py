@@ -12,6 +12,7 @@ from isotrim.measure import (
     code_steps,
     deviation_pct,
     error_pct,
+    falling_crossing_s,
     peak_value,
     read_table,
     rounding_curves,
@@ -446,6 +447,43 @@ def test_rising_crossing_takes_the_first():
 def test_rising_crossing_refuses_bad_input(times, values, level):
     with pytest.raises(MeasureError):
         rising_crossing_s(times, values, level)
+
+
+# Falling crossing
+
+def test_falling_crossing_of_supply_dip():
+    times = np.array([0.0, 150e-6, 152e-6, 192e-6, 202e-6])
+    supply = np.array([3.3, 3.3, 0.0, 0.0, 3.3])
+    assert falling_crossing_s(times, supply, 3.0) == pytest.approx(150e-6 + 2e-6 * 0.3 / 3.3)
+    assert falling_crossing_s(times, supply, 1.1) == pytest.approx(150e-6 + 2e-6 * 2.2 / 3.3)
+
+
+def test_falling_crossing_takes_the_first():
+    times = np.arange(6.0)
+    values = np.array([4.0, 4.0, 2.0, 4.0, 1.0, 1.0])
+    assert falling_crossing_s(times, values, 3.0) == pytest.approx(1.5)
+
+
+def test_falling_crossing_from_a_plateau_on_the_level():
+    # A 3.0 V corner sits exactly on the level, so the dip starts at the last plateau sample
+    times = np.array([0.0, 1.0, 2.0, 3.0])
+    values = np.array([3.0, 3.0, 1.0, 0.0])
+    assert falling_crossing_s(times, values, 3.0) == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("times, values, level", [
+    ([0.0, 1.0, 2.0], [2.9, 3.3, 0.0], 3.0),
+    ([0.0, 1.0, 2.0], [3.3, 3.2, 3.0], 3.0),
+    ([0.0, 1.0, 2.0], [3.3, NAN, 0.0], 3.0),
+    ([0.0, 0.0, 1.0], [3.3, 3.3, 0.0], 3.0),
+    ([0.0, 1.0, 2.0], [3.3, 0.0], 3.0),
+    ([0.0, 1.0], ["3.3", "0.0x"], 3.0),
+    ([0.0, 1.0], [3.3, 0.0], "level"),
+    ([], [], 3.0),
+])
+def test_falling_crossing_refuses_bad_input(times, values, level):
+    with pytest.raises(MeasureError):
+        falling_crossing_s(times, values, level)
 
 
 # Last fall below a level

@@ -1,5 +1,6 @@
 """Output noise model tests."""
 import math
+import pathlib
 
 import numpy as np
 import pytest
@@ -9,6 +10,8 @@ from isotrim.noise import NoiseError
 
 KT_300 = 1.380649e-23 * 300.15
 GRID = noise.frequencies((20, 10.0, 100e3))
+# a filter that passes the tap and adds nothing
+NO_FILTER = (1.0, np.zeros(GRID.size))
 
 
 def parts_of(**given):
@@ -44,7 +47,7 @@ def test_thermal_noise_rejects_bad_input(resistance, temp):
 
 def test_resistor_alone_reaches_vref_as_4ktr():
     thermal = noise.thermal_density(180e3, 27.0)
-    total, parts = noise.combine(GRID, parts_of(rtap=np.full(GRID.size, thermal)), unit_gains(), 1.0,
+    total, parts = noise.combine(GRID, parts_of(rtap=np.full(GRID.size, thermal)), unit_gains(), *NO_FILTER, 1.0,
                                  np.zeros(GRID.size))
     assert np.allclose(total, thermal, rtol=1e-12)
     assert np.allclose(parts["rtap"], thermal, rtol=1e-12)
@@ -172,11 +175,11 @@ def test_gains_reject_bad_points(values):
 def test_gain_path_doubles_with_its_gain():
     sources = parts_of(ea=np.full(GRID.size, 50e-9), q1=np.full(GRID.size, 10e-9))
     gains = unit_gains()
-    single, _ = noise.combine(GRID, sources, gains, 1.0, np.zeros(GRID.size))
-    double, _ = noise.combine(GRID, sources, gains, 2.0, np.zeros(GRID.size))
+    single, _ = noise.combine(GRID, sources, gains, *NO_FILTER, 1.0, np.zeros(GRID.size))
+    double, _ = noise.combine(GRID, sources, gains, *NO_FILTER, 2.0, np.zeros(GRID.size))
     assert np.allclose(double, 2 * single)
     gains["ea"] = 2.0
-    _, parts = noise.combine(GRID, sources, gains, 1.0, np.zeros(GRID.size))
+    _, parts = noise.combine(GRID, sources, gains, *NO_FILTER, 1.0, np.zeros(GRID.size))
     assert np.allclose(parts["ea"], 100e-9) and np.allclose(parts["q1"], 10e-9)
 
 
@@ -184,16 +187,17 @@ def test_sources_add_in_power_and_buffer_noise_skips_the_gain():
     sources = parts_of(r2=np.full(GRID.size, 3e-9))
     gains = unit_gains()
     gains["r2"] = -1.0
-    total, parts = noise.combine(GRID, sources, gains, 1.0, np.full(GRID.size, 4e-9))
+    total, parts = noise.combine(GRID, sources, gains, *NO_FILTER, 1.0, np.full(GRID.size, 4e-9))
     assert np.allclose(total, 5e-9)
-    total, _ = noise.combine(GRID, parts_of(), gains, 10.0, np.full(GRID.size, 4e-9))
+    total, _ = noise.combine(GRID, parts_of(), gains, *NO_FILTER, 10.0, np.full(GRID.size, 4e-9))
     assert np.allclose(total, 4e-9)
 
 
 def test_combine_takes_complex_gains_by_magnitude():
     gains = unit_gains()
     gains["ea"] = np.full(GRID.size, 3 + 4j)
-    total, _ = noise.combine(GRID, parts_of(ea=np.full(GRID.size, 1e-9)), gains, 1.0, np.zeros(GRID.size))
+    total, _ = noise.combine(GRID, parts_of(ea=np.full(GRID.size, 1e-9)), gains, *NO_FILTER, 1.0,
+                             np.zeros(GRID.size))
     assert np.allclose(total, 5e-9)
 
 
@@ -201,7 +205,7 @@ def test_combine_names_a_missing_source():
     sources = parts_of()
     del sources["mp2"]
     with pytest.raises(NoiseError, match="mp2"):
-        noise.combine(GRID, sources, unit_gains(), 1.0, np.zeros(GRID.size))
+        noise.combine(GRID, sources, unit_gains(), *NO_FILTER, 1.0, np.zeros(GRID.size))
 
 
 @pytest.mark.parametrize("garble", ["short", "nan", "negative", "text"])
@@ -209,14 +213,37 @@ def test_combine_rejects_garbled_density(garble):
     bad = {"short": np.ones(GRID.size - 3), "nan": np.full(GRID.size, np.nan),
            "negative": -np.ones(GRID.size), "text": ["x"] * GRID.size}[garble]
     with pytest.raises(NoiseError, match="R2 string"):
-        noise.combine(GRID, parts_of(r2=bad), unit_gains(), 1.0, np.zeros(GRID.size))
+        noise.combine(GRID, parts_of(r2=bad), unit_gains(), *NO_FILTER, 1.0, np.zeros(GRID.size))
 
 
 def test_combine_rejects_garbled_buffer():
     with pytest.raises(NoiseError, match="buffer"):
-        noise.combine(GRID, parts_of(), unit_gains(), np.full(GRID.size, np.inf), np.zeros(GRID.size))
+        noise.combine(GRID, parts_of(), unit_gains(), *NO_FILTER, np.full(GRID.size, np.inf), np.zeros(GRID.size))
     with pytest.raises(NoiseError, match="buffer"):
-        noise.combine(GRID, parts_of(), unit_gains(), 1.0, np.zeros(GRID.size - 1))
+        noise.combine(GRID, parts_of(), unit_gains(), *NO_FILTER, 1.0, np.zeros(GRID.size - 1))
+
+
+def test_filter_gain_carries_the_core_but_not_its_own_noise():
+    sources = parts_of(q1=np.full(GRID.size, 40e-9))
+    own = np.full(GRID.size, 30e-9)
+    total, parts = noise.combine(GRID, sources, unit_gains(), 0.5, own, 2.0, np.zeros(GRID.size))
+    assert np.allclose(parts["q1"], 40e-9)
+    assert np.allclose(parts["filter"], 60e-9)
+    assert np.allclose(total, math.hypot(40e-9, 60e-9))
+
+
+def test_combine_takes_a_complex_filter_gain_by_magnitude():
+    lag = 1 / (1 + 1j * GRID / 600.0)
+    total, _ = noise.combine(GRID, parts_of(rtap=np.full(GRID.size, 10e-9)), unit_gains(), lag,
+                             np.zeros(GRID.size), 1.0, np.zeros(GRID.size))
+    assert np.allclose(total, 10e-9 * np.abs(lag))
+
+
+@pytest.mark.parametrize("gain, density", [(np.full(GRID.size, np.nan), np.zeros(GRID.size)),
+                                           (1.0, -np.ones(GRID.size)), (1.0, np.zeros(GRID.size - 2))])
+def test_combine_rejects_garbled_filter(gain, density):
+    with pytest.raises(NoiseError, match="filter"):
+        noise.combine(GRID, parts_of(), unit_gains(), gain, density, 1.0, np.zeros(GRID.size))
 
 
 # Selector, slopes and loop
@@ -257,3 +284,69 @@ def test_estimate_names_missing_environment_and_netlist(tmp_path):
     env["SIGNOFF_VDD"] = "garbled"
     with pytest.raises(NoiseError, match="SIGNOFF_VDD"):
         noise.estimate(env, 16)
+
+
+# Output filter
+
+CASES = pathlib.Path(__file__).resolve().parent / "cases"
+# the tables hold an ideal 24 Mohm and 11 pF at 27 C, two points a decade
+FILTER_GRID = noise.frequencies((2, 10.0, 100e3))
+FILTER_TABLES = {"noise": "noise_filter_noise.txt", "ac": "noise_filter_ac.txt", "dc": "noise_filter_dc.txt"}
+
+
+def read_filter(**names):
+    tables = dict(FILTER_TABLES, **names)
+    paths = [CASES / tables[key] for key in ("noise", "ac", "dc")]
+    return noise.read_filter(*paths, FILTER_GRID, 27.0)
+
+
+def test_half_power_of_a_single_pole_on_a_sparse_grid():
+    grid = noise.frequencies((1, 10.0, 100e3))
+    assert noise.half_power(grid, 1 / (1 + 1j * grid / 603.0)) == pytest.approx(603.0, rel=1e-9)
+    assert noise.half_power(grid, np.ones(grid.size)) is None
+
+
+def test_filter_of_an_ideal_rc():
+    filtered = read_filter()
+    corner = 1 / (2 * math.pi * 24e6 * 11e-12)
+    print(f"ideal filter: {filtered['resistance'] / 1e6:.4f} Mohm, corner {filtered['corner']:.2f} Hz"
+          f" against {corner:.2f} Hz, {filtered['capacitance'] * 1e12:.4f} pF, thermal {filtered['thermal']:.5f}")
+    assert filtered["resistance"] == pytest.approx(24e6, rel=1e-6)
+    assert filtered["corner"] == pytest.approx(corner, rel=0.01)
+    assert filtered["capacitance"] == pytest.approx(11e-12, rel=0.01)
+    assert filtered["thermal"] == pytest.approx(1.0, rel=1e-6)
+    assert np.allclose(np.abs(filtered["transfer"]), 1 / np.abs(1 + 1j * FILTER_GRID / corner), rtol=1e-6)
+    assert filtered["density"][0] == pytest.approx(noise.thermal_density(24e6, 27.0), rel=1e-3)
+
+
+def test_filter_with_its_bypass_closed():
+    with pytest.raises(NoiseError, match="3 dB"):
+        read_filter(ac="noise_filter_closed_ac.txt", dc="noise_filter_closed_dc.txt")
+
+
+def test_filter_with_wrong_probe_currents():
+    with pytest.raises(NoiseError, match="probe currents"):
+        read_filter(dc="noise_filter_probe.txt")
+
+
+def test_filter_resistor_without_noise():
+    with pytest.raises(NoiseError, match="4kTR"):
+        read_filter(noise="noise_filter_noiseless.txt")
+
+
+@pytest.mark.parametrize("table", sorted(FILTER_TABLES))
+def test_filter_with_a_missing_table(table):
+    with pytest.raises(NoiseError, match="cannot read"):
+        read_filter(**{table: "noise_filter_none.txt"})
+
+
+@pytest.mark.parametrize("table", sorted(FILTER_TABLES))
+def test_filter_with_a_garbled_table(table):
+    with pytest.raises(NoiseError):
+        read_filter(**{table: "noise_filter_garbled.txt"})
+
+
+def test_filter_tables_of_another_sweep():
+    with pytest.raises(NoiseError, match="frequencies"):
+        noise.read_filter(*(CASES / FILTER_TABLES[key] for key in ("noise", "ac", "dc")),
+                          noise.frequencies((2, 1.0, 10e3)), 27.0)

@@ -43,9 +43,11 @@ def test_known_trace(tmp_path):
 
     # Check the overshoot, the entry into the band and the idle currents
     assert result["peak_v"] == pytest.approx(2.31)
-    assert result["bypass_open_us"] == pytest.approx(40.0)
+    assert result["bypass_open_us"] == pytest.approx(42.0)
+    assert result["bypass_step_pct"] == pytest.approx(0.05)
+    assert result["filter_offset_pct"] == pytest.approx(-0.0001 / 1.144 * 100.0, abs=1e-6)
     assert result["settle_us"] == pytest.approx(25.0 + 5.0 * 0.0088 / 0.0095 - 10.0, abs=1e-3)
-    assert result["end_error_pct"] == pytest.approx(0.0)
+    assert result["end_error_pct"] == pytest.approx(0.05)
     assert result["idd_ua"] == pytest.approx(20.0)
     assert result["startup_na"] == pytest.approx(0.001)
 

@@ -287,17 +287,27 @@ def draw_noise_density():
 
 def draw_power_up():
     path = run_folder(Run("settle", "tt", "ramp=10u")) / "settle.dat"
-    table = read_wrdata(path, ["vdda", "vref", "idd", "injector"])
-    time, vdda, vref = curve(path, table["sweep"], table["vdda"], table["vref"])
-    figure, axes = new_figure()
-    axes.plot(time * 1e6, vdda, color="0.4", linewidth=1.0, label="vdda")
-    axes.plot(time * 1e6, vref, color="tab:blue", linewidth=1.2, label="vref")
-    axes.set_xlim(0, time[-1] * 1e6)
-    axes.set_xlabel("time (us)")
-    axes.set_ylabel("voltage (V)")
-    axes.set_title("Power-up, 10 us supply ramp to 3.3 V, tt, code 16\n" + TRANSISTORS, fontsize=9)
-    axes.legend(fontsize=7, loc="center right")
-    axes.grid(linewidth=0.3)
+    table = read_wrdata(path, ["vdda", "vref", "bypass", "idd", "injector"])
+    time, vdda, vref, bypass = curve(path, table["sweep"], table["vdda"], table["vref"], table["bypass"])
+    figure, (top, bottom) = pyplot.subplots(2, 1, figsize=(5, 3.6), dpi=100, sharex=True,
+                                            gridspec_kw={"height_ratios": [3, 2]})
+    top.plot(time * 1e6, vdda, color="0.4", linewidth=1.0, label="vdda")
+    top.plot(time * 1e6, bypass, color="tab:orange", linewidth=1.0, label="bypass gate")
+    top.plot(time * 1e6, vref, color="tab:blue", linewidth=1.2, label="vref")
+    top.set_ylabel("voltage (V)")
+    top.set_title("Power-up, 10 us supply ramp to 3.3 V, tt, code 16\n" + TRANSISTORS, fontsize=9)
+    top.legend(fontsize=7, loc="center right")
+
+    # Zoom on vref around its final value to show the settling and the bypass step
+    final = vref[-1]
+    bottom.plot(time * 1e6, (vref - final) * 1e3, color="tab:blue", linewidth=1.0)
+    bottom.axhspan(-final, final, color="0.9", linewidth=0)
+    bottom.set_ylim(-3.0 * final, 3.0 * final)
+    bottom.set_xlim(0, time[-1] * 1e6)
+    bottom.set_xlabel("time (us)")
+    bottom.set_ylabel("vref - final (mV)", fontsize=7)
+    for axes in (top, bottom):
+        axes.grid(linewidth=0.3)
     save(figure, "power_up")
 
 

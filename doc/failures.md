@@ -144,3 +144,27 @@ G = 1 + 3/61 first used 64 units of 45 kohm, which put about 130 kohm on the buf
 ## Divider fault left a corner untrimmable
 
 The planted buffer-divider fault first drew the top leg as four units where G needs three, which raises vref by 1.6% before the trim. At ff_hot the reading then needed code -1, so the trim bench stopped with an error there, and signoff counted function_corners as not run rather than failed, so the fault was not caught (first clean-clone run). The fault now draws one top unit at half its length (0.8%), every corner still trims, and function_corners reads 0.636% at ff_hot.
+
+## Power-up peak from the buffer's own first stage
+
+vref rose to 2.2 V at tt (2.66 V at ff_hot) during a power-up, and the peak came from the buffer rather than the core. During a power-up the buffer's first stage has no bias yet, so its output node falls with the supply's coupling and the large PMOS output device pulls vref towards vdda. The buffer now has a hold device (xmhold) that keeps stage1 at vdda, and so the output device off, until the sequencer's run output rises 3 to 4 us after the kick ends. vref now peaks 3% or less above its final value at every locked corner (1.262 V at ff_hot on a 10 us ramp, scratch runs, schematic blocks with the extracted array).
+
+## Open bypass during the kick pulled vt1
+
+A first sequence left the filter's bypass open during the first phase of the power-up and closed it later. Closing it hung the discharged filter capacitor on the ladder's tap while the loop was coming up, and it pulled vt1 down. The bypass is now closed from power-up and at every reset, and only opens 45 to 80 us after the kick ends and the supply monitor clears.
+
+## 20 pF on the tap slowed settling
+
+With a 20 pF filter capacitor the core settled about 0.35 us slower for every picofarad that hung on the tap through the closed bypass (ss, -40 C, scratch runs). The capacitor is now six 30 um MIM squares, about 11 pF, and the resistor was raised to about 24 Mohm to keep the corner near 600 Hz. kT/C is then about 19.5 uVrms. The worst settling rose from 36.4 to 40.1 us (ss_cold, 20 samples, signoff sim, extracted array).
+
+## Filter offset from gmin after the operating point
+
+The settle bench's DC solution first ran before the transient. That operating point needs gmin stepping, and ngspice leaves 1e-12 S on every node for the analyses after it, so 24 Mohm of filter resistor and 1e-12 S to ground pulled the filter's output 0.3 mV low in the transient that followed. The bench now runs the transient first and the operating point after it. The residue of about 30 uV at 27 C in the DC solution itself is the same conductance, not leakage, and is counted inside the filter_offset row.
+
+## Hold delay reset by the supply monitor broke the operating point
+
+The hold delay was first reset by the supply monitor as well as by the kick. The operating point then failed at four of the five corners, because source stepping carries the supply through the monitor's trip with the buffer held. The hold delay is reset by the kick only. The bypass delay, which holds no block, is reset by both.
+
+## Bypass switch leakage
+
+A bypass switch of W 1 leaked 12 pA from its junction on the capacitor side at 125 C, 0.29 mV across 24 Mohm and 0.025% of vref, against the 0.01% the filter may add. At W 0.42 with the smallest drain area it leaks 3.4 pA. A switch in an isolated p-well was tried to remove that junction, but its well then floated during the start-up and the operating point and the transient found different states, so it was dropped.

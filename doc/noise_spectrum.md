@@ -1,10 +1,12 @@
 # Noise spectrum
 
-The output noise of Isotrim at the typical corner (tt, 3.3 V, 27 C), at code 16 with vref loaded by 4 pF in parallel with 1 Mohm, from 0.1 Hz to 1 MHz at 20 points a decade. The core array is simulated as its extracted layout and every other block as its schematic.
+The output noise of Isotrim at the typical corner (tt, 3.3 V, 27 C), at code 16 with vref loaded by 4 pF in parallel with 1 Mohm and the output filter in, from 0.1 Hz to 1 MHz at 20 points a decade. The blocks are simulated as the bench ran them: isotrim_array as extracted layout and isotrim_bias, isotrim_buf, isotrim_ea, isotrim_filter, isotrim_mirror, isotrim_sequencer, isotrim_startup and isotrim_trimsel as schematics.
 
-The transistors' density comes from a .noise run of the whole macro, seeded with its solved operating point. The model's density comes from isotrim/noise.py: each block's own .noise density at the model's operating point, carried to vref through the linearised core equations. The core loop's gain T is measured on the amplifier and mirror alone, and the sources inside the loop fade as T / (1 + T) above its unity gain. The selector's five switches count as resistors of their operating-point on-resistance with 4kTR thermal noise, because the kit gives a fully-on nfet_g5v0d10v5 negative or low channel noise.
+The transistors' density comes from a .noise run of the whole macro, seeded with its solved operating point, once the filter's bypass gate has fallen. The model's density comes from isotrim/noise.py: each block's own .noise density at the model's operating point, carried to vref through the linearised core equations. The core loop's gain T is measured on the amplifier and mirror alone, and the sources inside the loop fade as T / (1 + T) above its unity gain. The selector's five switches count as resistors of their operating-point on-resistance with 4kTR thermal noise, because the kit gives a fully-on nfet_g5v0d10v5 negative or low channel noise.
 
-This file is written by tools/noise_spectrum.py. You rewrite it with `make noise-spectrum`, which also writes the densities to build/records/noise_spectrum.csv. Run of 2026-12-26, revision ddb8154:
+The output filter is simulated alone on the tap's level, with its bypass open and the buffer's gate as its load. Its .ac transfer carries every source of the core from vtap to vfilt, its own .noise density at vfilt is the resistor's part, and a DC probe of plus and minus 1 nA at vfilt gives its resistance. The buffer's own noise is taken with an ideal source on its gate.
+
+This file is written by tools/noise_spectrum.py. You rewrite it with `make noise-spectrum`, which also writes the densities, with each of the model's parts, to build/records/noise_spectrum.csv. Run of 2026-12-26, revision de8e2d7-dirty:
 
     signoff sim signoff/isotrim.toml noise --corner tt --samples 0 -j 1 --out build/noise_spectrum/signoff
     .noise of the transistors and the model's block runs, 0.1 Hz to 1 MHz, in build/noise_spectrum/run
@@ -15,26 +17,55 @@ The long runs use the header, netlist and .spiceinit (ngbehavior=hsa) of that si
 
 | Band | Transistors (uVrms) | Model (uVrms) | Model with flat gains (uVrms) |
 |---|---|---|---|
-| 10 Hz to 100 kHz | 89.19 | 89.12 | 95.04 |
-| 0.1 Hz to 10 Hz | 36.70 | 36.70 | 36.70 |
+| 10 Hz to 100 kHz | 44.77 | 44.68 | 44.68 |
+| 0.1 Hz to 10 Hz | 36.76 | 36.77 | 36.77 |
 
-The noise bench on the same corner (10 Hz to 100 kHz at 20 points a decade) printed vn_uvrms = 89.1757, model_vn_uvrms = 89.119 and model_flat_vn_uvrms = 95.0408. ngspice integrates the transistors' long run to 194.91 uVrms from 0.1 Hz to 1 MHz.
+The noise bench on the same corner (10 Hz to 100 kHz at 20 points a decade) printed vn_uvrms = 44.7679, model_vn_uvrms = 44.6782, model_flat_vn_uvrms = 44.6814 and model_error_pct = -0.2. ngspice integrates the transistors' long run to 83.04 uVrms from 0.1 Hz to 1 MHz.
+
+## Sources
+
+The table splits the noise from 10 Hz to 100 kHz by part of the macro. The transistors' column comes from a .noise run of the macro with a per-device summary at the noise bench's points, and the model's from its own sources.
+
+| Part | Transistors (uVrms) | Model (uVrms) | Model sources |
+|---|---|---|---|
+| Array PNPs (Q1, Q2 group) | 34.12 | 34.14 | Q1 VBE, Q2 group VBE |
+| Array resistors and junctions | 3.86 | 3.87 | R2 string, R1 and ladder below the tap |
+| Mirror | 2.74 | 2.76 | MP1 drain current, MP2 drain current |
+| Error amplifier | 5.51 | 5.52 | error amplifier, input-referred |
+| Trim selector | 0.39 | 0.53 | selector switches as 4kT Ron |
+| Output filter | 20.07 | 20.11 | filter resistor |
+| Buffer and bias | 19.61 | 19.29 | buffer and divider |
+| Start-up, sequencer, load and pins | 0.06 | not modelled | |
+
+The bias block reaches vref mainly through the buffer, so its devices are counted with the buffer's. The model drives the buffer's gate from an ideal source, whereas in the macro the filter's capacitor holds it, so the model's buffer part reads slightly low above a few kilohertz. The kit gives one device of the trim selector negative noise power, which ngspice prints as nan, and the transistors' column leaves it out.
+
+## Output filter
+
+The values come from the model's run of the filter's schematic alone, in build/noise_spectrum/run.
+
+| Value | Figure |
+|---|---|
+| Resistance, DC probe | 25.893 Mohm |
+| Corner, .ac run | 547.1 Hz |
+| Capacitance, from the two | 11.234 pF |
+| Resistor noise against 4kTR at 0.1 Hz | 1.000 |
+| Part at vref, 10 Hz to 100 kHz | 20.11 uVrms |
 
 ## Densities
 
 | Frequency | Transistors (nV/rtHz) | Model (nV/rtHz) | Model / transistors |
 |---|---|---|---|
-| 0.1 Hz | 54021.4 | 54031.8 | 1.000 |
-| 1 Hz | 17097.3 | 17100.5 | 1.000 |
-| 10 Hz | 5416.9 | 5418.0 | 1.000 |
-| 100 Hz | 1731.1 | 1731.5 | 1.000 |
-| 1 kHz | 596.3 | 596.6 | 1.000 |
-| 10 kHz | 300.1 | 300.5 | 1.001 |
-| 100 kHz | 214.5 | 211.8 | 0.988 |
-| 1 MHz | 117.0 | 127.7 | 1.091 |
+| 0.1 Hz | 54024.4 | 54034.7 | 1.000 |
+| 1 Hz | 17110.6 | 17113.9 | 1.000 |
+| 10 Hz | 5459.3 | 5460.3 | 1.000 |
+| 100 Hz | 1832.1 | 1832.6 | 1.000 |
+| 1 kHz | 440.1 | 441.3 | 1.003 |
+| 10 kHz | 74.9 | 74.2 | 0.990 |
+| 100 kHz | 61.4 | 60.4 | 0.984 |
+| 1 MHz | 67.4 | 66.5 | 0.986 |
 
 ## Agreement
 
-Up to 100 kHz the model's density lies within 1.2% of the transistors', and from there to 1 MHz between 0.72 and 1.09 times it. The model takes the branches as resistive and leaves out the node capacitances of the array, the mirror drains and the amplifiers' inputs, which count only above the core loop's unity gain. With flat gains the model gives 1.07 times the transistors' figure from 10 Hz to 100 kHz, because flat gains carry the sources inside the loop at full gain above its unity gain, where the loop no longer holds va at vb.
+Up to 100 kHz the model's density lies within 1.6% of the transistors', and from there to 1 MHz between 0.97 and 0.99 times it. The model takes the branches as resistive and leaves out the node capacitances of the array, the mirror drains and the amplifiers' inputs, which count only above the core loop's unity gain. That gain falls through 1 at 149 kHz in the model's loop run. Flat gains carry the sources inside the loop at full gain at every frequency, and with them the model gives 1.00 times the transistors' figure from 10 Hz to 100 kHz.
 
-The model's largest source from 10 Hz to 100 kHz is the error amplifier, input-referred (49.0 uVrms). The selector's path counts 18.24 kohm of on-resistance (5.7 uVrms).
+The model's largest source from 10 Hz to 100 kHz is the Q1 VBE (24.9 uVrms). The selector's path counts 18.24 kohm of on-resistance (0.5 uVrms).
