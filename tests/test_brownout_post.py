@@ -1,14 +1,11 @@
 """Brown-out bench figures from a known dip and return."""
-import os
-import pathlib
 import shutil
-import subprocess
-import sys
 
 import pytest
 
-ROOT = pathlib.Path(__file__).resolve().parent.parent
-CASES = ROOT / "tests" / "cases"
+import posts
+from posts import CASES, figures
+
 NAMES = ["recovery_us", "bypass_closed_us", "kick_v", "peak_v", "end_error_pct"]
 
 # Crossings of the known trace: the supply returns through 3.0 V between 2.64 V at 200 us
@@ -17,21 +14,7 @@ RETURNED_US = 200.0 + 2.0 * 0.36 / 0.66
 
 
 def run_post(folder):
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
-    print(f"running brownout_post.py in {folder}")
-    return subprocess.run(
-        [sys.executable, str(ROOT / "benches" / "brownout_post.py")],
-        env=environment, capture_output=True, text=True,
-    )
-
-
-def figures(stdout):
-    result = {}
-    for line in stdout.splitlines():
-        name, equals, value = line.partition(" = ")
-        if equals:
-            result[name] = float(value)
-    return result
+    return posts.run_post("brownout_post.py", folder)
 
 
 def stage(folder, trace, dc="brownout_dc.txt"):

@@ -1,32 +1,14 @@
 """Settle bench figures from a known power-up trace."""
-import os
-import pathlib
 import shutil
-import subprocess
-import sys
 
 import pytest
 
-ROOT = pathlib.Path(__file__).resolve().parent.parent
-CASES = ROOT / "tests" / "cases"
+import posts
+from posts import CASES, figures
 
 
 def run_post(folder):
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
-    print(f"running settle_post.py in {folder}")
-    return subprocess.run(
-        [sys.executable, str(ROOT / "benches" / "settle_post.py")],
-        env=environment, capture_output=True, text=True,
-    )
-
-
-def figures(stdout):
-    result = {}
-    for line in stdout.splitlines():
-        name, equals, value = line.partition(" = ")
-        if equals:
-            result[name] = float(value)
-    return result
+    return posts.run_post("settle_post.py", folder)
 
 
 def stage(folder, trace):
