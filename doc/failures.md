@@ -168,3 +168,7 @@ The hold delay was first reset by the supply monitor as well as by the kick. The
 ## Bypass switch leakage
 
 A bypass switch of W 1 leaked 12 pA from its junction on the capacitor side at 125 C, 0.29 mV across 24 Mohm and 0.025% of vref, against the 0.01% the filter may add. At W 0.42 with the smallest drain area it leaks 3.4 pA. A switch in an isolated p-well was tried to remove that junction, but its well then floated during the start-up and the operating point and the transient found different states, so it was dropped.
+
+## Settle bench's DC solution at the default tolerance
+
+Once nodesets of a started core put the settle bench's operating point close to its solution, Newton stopped after a few iterations at ngspice's default reltol of 1e-3, up to 0.6 mV from the solution at 1.26 V. settle_end_error then read 0.050% at ff_hot (1 ms ramp, sample 14, first clean-clone run), where the transient had in fact ended within 0.008% of the solution. The settle and brown-out benches now set reltol to 1e-5 for the DC solution alone, and the same sample reads 0.0078%.
