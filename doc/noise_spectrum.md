@@ -6,7 +6,7 @@ The transistors' density comes from a .noise run of the whole macro, seeded with
 
 The output filter is simulated alone on the tap's level, with its bypass open and the buffer's gate as its load. Its .ac transfer carries every source of the core from vtap to vfilt, its own .noise density at vfilt is the resistor's part, and a DC probe of plus and minus 1 nA at vfilt gives its resistance. The buffer's own noise is taken with an ideal source on its gate.
 
-This file is written by tools/noise_spectrum.py. You rewrite it with `make noise-spectrum`, which also writes the densities, with each of the model's parts, to build/records/noise_spectrum.csv. Run of 2026-12-26, revision daf3cb0:
+This file is written by tools/noise_spectrum.py. You rewrite it with `make noise-spectrum`, which also writes the densities, with each of the model's parts, to build/records/noise_spectrum.csv. Run of 2026-12-26, revision d79a29f:
 
     signoff sim signoff/isotrim.toml noise --corner tt --samples 0 -j 1 --out build/noise_spectrum/signoff
     .noise of the transistors and the model's block runs, 0.1 Hz to 1 MHz, in build/noise_spectrum/run
@@ -17,10 +17,10 @@ The long runs use the header, netlist and .spiceinit (ngbehavior=hsa) of that si
 
 | Band | Transistors (uVrms) | Model (uVrms) | Model with flat gains (uVrms) |
 |---|---|---|---|
-| 10 Hz to 100 kHz | 44.77 | 44.68 | 44.68 |
-| 0.1 Hz to 10 Hz | 36.76 | 36.77 | 36.77 |
+| 10 Hz to 100 kHz | 44.57 | 44.50 | 44.51 |
+| 0.1 Hz to 10 Hz | 36.74 | 36.75 | 36.75 |
 
-The noise bench on the same corner (10 Hz to 100 kHz at 20 points a decade) printed vn_uvrms = 44.7679, model_vn_uvrms = 44.6782, model_flat_vn_uvrms = 44.6814 and model_error_pct = -0.2. ngspice integrates the transistors' long run to 83.04 uVrms from 0.1 Hz to 1 MHz.
+The noise bench on the same corner (10 Hz to 100 kHz at 20 points a decade) printed vn_uvrms = 44.5699, model_vn_uvrms = 44.504, model_flat_vn_uvrms = 44.5076 and model_error_pct = -0.148. ngspice integrates the transistors' long run to 82.85 uVrms from 0.1 Hz to 1 MHz.
 
 ## Sources
 
@@ -28,13 +28,13 @@ The table splits the noise from 10 Hz to 100 kHz by part of the macro. The trans
 
 | Part | Transistors (uVrms) | Model (uVrms) | Model sources |
 |---|---|---|---|
-| Array PNPs (Q1, Q2 group) | 34.12 | 34.14 | Q1 VBE, Q2 group VBE |
-| Array resistors and junctions | 3.86 | 3.87 | R2 string, R1 and ladder below the tap |
-| Mirror | 2.74 | 2.76 | MP1 drain current, MP2 drain current |
-| Error amplifier | 5.51 | 5.52 | error amplifier, input-referred |
-| Trim selector | 0.39 | 0.53 | selector switches as 4kT Ron |
-| Output filter | 20.07 | 20.11 | filter resistor |
-| Buffer and bias | 19.61 | 19.29 | buffer and divider |
+| Array PNPs (Q1, Q2 group) | 34.62 | 34.65 | Q1 VBE, Q2 group VBE |
+| Array resistors and junctions | 4.10 | 4.12 | R2 string, R1 and ladder below the tap |
+| Mirror | 2.90 | 2.92 | MP1 drain current, MP2 drain current |
+| Error amplifier | 5.80 | 5.81 | error amplifier, input-referred |
+| Trim selector | 0.41 | 0.56 | selector switches as 4kT Ron |
+| Output filter | 18.61 | 18.66 | filter resistor |
+| Buffer and bias | 19.56 | 19.29 | buffer and divider |
 | Start-up, sequencer, load and pins | 0.06 | not modelled | |
 
 The bias block reaches vref mainly through the buffer, so its devices are counted with the buffer's. The model drives the buffer's gate from an ideal source, whereas in the macro the filter's capacitor holds it, so the model's buffer part reads slightly low above a few kilohertz. The kit gives one device of the trim selector negative noise power, which ngspice prints as nan, and the transistors' column leaves it out.
@@ -45,27 +45,27 @@ The values come from the model's run of the filter's schematic alone, in build/n
 
 | Value | Figure |
 |---|---|
-| Resistance, DC probe | 25.893 Mohm |
-| Corner, .ac run | 547.1 Hz |
-| Capacitance, from the two | 11.234 pF |
+| Resistance, DC probe | 19.918 Mohm |
+| Corner, .ac run | 615.5 Hz |
+| Capacitance, from the two | 12.982 pF |
 | Resistor noise against 4kTR at 0.1 Hz | 1.000 |
-| Part at vref, 10 Hz to 100 kHz | 20.11 uVrms |
+| Part at vref, 10 Hz to 100 kHz | 18.66 uVrms |
 
 ## Densities
 
 | Frequency | Transistors (nV/rtHz) | Model (nV/rtHz) | Model / transistors |
 |---|---|---|---|
-| 0.1 Hz | 54024.4 | 54034.7 | 1.000 |
-| 1 Hz | 17110.6 | 17113.9 | 1.000 |
-| 10 Hz | 5459.3 | 5460.3 | 1.000 |
-| 100 Hz | 1832.1 | 1832.6 | 1.000 |
-| 1 kHz | 440.1 | 441.3 | 1.003 |
-| 10 kHz | 74.9 | 74.2 | 0.990 |
-| 100 kHz | 61.4 | 60.4 | 0.984 |
-| 1 MHz | 67.4 | 66.5 | 0.986 |
+| 0.1 Hz | 54023.7 | 54034.1 | 1.000 |
+| 1 Hz | 17107.5 | 17110.8 | 1.000 |
+| 10 Hz | 5449.5 | 5450.6 | 1.000 |
+| 100 Hz | 1809.2 | 1809.7 | 1.000 |
+| 1 kHz | 447.2 | 448.7 | 1.003 |
+| 10 kHz | 74.7 | 74.1 | 0.992 |
+| 100 kHz | 61.2 | 60.3 | 0.986 |
+| 1 MHz | 67.4 | 66.5 | 0.987 |
 
 ## Agreement
 
-Up to 100 kHz the model's density lies within 1.6% of the transistors', and from there to 1 MHz between 0.97 and 0.99 times it. The model takes the branches as resistive and leaves out the node capacitances of the array, the mirror drains and the amplifiers' inputs, which count only above the core loop's unity gain. That gain falls through 1 at 149 kHz in the model's loop run. Flat gains carry the sources inside the loop at full gain at every frequency, and with them the model gives 1.00 times the transistors' figure from 10 Hz to 100 kHz.
+Up to 100 kHz the model's density lies within 1.4% of the transistors', and from there to 1 MHz between 0.97 and 0.99 times it. The model takes the branches as resistive and leaves out the node capacitances of the array, the mirror drains and the amplifiers' inputs, which count only above the core loop's unity gain. That gain falls through 1 at 149 kHz in the model's loop run. Flat gains carry the sources inside the loop at full gain at every frequency, and with them the model gives 1.00 times the transistors' figure from 10 Hz to 100 kHz.
 
-The model's largest source from 10 Hz to 100 kHz is the Q1 VBE (24.9 uVrms). The selector's path counts 18.24 kohm of on-resistance (0.5 uVrms).
+The model's largest source from 10 Hz to 100 kHz is the Q1 VBE (25.3 uVrms). The selector's path counts 18.24 kohm of on-resistance (0.6 uVrms).
