@@ -40,14 +40,25 @@ run
 wrdata settle.dat v(vdda) v(vref) v(xi.bypass) i(vvdd) @m.xi.xstartup.xminj.msky130_fd_pr__nfet_g5v0d10v5[id]
 
 * Tighten Newton's tolerance for the DC solution alone. With the default reltol of 1e-3
-* it stopped up to 0.6 mV from the solution at 1.26 V once the nodesets put it close. At
-* 1e-5 with vntol 1e-8 the operating point failed at -40 C.
+* it stopped up to 0.6 mV from the solution at 1.26 V once the nodesets put it close.
 option reltol=1e-4
 
 * Take the final value from the DC solution at full supply. It runs after the transient,
 * because an operating point that needs gmin stepping leaves a conductance of 1e-12 S on
 * every node for the analyses after it, which pulled the filter's node 0.3 mV low.
 op
+
+* Solve again at other tolerances where the point lands on the unstarted core. Which
+* tolerance converges varies from sample to sample: 1e-4 failed for one sample in 20 at
+* ff_cold, and 1e-5 with vntol 1e-8 at -40 C at six crossings.
+if v(vref) < 0.6
+  option reltol=1e-5 vntol=1e-8
+  op
+end
+if v(vref) < 0.6
+  option reltol=1e-3 vntol=1e-6
+  op
+end
 wrdata settle_dc.dat v(vref) v(xi.vtap) v(xi.vfilt)
 .endc
 .end

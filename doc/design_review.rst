@@ -312,7 +312,7 @@ names another run.
      - With the bypass delay held in reset the output noise returns to about 89 uVrms,
        and no binding row judged noise, because the specification's noise rows are
        stretch rows.
-     - A binding project row holds the filtered noise at tt to 50 uVrms (44.8 uVrms),
+     - A binding project row holds the filtered noise at tt to 50 uVrms (44.6 uVrms),
        and the settle bench times the opening at every corner and sample.
      - row noise_filtered; row bypass_open; fault
        tests/faults/sequencer_bypass_reset.patch
@@ -336,3 +336,22 @@ names another run.
      - Open. The brown-out bench drops the supply to 0 V, where the kick fires at every
        corner, and the datasheet states the early opening after a shallow dip.
      - bench brownout, rows brownout_kick and brownout_recovery
+   * - 33
+     - The filter's leakage offset missed its bound where the passives are high
+     - medium
+     - With about 24 Mohm the filter_offset row read -0.0123% and -0.0126% at ss and ff,
+       125 C, passives high (``make crossings``), while the locked hot corners, which
+       have the passives low, read -0.0092%.
+     - The resistor is about 20 Mohm and the capacitor about 13 pF, so the corner stays
+       near 600 Hz. The worst crossing reads -0.0097%.
+     - row filter_offset; ``make crossings``
+   * - 34
+     - The settle bench judged the transient against a loose DC solution
+     - low
+     - At ngspice's default reltol the DC solution stopped up to 0.6 mV from its value
+       once the nodesets put it close, and settle_end_error read 0.050% at ff_hot where
+       the transient had ended within 0.008%. A reltol of 1e-5 then failed the operating
+       point at -40 C.
+     - The settle and brown-out benches set reltol to 1e-4 for their DC solution alone,
+       and solve again at 1e-5 and 1e-3 where the point lands on the unstarted core.
+     - rows settle_end_error and brownout_end_error

@@ -2,7 +2,7 @@
 
 Isotrim is a trimmed 1.2 V bandgap reference hard macro in SKY130 for sensor-interface chips. It runs from 3.0 to 3.6 V on g5v0d10v5 devices and drives an ADC reference buffer of up to 4 pF in parallel with 1 Mohm. You trim it once at 27 C with a 5-bit code, which selects a tap on the PTAT resistor. The one code sets the output level and the PTAT slope together. The trimmed output then holds 1.200 V within ±0.5% from -40 to 125 C at every process and supply corner, and each of the 30 mismatch samples at typical stays inside that window on its own trimmed curve (worst 0.301%, signoff run, extracted array). Over 10,000 parts of the error model at each corner, 99.63 to 100% stay inside it (model figures, `make records`, doc/records.md), so a small fraction of parts at the slow and fast ends of the resistor corners can leave it.
 
-The core is an amplifier-forced loop around a 1:8 pair of W3p40L3p40 PNP units, with 7.5 uA in branch 1 and 2.5 uA in branch 2 from a degenerated PMOS mirror of ratio 3. An n+ diffusion section in the upper resistor gives the PTAT term a temperature coefficient of its own, which cancels the curvature of VBE. A two-stage error amplifier drives the mirror, an NMOS tree picks one of 32 taps on the upper resistor, an RC low-pass of about 24 Mohm and 11 pF filters the tap, and a buffer with a gain of 1 + 3/61 carries it to vref. A switch bypasses the filter from power-up until the core has settled. The macro draws about 30 uA (30.3 uA at tt, signoff run, extracted array).
+The core is an amplifier-forced loop around a 1:8 pair of W3p40L3p40 PNP units, with 7.5 uA in branch 1 and 2.5 uA in branch 2 from a degenerated PMOS mirror of ratio 3. An n+ diffusion section in the upper resistor gives the PTAT term a temperature coefficient of its own, which cancels the curvature of VBE. A two-stage error amplifier drives the mirror, an NMOS tree picks one of 32 taps on the upper resistor, an RC low-pass of about 20 Mohm and 13 pF filters the tap, and a buffer with a gain of 1 + 3/61 carries it to vref. A switch bypasses the filter from power-up until the core has settled. The macro draws about 30 uA (30.3 uA at tt, signoff run, extracted array).
 
 ## Pins
 
@@ -58,7 +58,7 @@ Figures are after trim unless marked otherwise. The limit is the specification's
 | Model noise against the transistors' .noise | five corners | ±5% (project) | -0.29% | ss_hot | signoff run, extracted array; model |
 | Output noise, 0.1 to 10 Hz | tt | none | 36.8 uVrms | tt | make noise-spectrum, extracted array (.noise) |
 
-Both noise rows of the specification are met. At tt the PNPs give 34 uVrms of the total, the filter's own kT/C 20 uVrms and the buffer 19 uVrms (the per-part figures are in doc/noise_spectrum.md).
+Both noise rows of the specification are met. At tt the PNPs give 35 uVrms of the total, the filter's own kT/C 19 uVrms and the buffer 20 uVrms (make noise-spectrum, extracted array, doc/noise_spectrum.md).
 
 Over mismatch the one-point trim scales only the PTAT term, so the parts of the mismatch that are not PTAT (each PNP unit's own XTI, and offsets that change with temperature) stay after trim. The long record of 10,000 parts from the error model (doc/records.md, `make records`) puts 99.98% of typical parts inside ±0.5% from -40 to 125 C, 99.73% at ss_cold, 99.63% at ff_hot, 99.99% at ss_hot and 100% at ff_cold, with every part trimmable. At ss_cold and ff_hot the resistor corners leave K at the ends of its spread, where the step is largest and V0 furthest from the middle, so the nominal part already uses 0.31 and 0.34% of the window at either half step.
 

@@ -155,11 +155,11 @@ A first sequence left the filter's bypass open during the first phase of the pow
 
 ## 20 pF on the tap slowed settling
 
-With a 20 pF filter capacitor the core settled about 0.35 us slower for every picofarad that hung on the tap through the closed bypass (ss, -40 C, scratch runs). The capacitor is now six 30 um MIM squares, about 11 pF, and the resistor was raised to about 24 Mohm to keep the corner near 600 Hz. kT/C is then about 19.5 uVrms. The worst settling rose from 36.4 to 40.1 us (ss_cold, 20 samples, signoff sim, extracted array).
+With a 20 pF filter capacitor the core settled about 0.35 us slower for every picofarad that hung on the tap through the closed bypass (ss, -40 C, scratch runs). The capacitor was cut to six 30 um MIM squares, about 11 pF, and the resistor raised to about 24 Mohm to keep the corner near 600 Hz. The worst settling rose from 36.4 to 40.0 us (ss_cold, 20 samples, signoff sim, extracted array). The capacitor later went to seven squares (see Filter offset at the crossings with the passives high).
 
 ## Filter offset from gmin after the operating point
 
-The settle bench's DC solution first ran before the transient. That operating point needs gmin stepping, and ngspice leaves 1e-12 S on every node for the analyses after it, so 24 Mohm of filter resistor and 1e-12 S to ground pulled the filter's output 0.3 mV low in the transient that followed. The bench now runs the transient first and the operating point after it. The residue of about 30 uV at 27 C in the DC solution itself is the same conductance, not leakage, and is counted inside the filter_offset row.
+The settle bench's DC solution first ran before the transient. That operating point needs gmin stepping, and ngspice leaves 1e-12 S on every node for the analyses after it, so 24 Mohm of filter resistor and 1e-12 S on each of its nodes pulled the filter's output 0.3 mV low in the transient that followed. The bench now runs the transient first and the operating point after it. The DC solution itself still has gmin of 1e-12 S across the switch's junction, which adds about 1.1 pA to its 3.4 pA of leakage at 125 C (ss, passives high, a scratch run with gmin at 1e-15), and the filter_offset row counts it.
 
 ## Hold delay reset by the supply monitor broke the operating point
 
@@ -171,4 +171,8 @@ A bypass switch of W 1 leaked 12 pA from its junction on the capacitor side at 1
 
 ## Settle bench's DC solution at the default tolerance
 
-Once nodesets of a started core put the settle bench's operating point close to its solution, Newton stopped after a few iterations at ngspice's default reltol of 1e-3, up to 0.6 mV from the solution at 1.26 V. settle_end_error then read 0.050% at ff_hot (1 ms ramp, sample 14, first clean-clone run), where the transient had in fact ended within 0.008% of the solution. The settle and brown-out benches now set reltol to 1e-5 for the DC solution alone, and the same sample reads 0.0078%.
+Once nodesets of a started core put the settle bench's operating point close to its solution, Newton stopped after a few iterations at ngspice's default reltol of 1e-3, up to 0.6 mV from the solution at 1.26 V. settle_end_error then read 0.050% at ff_hot (1 ms ramp, sample 14, first clean-clone run), where the transient had in fact ended within 0.008% of the solution. The settle and brown-out benches now tighten reltol for the DC solution alone, and the same sample reads 0.0078%. At 1e-5 with vntol 1e-8, as the trim bench runs, the operating point failed at -40 C at six crossings (`make crossings`), and at 1e-4 it failed for sample 8 at ff_cold (second clean-clone run), where 1e-5 converged. Which tolerance converges varies from point to point, so the benches start at 1e-4 and solve again at 1e-5 and then at 1e-3 where the point lands on the unstarted core. On the samples tried, every tolerance that converged gave the same solution within 1 uV.
+
+## Filter offset at the crossings with the passives high
+
+With 26 resistor units (about 24 Mohm) the filter_offset row read -0.0123% at ss, 125 C with the passives high and -0.0126% at ff there (`make crossings`), outside its ±0.01%, while the locked hot corners have the passives low and read -0.0092%. The resistor is 30 Mohm at that crossing, and 3.4 pA of switch leakage with 1.1 pA of gmin crosses it. The resistor is now 20 units (about 20 Mohm) and the capacitor seven squares (about 13 pF), which keeps the corner near 600 Hz and cuts kT/C to about 18 uVrms. The worst crossing reads -0.0097% and ff_hot -0.0071%, and the worst settling rose by 0.3 us to 40.3 us at ss_cold (20 samples, signoff sim, extracted array).
