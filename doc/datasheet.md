@@ -1,6 +1,6 @@
 # Isotrim datasheet
 
-Isotrim is a trimmed 1.2 V bandgap reference hard macro in SKY130 for sensor-interface chips. It runs from 3.0 to 3.6 V on g5v0d10v5 devices and drives an ADC reference buffer of up to 4 pF in parallel with 1 Mohm. You trim it once at 27 C with a 5-bit code, which selects a tap on the PTAT resistor. The one code sets the output level and the PTAT slope together. The trimmed output then holds 1.200 V within ±0.5% from -40 to 125 C at every process and supply corner, and each of the 30 mismatch samples at typical stays inside that window on its own trimmed curve (worst 0.301%, signoff run, extracted array). Over 10,000 parts of the error model at each corner, 99.63 to 100% stay inside it (model figures, `make records`, doc/records.md), so a small fraction of parts at the slow and fast ends of the resistor corners can leave it.
+Isotrim is a trimmed 1.2 V bandgap reference hard macro in SKY130 for sensor-interface chips. It runs from 3.0 to 3.6 V on g5v0d10v5 devices and drives an ADC reference buffer of up to 4 pF in parallel with 1 Mohm. You trim it once at 27 C with a 5-bit code, which selects a tap on the PTAT resistor. The one code sets the output level and the PTAT slope together. The trimmed output then holds 1.200 V within ±0.5% from -40 to 125 C at every process and supply corner, and each of the 30 mismatch samples at typical stays inside that window on its own trimmed curve (worst 0.278%, signoff run, extracted array). Over 10,000 parts of the error model at each corner, 99.63 to 100% stay inside it (model figures, `make records`, doc/records.md), so a small fraction of parts at the slow and fast ends of the resistor corners can leave it.
 
 The core is an amplifier-forced loop around a 1:8 pair of W3p40L3p40 PNP units, with 7.5 uA in branch 1 and 2.5 uA in branch 2 from a degenerated PMOS mirror of ratio 3. An n+ diffusion section in the upper resistor gives the PTAT term a temperature coefficient of its own, which cancels the curvature of VBE. A two-stage error amplifier drives the mirror, an NMOS tree picks one of 32 taps on the upper resistor, an RC low-pass of about 20 Mohm and 13 pF filters the tap, and a buffer with a gain of 1 + 3/61 carries it to vref. A switch bypasses the filter from power-up until the core has settled. The macro draws about 30 uA (30.3 uA at tt, signoff run, extracted array).
 
@@ -30,33 +30,33 @@ Figures are after trim unless marked otherwise. The limit is the specification's
 
 | Parameter | Conditions | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|---|
-| Output deviation from 1.200 V | -40 to 125 C, typical part | ±0.5% | 0.188% | tt | signoff run, extracted array |
-| Output deviation from 1.200 V | -40 to 125 C, every corner | ±0.5% | 0.335% | ff_hot | signoff run, extracted array |
-| Output deviation, trim rounding at either half step | -40 to 125 C, every corner | ±0.5% | 0.335% | ff_hot | signoff run, extracted array |
-| Output deviation of each part as trimmed | -40 to 125 C, 30 samples at tt | ±0.5% | 0.301% | tt, sample 28 | signoff run, extracted array |
-| Residue of the trimmed curve once its line is removed | -40 to 125 C, every corner | 1.0 mV (project) | 0.711 mV | ff_hot | signoff run, extracted array |
-| Output at 27 C | 30 samples a corner at tt, ss_cold, ff_hot | ±0.5% | -0.173% | ff_hot, sample 9 | signoff run, extracted array |
-| Box temperature coefficient | every corner | 50 ppm/C | 20.9 ppm/C | ss_cold | signoff run, extracted array |
-| Box temperature coefficient | 30 samples at tt | 90 ppm/C | 19.4 ppm/C | tt, sample 28 | signoff run, extracted array |
+| Output deviation from 1.200 V | -40 to 125 C, typical part | ±0.5% | 0.194% | tt | signoff run, extracted array |
+| Output deviation from 1.200 V | -40 to 125 C, every corner | ±0.5% | 0.330% | ff_hot | signoff run, extracted array |
+| Output deviation, trim rounding at either half step | -40 to 125 C, every corner | ±0.5% | 0.330% | ff_hot | signoff run, extracted array |
+| Output deviation of each part as trimmed | -40 to 125 C, 30 samples at tt | ±0.5% | 0.278% | tt, sample 7 | signoff run, extracted array |
+| Residue of the trimmed curve once its line is removed | -40 to 125 C, every corner | 1.0 mV (project) | 0.699 mV | ff_hot | signoff run, extracted array |
+| Output at 27 C | 30 samples a corner at tt, ss_cold, ff_hot | ±0.5% | -0.169% | ff_hot, sample 8 | signoff run, extracted array |
+| Box temperature coefficient | every corner | 50 ppm/C | 21.3 ppm/C | ss_cold | signoff run, extracted array |
+| Box temperature coefficient | 30 samples at tt | 90 ppm/C | 21.7 ppm/C | tt, sample 1 | signoff run, extracted array |
 | Trim span, code 0 to 31 | 27 C | at least 7.5% | 7.65% | ss_cold | signoff run, extracted array |
 | Trim step | 27 C | 0.2 to 0.3% | 0.246 to 0.291% | ss_cold, ff_hot | signoff run, extracted array |
 | PSRR at DC | every corner | at least 50 dB | 80.3 dB | ss_hot | signoff run, extracted array |
-| Settling to 0.1% after vdda passes 3.0 V | 10 us and 1 ms ramps, 20 samples, five corners | 50 us | 40.0 us | ss_cold, 10 us ramp, sample 14 | signoff run, extracted array |
+| Settling to 0.1% after vdda passes 3.0 V | 10 us and 1 ms ramps, 20 samples, five corners | 50 us | 40.3 us | ss_cold, 10 us ramp, sample 14 | signoff run, extracted array |
 | Highest vref during power-up | 10 us and 1 ms ramps, five corners | 1.32 V (project) | 1.262 V | ff_hot, 1 ms ramp | signoff run, extracted array |
 | Opening of the filter's bypass after vdda passes 3.0 V | 10 us ramp, 20 samples, five corners | 200 us (project) | 87.2 us | ff_cold, sample 3 | signoff run, extracted array |
-| Step of vref as the bypass opens | 10 us and 1 ms ramps, 20 samples, five corners | 0.1% (project) | 0.0066% | ff_cold, 10 us ramp, sample 13 | signoff run, extracted array |
-| DC offset across the filter, relative to the tap | five corners | ±0.01% (project) | -0.0092% | ff_hot | signoff run, extracted array |
-| Recovery to 0.1% after a 40 us drop of vdda to 0 V | five corners | 50 us (project) | 17.5 us | ss_cold | signoff run, extracted array |
-| Phase margin | core loop and buffer, every corner | at least 50 deg | 61.6 deg (buffer) | ff_hot | signoff run, extracted array |
+| Step of vref as the bypass opens | 10 us and 1 ms ramps, 20 samples, five corners | 0.1% (project) | 0.0071% | ff_hot, 10 us ramp, sample 10 | signoff run, extracted array |
+| DC offset across the filter, relative to the tap | five corners | ±0.01% (project) | -0.0071% | ff_hot | signoff run, extracted array |
+| Recovery to 0.1% after a 40 us drop of vdda to 0 V | five corners | 50 us (project) | 17.8 us | ss_cold | signoff run, extracted array |
+| Phase margin | core loop and buffer, every corner | at least 50 deg | 66.9 deg (core loop) | ss_hot | signoff run, extracted array |
 | Supply current | tt | 60 uA | 30.3 uA | tt | signoff run, extracted array |
 | Start-up injection once the loop is up | every corner | 10 nA | 0.021 nA | ff_hot | signoff run, extracted array |
 | Error amplifier offset, sigma | 30 samples at tt | 1.0 mV | 0.31 mV | tt | signoff run, schematic (amplifier and bias alone) |
-| Model against transistors, trimmed output | -40 to 125 C, every corner | 2.0 mV | 0.045 mV | ff_cold | signoff run, model against extracted array |
-| Model against transistors, trimmed output | 5 samples at tt | 2.0 mV | 0.150 mV | tt, sample 5 | signoff run, model against extracted array |
-| Output noise, 10 Hz to 100 kHz | tt | 60 uVrms (stretch), 50 uVrms (project) | 44.8 uVrms (model 44.7 uVrms) | tt | signoff run, extracted array (.noise); model |
-| Output noise, 10 Hz to 100 kHz | every corner (stretch row) | 60 uVrms | 50.9 uVrms | ff_hot | signoff run, extracted array (.noise) |
-| Model noise against the transistors' .noise | five corners | ±5% (project) | -0.29% | ss_hot | signoff run, extracted array; model |
-| Output noise, 0.1 to 10 Hz | tt | none | 36.8 uVrms | tt | make noise-spectrum, extracted array (.noise) |
+| Model against transistors, trimmed output | -40 to 125 C, every corner | 2.0 mV | 0.111 mV | ss_cold | signoff run, model against extracted array |
+| Model against transistors, trimmed output | 5 samples at tt | 2.0 mV | 0.184 mV | tt, sample 2 | signoff run, model against extracted array |
+| Output noise, 10 Hz to 100 kHz | tt | 60 uVrms (stretch), 50 uVrms (project) | 44.6 uVrms (model 44.5 uVrms) | tt | signoff run, extracted array (.noise); model |
+| Output noise, 10 Hz to 100 kHz | every corner (stretch row) | 60 uVrms | 50.6 uVrms | ff_hot | signoff run, extracted array (.noise) |
+| Model noise against the transistors' .noise | five corners | ±5% (project) | -0.22% | ss_hot | signoff run, extracted array; model |
+| Output noise, 0.1 to 10 Hz | tt | none | 36.7 uVrms | tt | make noise-spectrum, extracted array (.noise) |
 
 Both noise rows of the specification are met. At tt the PNPs give 35 uVrms of the total, the filter's own kT/C 19 uVrms and the buffer 20 uVrms (make noise-spectrum, extracted array, doc/noise_spectrum.md).
 
@@ -77,16 +77,16 @@ The trimmed curve keeps a residue of 0.4 to 0.7 mV from end to end once its stra
 
 ## Power-up
 
-During a power-up the start-up circuit pulls the mirror gate low until the core's loop is up, and the buffer's output device is held off while that happens. The core settles with the filter bypassed, and the bypass then opens. The output reaches 0.1% of its final value within 40.0 us of vdda passing 3.0 V at every corner and sample, for supply ramps of 10 us and 1 ms, and never rises more than 3% above its final value (1.262 V at ff_hot, signoff run, extracted array). doc/power_up.png shows a power-up at tt with the bypass gate.
+During a power-up the start-up circuit pulls the mirror gate low until the core's loop is up, and the buffer's output device is held off while that happens. The core settles with the filter bypassed, and the bypass then opens. The output reaches 0.1% of its final value within 40.3 us of vdda passing 3.0 V at every corner and sample, for supply ramps of 10 us and 1 ms, and never rises more than 3% above its final value (1.262 V at ff_hot, signoff run, extracted array). doc/power_up.png shows a power-up at tt with the bypass gate.
 
 | Event | Time after the start-up kick ends | Set by |
 |---|---|---|
 | buffer output released (run rises) | 3 to 4 us | hold delay, 40 nA into 0.2 pF |
 | filter bypass opens (bypass falls) | 45 to 80 us, counted once the supply monitor has cleared as well | bypass delay, 20 nA into 1.6 pF |
 
-On a 10 us ramp the bypass opens 45 to 87 us after vdda passes 3.0 V (20 samples at each corner). On a 1 ms ramp it opens up to 98 us before vdda reaches 3.0 V, once the supply has passed the monitor's trip of 2.54 to 2.80 V. As the switch opens, its charge moves vref by less than 0.007%, and the filter's output then carries the leakage of the switch's junction through 24 Mohm, at most 0.0092% of vref at ff_hot (both signoff run, extracted array). Note that the filter's time constant is about 0.26 ms, so that offset builds up over the first millisecond after the opening.
+On a 10 us ramp the bypass opens 45 to 87 us after vdda passes 3.0 V (20 samples at each corner). On a 1 ms ramp it opens up to 98 us before vdda reaches 3.0 V, once the supply has passed the monitor's trip of 2.54 to 2.80 V. As the switch opens, its charge moves vref by at most 0.0071%, and the filter's output then carries the leakage of the switch's junction through 20 Mohm, at most 0.0071% of vref at ff_hot (both signoff run, extracted array) and 0.0097% at ff, 125 C with the passives high (`make crossings`). Note that the filter's time constant is about 0.26 ms, so that offset builds up over the first millisecond after the opening.
 
-A supply dip restarts the sequence. The supply monitor compares vdda / 2.2 with the core's vt1 and, while the supply stands below its trip, holds the bypass delay in reset, and the start-up kick resets both delays whenever the core has to be restarted. In the brown-out bench vdda falls to 0 V for 40 us and returns in 10 us. The kick fires again, the bypass is closed during the return, and vref is back within 0.1% 14.2 to 17.5 us after vdda passes 3.0 V at the five corners, with the bypass opening again 38.6 to 73.2 us after that (signoff run, extracted array). A shallower dip that leaves the bias alive (to 0.2 V for 40 us at 125 C, scratch runs) does not fire the kick and may leave the bypass delay partly charged, so the bypass then opens again as early as 21 us after the return, while vref had settled in 14 us.
+A supply dip restarts the sequence. The supply monitor compares vdda / 2.2 with the core's vt1 and, while the supply stands below its trip, holds the bypass delay in reset, and the start-up kick resets both delays whenever the core has to be restarted. In the brown-out bench vdda falls to 0 V for 40 us and returns in 10 us. The kick fires again, the bypass is closed during the return, and vref is back within 0.1% 14.4 to 17.8 us after vdda passes 3.0 V at the five corners, with the bypass opening again 38.6 to 73.1 us after that (signoff run, extracted array). A shallower dip that leaves the bias alive (to 0.2 V for 40 us at 125 C, scratch runs) does not fire the kick and may leave the bypass delay partly charged, so the bypass then opens again as early as 21 us after the return, while vref had settled in 14 us.
 
 ## Layout
 
@@ -114,6 +114,6 @@ The noise spectrum from 0.1 Hz to 1 MHz, transistors against the model, is recor
 
 ## Error model
 
-isotrim/model.py computes the trimmed output from the core's equations, I2 = (VBE1 - VBE2 - Vos_ea) / R2, I1 = n (1 + e_m) I2, vtap = VBE1 + I1 Rtap and vref = G (vtap + Vos_buf), with Rtap made of its res_high_po and n+ parts. Its parameters come from block simulations at the same corner: the array's PNP units alone with forced emitter currents, the resistor units over temperature with the n+ units' junction leakage, and the mirror, amplifiers and selector at the core's operating point. For a mismatch sample it reads each PNP unit's IS, XTI, BF and ISE and each resistor unit's value from the sample's own run, and the offsets and the mirror's error at the 27 C reading. The model bench (benches/model.py) evaluates it at the code that the production procedure gives for the transistors' reading and prints the largest difference over -40 to 125 C with every parameter it used. Its noise part (isotrim/noise.py) carries each block's own .noise density to vref through the same equations and through the output filter's own .ac transfer, and adds the filter resistor's .noise. The kit gives the n+ resistor no mismatch term, so its share of the ratio error is not simulated.
+isotrim/model.py computes the trimmed output from the core's equations, I2 = (VBE1 - VBE2 - Vos_ea) / R2, I1 = n (1 + e_m) I2, vtap = VBE1 + I1 Rtap and vref = G (vtap + Vos_buf), with Rtap made of its res_high_po and n+ parts. Its parameters come from block simulations at the same corner: the array's PNP units alone with forced emitter currents, the resistor units over temperature with the n+ units' junction leakage, and the mirror, amplifiers and selector at the core's operating point. For a mismatch sample it reads each PNP unit's IS, XTI, BF and ISE and each resistor unit's value from the sample's own run, and the offsets and the mirror's error at the 27 C reading. The model bench (benches/model.py) evaluates it at the code that the production procedure gives for the transistors' reading and prints the largest difference over -40 to 125 C with every parameter it used. Its noise part (isotrim/noise.py) carries each block's own .noise density to vref through the same equations and through the output filter's own .ac transfer, and adds the filter resistor's .noise. The kit gives the n+ resistor no mismatch term, so its share of the ratio error is not simulated. The model leaves out the leakage of the filter's bypass switch, which puts the transistors' vref up to 0.11 mV below the model at 125 C (model bench) and makes up most of their difference there.
 
 Note that the kit's PNP card writes each unit's XTI from the same mismatch parameter as its IS, but ngspice draws that parameter afresh at each use, so IS and XTI mismatch are independent in simulation. The model and the long records follow the simulator.

@@ -171,7 +171,7 @@ A bypass switch of W 1 leaked 12 pA from its junction on the capacitor side at 1
 
 ## Settle bench's DC solution at the default tolerance
 
-Once nodesets of a started core put the settle bench's operating point close to its solution, Newton stopped after a few iterations at ngspice's default reltol of 1e-3, up to 0.6 mV from the solution at 1.26 V. settle_end_error then read 0.050% at ff_hot (1 ms ramp, sample 14, first clean-clone run), where the transient had in fact ended within 0.008% of the solution. The settle and brown-out benches now tighten reltol for the DC solution alone, and the same sample reads 0.0078%. At 1e-5 with vntol 1e-8, as the trim bench runs, the operating point failed at -40 C at six crossings (`make crossings`), and at 1e-4 it failed for sample 8 at ff_cold (second clean-clone run), where 1e-5 converged. Which tolerance converges varies from point to point, so the benches start at 1e-4 and solve again at 1e-5 and then at 1e-3 where the point lands on the unstarted core. On the samples tried, every tolerance that converged gave the same solution within 1 uV.
+Once nodesets of a started core put the settle bench's operating point close to its solution, Newton stopped after a few iterations at ngspice's default reltol of 1e-3, up to 0.6 mV from the solution at 1.26 V. settle_end_error then read 0.050% at ff_hot (1 ms ramp, sample 14, first clean-clone run), where the transient had in fact ended within 0.008% of the solution. The settle and brown-out benches now tighten reltol for the DC solution alone, and the same sample reads 0.0078%. At 1e-5 with vntol 1e-8, as the trim bench runs, the operating point failed at -40 C at six crossings (`make crossings`), and at 1e-4 it failed for sample 8 at ff_cold (second clean-clone run), where 1e-5 converged. Which tolerance converges varies from point to point, so the benches start at 1e-4 and solve again at 1e-5 and then at 1e-3 where the point lands on the unstarted core. Where 1e-4 and 1e-5 both converged they gave the same solution within 1 uV (ff_hot, sample 14).
 
 ## Filter offset at the crossings with the passives high
 
