@@ -69,15 +69,10 @@ def figures(folder):
     # Time the bypass gate from the return to its last fall
     # The gate is judged only from the return on, because near the bottom of the dip the
     # sequencer has too little supply to hold its outputs at any defined level.
-    gate = trace["bypass"][back:]
-    closed = gate > half[back:]
-    if not closed.any():
-        raise BrownoutError("the bypass gate never rises above half the supply after the return, "
-                            "so the bypass did not close again")
-    if closed[-1]:
-        raise BrownoutError(f"the bypass gate ends at {gate[-1]:.4f} V, above half the supply, "
-                            "so the bypass did not open again within the run")
-    reopened = measure.last_fall_s(time[back:], gate, half[back:])
+    try:
+        reopened = measure.last_fall_s(time[back:], trace["bypass"][back:], half[back:])
+    except measure.MeasureError as error:
+        raise BrownoutError(f"the bypass did not close and open again after the return: {error}") from None
 
     # Check that the dip pulled vref out of the band
     # A core that rides through the dip would read as recovered at once, and test nothing.

@@ -442,16 +442,21 @@ class Estimate:
     def integrated(self, low, high, flat=False):
         return integrate(self.frequencies, self.flat_density if flat else self.density, low, high)
 
+    def loop_unity(self):
+        """Where the core loop gain falls through 1, as ("at", f), or ("above" or "below", the
+        sweep's end) where it does not cross inside the sweep."""
+        crossing = unity_gain(self.frequencies, self.point["loop_gain"])
+        if crossing:
+            return "at", crossing
+        if abs(self.point["loop_gain"][-1]) >= 1:
+            return "above", float(self.frequencies[-1])
+        return "below", float(self.frequencies[0])
+
     def report(self, low, high):
         """Lines that give the point and each source's part of the band."""
         point = self.point
-        crossing = unity_gain(self.frequencies, point["loop_gain"])
-        if crossing:
-            where = f"at {crossing / 1e3:.1f} kHz"
-        elif abs(point["loop_gain"][-1]) >= 1:
-            where = f"above {self.frequencies[-1] / 1e3:g} kHz"
-        else:
-            where = f"below {self.frequencies[0]:g} Hz"
+        side, frequency = self.loop_unity()
+        where = f"{side} {frequency / 1e3:.1f} kHz" if side == "at" else f"{side} {frequency:g} Hz"
         lines = [f"model point: I1 {point['i1'] * 1e6:.4f} uA, I2 {point['i2'] * 1e6:.4f} uA,"
                  f" r_e1 {point['r_e1'] / 1e3:.3f} kohm, r_e2 {point['r_e2'] / 1e3:.3f} kohm,"
                  f" R2 {point['r2'] / 1e3:.3f} kohm, Rtap {point['rtap'] / 1e3:.3f} kohm, n {point['ratio']},"

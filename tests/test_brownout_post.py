@@ -50,7 +50,7 @@ def test_known_trace(tmp_path):
         ("brownout_run.txt", "brownout_dc_garbled.txt", "brownout_dc.dat:1"),
         (None, "brownout_dc.txt", "brownout.dat"),
         ("brownout_run.txt", None, "brownout_dc.dat"),
-        ("brownout_run_closed.txt", "brownout_dc.txt", "did not open again"),
+        ("brownout_run_closed.txt", "brownout_dc.txt", "ends above its level"),
         ("brownout_run_unsettled.txt", "brownout_dc.txt", "does not settle"),
     ],
 )

@@ -331,13 +331,8 @@ def result_sections(result):
     ratio = modelled / measured
     inside, above = ratio[grid <= high], ratio[grid > high]
     flat_ratio = noise.integrate(grid, flat, low, high) / noise.integrate(grid, measured, low, high)
-    crossing = noise.unity_gain(grid, point["loop_gain"])
-    if crossing:
-        where = f"at {hertz(float(f'{crossing:.3g}'))}"
-    elif abs(point["loop_gain"][-1]) >= 1:
-        where = f"above {hertz(grid[-1])}"
-    else:
-        where = f"below {hertz(grid[0])}"
+    side, frequency = estimate.loop_unity()
+    where = f"{side} {hertz(float(f'{frequency:.3g}') if side == 'at' else frequency)}"
     largest = max(modelled_parts, key=modelled_parts.get)
     lines += ["", "## Agreement", "",
               f"Up to {hertz(high)} the model's density lies within {max(abs(inside - 1)) * 100:.1f}% of the"

@@ -79,12 +79,12 @@ The trimmed curve keeps a residue of 0.4 to 0.7 mV from end to end once its stra
 
 During a power-up the start-up circuit pulls the mirror gate low until the core's loop is up, and the buffer's output device is held off while that happens. The core settles with the filter bypassed, and the bypass then opens. The output reaches 0.1% of its final value within 40.3 us of vdda passing 3.0 V at every corner and sample, for supply ramps of 10 us and 1 ms, and never rises more than 3% above its final value (1.262 V at ff_hot, signoff run, extracted array). doc/power_up.png shows a power-up at tt with the bypass gate.
 
-| Event | Time after the start-up kick ends | Set by |
-|---|---|---|
-| buffer output released (run rises) | 3 to 4 us | hold delay, 40 nA into 0.2 pF |
-| filter bypass opens (bypass falls) | 45 to 80 us, counted once the supply monitor has cleared as well | bypass delay, 20 nA into 1.6 pF |
+| Event | Time | Set by | Source |
+|---|---|---|---|
+| buffer output released (run rises) | 3 to 4 us after the start-up kick ends | hold delay, 40 nA into 0.2 pF | scratch runs at the five corners, schematic blocks with the extracted array |
+| filter bypass opens (bypass falls) | 44.4 to 87.2 us after vdda passes 3.0 V on a 10 us ramp, 20 samples at each corner | bypass delay, 20 nA into 1.6 pF, started once the kick has ended and the supply monitor has cleared | signoff run, extracted array |
 
-On a 10 us ramp the bypass opens 45 to 87 us after vdda passes 3.0 V (20 samples at each corner). On a 1 ms ramp it opens up to 98 us before vdda reaches 3.0 V, once the supply has passed the monitor's trip of 2.54 to 2.80 V. As the switch opens, its charge moves vref by at most 0.0071%, and the filter's output then carries the leakage of the switch's junction through 20 Mohm, at most 0.0071% of vref at ff_hot (both signoff run, extracted array) and 0.0097% at ff, 125 C with the passives high (`make crossings`). Note that the filter's time constant is about 0.26 ms, so that offset builds up over the first millisecond after the opening.
+On a 1 ms ramp it opens up to 98 us before vdda reaches 3.0 V, once the supply has passed the monitor's trip of 2.54 to 2.80 V. As the switch opens, its charge moves vref by at most 0.0071%, and the filter's output then carries the leakage of the switch's junction through 20 Mohm, at most 0.0071% of vref at ff_hot (both signoff run, extracted array) and 0.0097% at ff, 125 C with the passives high (`make crossings`). Note that the filter's time constant is about 0.26 ms, so that offset builds up over the first millisecond after the opening.
 
 A supply dip restarts the sequence. The supply monitor compares vdda / 2.2 with the core's vt1 and, while the supply stands below its trip, holds the bypass delay in reset, and the start-up kick resets both delays whenever the core has to be restarted. In the brown-out bench vdda falls to 0 V for 40 us and returns in 10 us. The kick fires again, the bypass is closed during the return, and vref is back within 0.1% 14.4 to 17.8 us after vdda passes 3.0 V at the five corners, with the bypass opening again 38.6 to 73.1 us after that (signoff run, extracted array). A shallower dip that leaves the bias alive (to 0.2 V for 40 us at 125 C, scratch runs) does not fire the kick and may leave the bypass delay partly charged, so the bypass then opens again as early as 21 us after the return, while vref had settled in 14 us.
 

@@ -176,3 +176,15 @@ Once nodesets of a started core put the settle bench's operating point close to 
 ## Filter offset at the crossings with the passives high
 
 With 26 resistor units (about 24 Mohm) the filter_offset row read -0.0123% at ss, 125 C with the passives high and -0.0126% at ff there (`make crossings`), outside its ±0.01%, while the locked hot corners have the passives low and read -0.0092%. The resistor is 30 Mohm at that crossing, and 3.4 pA of switch leakage with 1.1 pA of gmin crosses it. The resistor is now 20 units (about 20 Mohm) and the capacitor seven squares (about 13 pF), which keeps the corner near 600 Hz and cuts kT/C to about 18 uVrms. The worst crossing reads -0.0097% and ff_hot -0.0071%, and the worst settling rose by 0.3 us to 40.3 us at ss_cold (20 samples, signoff sim, extracted array).
+
+## Brown-out bench dip that did not restart the core
+
+The first brown-out bench dropped the supply to 0.5 V for 40 us. The bias stayed alive, the core came back on its own stored charge and the start-up kick never fired (kick node 0.30 V at tt, 0.06 V at ff_hot and ss_hot, scratch runs), so the bench did not test a restart. The dip now goes to 0 V, where the kick fires at every corner, and the row brownout_kick holds the kick node above 1.5 V. Shallow dips stay open in the design review.
+
+## Noise bench stopped on a closed bypass
+
+The noise bench first exited with an error when the filter's bypass gate stood high at the operating point. A sequencer fault that never opens the bypass then left the noise rows unmeasured instead of failed, so the planted fault would not have been caught. The bench now reports the closed bypass and measures the noise, and noise_filtered catches the fault at 83.2 uVrms.
+
+## Settle bench lost the filter's nodes
+
+Once the DC solution moved after the transient, the settle bench's save list, which held only the transient's vectors, left vtap and vfilt out of the operating point, and every run stopped on "no such vector". The save list now names both nodes.
