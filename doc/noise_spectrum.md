@@ -6,7 +6,7 @@ The transistors' density comes from a .noise run of the whole macro, seeded with
 
 The output filter is simulated alone on the tap's level, with its bypass open and the buffer's gate as its load. Its .ac transfer carries every source of the core from vtap to vfilt, its own .noise density at vfilt is the resistor's part, and a DC probe of plus and minus 1 nA at vfilt gives its resistance. The buffer's own noise is taken with an ideal source on its gate.
 
-This file is written by tools/noise_spectrum.py. You rewrite it with `make noise-spectrum`, which also writes the densities, with each of the model's parts, to build/records/noise_spectrum.csv. Run of 2026-12-26, revision d79a29f:
+This file is written by tools/noise_spectrum.py. You rewrite it with `make noise-spectrum`, which also writes the densities, with each of the model's parts, to build/records/noise_spectrum.csv. Run of 2026-12-26, revision cbefcc1:
 
     signoff sim signoff/isotrim.toml noise --corner tt --samples 0 -j 1 --out build/noise_spectrum/signoff
     .noise of the transistors and the model's block runs, 0.1 Hz to 1 MHz, in build/noise_spectrum/run
