@@ -23,7 +23,7 @@ The core is an amplifier-forced loop around two W3p40L3p40 PNP units at 1:8. The
 
 ## Results
 
-Every figure below comes from the sign-off run `signoff run signoff/isotrim.toml` of this revision (2026-12-26, `.ci/run` on a clean clone, 27.1 minutes in all). The core array is simulated as its extracted layout (capacitance only); every other block is its schematic. A row with samples is the worst of its mismatch run.
+Every figure below comes from the sign-off run `signoff run signoff/isotrim.toml` of this revision (2026-12-26, `.ci/run` on a clean clone, 26.2 minutes in all). The core array is simulated as its extracted layout (capacitance only); every other block is its schematic. A row with samples is the worst of its mismatch run.
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
@@ -143,7 +143,7 @@ Each bench loads vref with 4 pF in parallel with 1 Mohm and feeds the code pins 
 | model | command: the transistors trimmed as in trim, block runs, the error model at the transistors' code | 10 (5 corners and 5 samples) | 94 s |
 | array | deck: the extracted array alone, branch 1 fed three times branch 2's current | 3 | about 1 s |
 
-The times per run are median wall times inside the run (from its files' times), with eight runs in parallel. The whole CI (`.ci/run` on a fresh clone: set-up, unit tests, layout, both configurations and their planted faults) took 27.1 minutes on this 8-core machine, against the aim of 30 minutes, and 175 CPU-minutes (user and system time).
+The times per run are median wall times inside the run (from its files' times), with eight runs in parallel. The whole CI (`.ci/run` on a fresh clone: set-up, unit tests, layout, both configurations and their planted faults) took 26.2 minutes on this 8-core machine, against the aim of 30 minutes, and 167 CPU-minutes (user and system time).
 
 ## Error model
 
