@@ -32,13 +32,11 @@ def read_draws(macro, part, array, divider, mirror, pnp, nominal_units):
     Returns the model's part and the mirror's degeneration error (model.mirror_resistors)."""
     poly = {"r2": (ARRAY, array.r2), "r1": (ARRAY, array.r1_poly), "top": (BUFFER, divider.top),
             "bottom": (BUFFER, divider.bottom)}
-    for index, segment in enumerate(array.ladder_poly):
+    for index, segment in enumerate(array.ladder):
         poly[f"ladder{index}"] = (ARRAY, segment)
     for unit, leg in mirror.legs.items():
         poly[f"leg_{unit}"] = (MIRROR, leg)
-    diffusion = {"diffusion": array.diffusion}
-    for index, segment in enumerate(array.steps):
-        diffusion[f"step{index}"] = segment
+    diffusion = {"diffusion": array.diffusion, "shunt": array.shunt}
     names = {key: [device.resistor_name(path) for device in devices] for key, (path, devices) in poly.items()}
     vectors = [f"@{name}[resistance]" for pairs in names.values() for pair in pairs for name in pair]
     diffusion_names = {key: [f"@{device.diffusion_name(ARRAY)}[resistance]" for device in devices]
@@ -79,7 +77,7 @@ def read_draws(macro, part, array, divider, mirror, pnp, nominal_units):
     drawn = model.Part.read(pnp, unit(array.q1[0]), [unit(device) for device in array.q2],
                             ratios("r2", "core"), ratios("r1", "core"), plain("diffusion", "diffusion"),
                             [ratios(f"ladder{index}", "ladder") for index in range(model.LADDER_UNITS)],
-                            [plain(f"step{index}", "step") for index in range(model.LADDER_UNITS)],
+                            plain("shunt", "shunt"),
                             ratios("top", "divider"), ratios("bottom", "divider"))
     resistors = float(model.mirror_resistors([leg(device) for device in mirror.mp1], leg(mirror.mp2)))
     return drawn, resistors
@@ -204,6 +202,8 @@ def main():
     print(f"diffusion_27c_kohm = {point['diffusion'] / 1e3:.5f}")
     print(f"rtap16_27c_kohm = {point['rtap'] / 1e3:.5f}")
     print(f"ladder_27c_kohm = {point['ladder'] / 1e3:.5f}")
+    print(f"shunt_27c_kohm = {point['shunt'] / 1e3:.5f}")
+    print(f"shunt_share_27c_pct = {point['shunt_share'] * 100:.4f}")
     print(f"gain = {point['gain']:.6f}")
     print(f"vos_ea_27c_mv = {(loop16.vos_ea[0] + offsets.get('vos_ea', 0.0)) * 1e3:.5f}")
     print(f"mirror_error_27c_pct = {loop16.mirror(0, offsets) * 100:.5f}")

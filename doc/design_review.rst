@@ -355,3 +355,57 @@ names another run.
      - The settle and brown-out benches set reltol to 1e-4 for their DC solution alone,
        and solve again at 1e-5 and 1e-3 where the point lands on the unstarted core.
      - rows settle_end_error and brownout_end_error
+
+Contacts and trim reach
+-----------------------
+
+The landed curvature-corrected core was reviewed with a run of its schematic array that
+added the kit's n+ contact resistance at each end of every n+ unit. The rows keep the
+review's numbering. Findings 23 and 26 to 28, on the process statistics and the window,
+are not built yet and stand in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 26 24 16
+
+   * - #
+     - Fault
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 22
+     - The n+ units' contacts are in neither the card nor the extraction
+     - high
+     - With about 87 ohm at each end of every n+ unit the schematic read 1.2321 V at
+       code 16 and tt, a step of 0.379% (0.424% at ff_hot), V0 7 mV higher, and a
+       typical part trimmed 1.75% off. Each ladder step was an n+ unit of 1.16 um, so its
+       contacts were about 40% of its n+.
+     - The ladder's taps lie along 31 res_high_po units, with one long n+ unit in
+       parallel from t0 to vt1, so no contact that carries current lies between two
+       taps. R1's section is two long units, and every n+ head is widened to fifteen
+       licons. With the contacts the step is 0.245 to 0.291% over the corners and the
+       typical part trims to 0.203% (contacts bench, schematic).
+     - bench contacts, rows contacts_step_min, contacts_step_max, contacts_deviation;
+       the contacts table of ``make curvature``
+   * - 24
+     - The contacts' corner spread moves V0, not only K
+     - high
+     - The contacts' TC is about a sixth of the n+ sheet's, so their share of R1 lowers
+       the TC of K. At 2% of the section the shift of V0 would be +1.2 mV at ss_cold and
+       -1.5 mV at ff_hot.
+     - The contacts are 0.23% of R1's section and 0.22% of the ladder's string, so V0
+       moves by +0.069 mV with the licons at 70 ohm and +0.291 mV at 296 ohm (tt,
+       ``make curvature``), and by +0.278 mV at ss_cold with the corner's own licons.
+       The ladder's short n+ units in series, planted as a fault, move V0 by +1.04 mV.
+     - row contacts_v0_shift; tests/faults/array_shunt_short_units.patch
+   * - 25
+     - Wider n+ units raise the leakage at 125 C
+     - high
+     - At a fixed resistance the junction area grows as the square of the width, so a
+       1 um body would triple the leakage and bend the curve by 0.7 to 2 mV at ss_hot and
+       ff_hot.
+     - The bodies stay at 0.5 um and only the heads widen. The section and the string
+       leak 4.86 and 2.61 nA at 125 C and tt, 0.100% of branch 1, and the trimmed
+       residue is 0.48 mV at ss_hot and 0.64 mV at ff_hot (trim bench, extracted array).
+     - row curvature at ss_hot and ff_hot; the leakage line of ``make curvature``

@@ -15,9 +15,9 @@ TAPS = LADDER_UNITS + 1
 # since ln IS(T) is linear in XTI
 PNP_TERMS = ("is", "xti", "bf", "ise")
 LOG_TERMS = ("is", "bf", "ise")
-# resistor kinds of the core: R2 and R1's poly units, R1's diffusion units, the ladder
-# step's poly and diffusion units, the buffer divider
-KINDS = ("core", "diffusion", "ladder", "step", "divider")
+# resistor kinds of the core: R2 and R1's poly units, R1's diffusion units, the ladder's
+# poly units, the n+ string across the ladder (the shunt), the buffer divider
+KINDS = ("core", "diffusion", "ladder", "shunt", "divider")
 # a part's own draws besides its units: amplifier offsets in V, the mirror's threshold
 # mismatch in V and its degeneration's resistor error as a fraction
 OFFSETS = ("vos_ea", "vos_buf", "mirror_vth", "mirror_resistors")
@@ -220,69 +220,82 @@ class Part:
     q1 maps each PNP term to its draw and q2 holds eight such maps. r2, r1 (R1's poly
     units), top and bottom hold the sums of their units' (head, body) ratios to nominal,
     ladder one such sum a step. diffusion holds the ratio of each of R1's diffusion units,
-    va first, and steps the sum of each ladder step's diffusion ratios."""
+    va first, shunt the sum of the ratios of the n+ string across the ladder and
+    shunt_units its count of units, which its junction leakage scales with."""
 
-    def __init__(self, q1, q2, r2, r1, diffusion, ladder, steps, top, bottom):
+    def __init__(self, q1, q2, r2, r1, diffusion, ladder, shunt, shunt_units, top, bottom):
         self.q1 = q1
         self.q2 = list(q2)
         self.r2 = _array(r2, "R2 ratio sums")
         self.r1 = _array(r1, "R1 ratio sums")
         self.diffusion = _array(diffusion, "diffusion ratios")
         self.ladder = _array(ladder, "ladder ratio sums")
-        self.steps = _array(steps, "ladder diffusion ratio sums")
+        self.shunt = _array(shunt, "shunt ratio sums")
         self.top = _array(top, "divider top ratio sums")
         self.bottom = _array(bottom, "divider bottom ratio sums")
         if self.ladder.shape[-2:] != (LADDER_UNITS, 2):
             raise ModelError(f"ladder sums have shape {self.ladder.shape}, expected (..., {LADDER_UNITS}, 2)")
-        if self.steps.shape[-1:] != (LADDER_UNITS,):
-            raise ModelError(f"ladder diffusion sums have shape {self.steps.shape}, expected (..., {LADDER_UNITS})")
+        if np.any(self.shunt <= 0):
+            raise ModelError(f"the shunt's ratio sum {np.min(self.shunt):g} is not positive")
+        if isinstance(shunt_units, bool) or not isinstance(shunt_units, (int, np.integer)) or shunt_units < 1:
+            raise ModelError(f"the shunt holds {shunt_units!r} units, not a whole number from 1")
+        self.shunt_units = int(shunt_units)
         if len(self.q2) != Q2_UNITS:
             raise ModelError(f"Q2 has {len(self.q2)} units, not {Q2_UNITS}")
 
     @classmethod
-    def read(cls, pnp, q1, q2, r2, r1, diffusion, ladder, steps, top, bottom):
+    def read(cls, pnp, q1, q2, r2, r1, diffusion, ladder, shunt, top, bottom):
         """Build one part from the parameters that its own run prints: PNP parameters as
         values, poly strings as lists of (head, body) ratios to nominal and diffusion
         strings as lists of ratios."""
-        if len(ladder) != LADDER_UNITS or len(steps) != LADDER_UNITS:
-            raise ModelError(f"the ladder holds {len(ladder)} and {len(steps)} steps, not {LADDER_UNITS}")
+        if len(ladder) != LADDER_UNITS:
+            raise ModelError(f"the ladder holds {len(ladder)} steps, not {LADDER_UNITS}")
+        shunt = _array(shunt, "shunt ratios")
+        if shunt.ndim != 1 or shunt.size == 0:
+            raise ModelError(f"the shunt's ratios must be one a unit, got shape {shunt.shape}")
         return cls(pnp.draws(q1), [pnp.draws(unit) for unit in q2], ratio_sums(r2, "R2 ratios"),
                    ratio_sums(r1, "R1 ratios"), _array(diffusion, "diffusion ratios", (len(diffusion),)),
                    [ratio_sums(segment, f"ladder step {index} ratios") for index, segment in enumerate(ladder)],
-                   [float(np.sum(_array(segment, f"ladder step {index} diffusion ratios")))
-                    for index, segment in enumerate(steps)],
-                   ratio_sums(top, "divider top ratios"), ratio_sums(bottom, "divider bottom ratios"))
+                   float(shunt.sum()), shunt.size, ratio_sums(top, "divider top ratios"),
+                   ratio_sums(bottom, "divider bottom ratios"))
 
 
 def unit_counts(array, divider):
-    """Unit counts of every string, as nominal_part takes them, from the netlists."""
+    """Unit counts of every string, as nominal_part takes them, from the netlists: ladder
+    counts the poly units of one step, shunt those of the n+ string."""
     return {"r2": len(array.r2), "r1": len(array.r1_poly), "diffusion": len(array.diffusion),
-            "ladder": len(array.ladder_poly[0]), "step": len(array.steps[0]), "top": len(divider.top),
+            "ladder": len(array.ladder[0]), "shunt": len(array.shunt), "top": len(divider.top),
             "bottom": len(divider.bottom)}
 
 
 def nominal_part(pnp, counts):
     """Return a part with every unit at nominal, for a corner without mismatch."""
-    missing = [key for key in ("r2", "r1", "diffusion", "ladder", "step", "top", "bottom") if key not in counts]
+    missing = [key for key in ("r2", "r1", "diffusion", "ladder", "shunt", "top", "bottom") if key not in counts]
     if missing:
         raise ModelError(f"unit counts lack {missing}")
     unit = dict(pnp.nominal)
     pairs = lambda count: np.ones((count, 2))  # noqa: E731
     return Part.read(pnp, unit, [unit] * Q2_UNITS, pairs(counts["r2"]), pairs(counts["r1"]),
                      np.ones(counts["diffusion"]), [pairs(counts["ladder"]) for _ in range(LADDER_UNITS)],
-                     [np.ones(counts["step"]) for _ in range(LADDER_UNITS)], pairs(counts["top"]),
-                     pairs(counts["bottom"]))
+                     np.ones(counts["shunt"]), pairs(counts["top"]), pairs(counts["bottom"]))
 
 
 class Core:
     """The core's equations at one corner.
 
-        I2   = (VBE1(I1, T) - VBE2(I2, T) - Vos_ea(T)) / R2(T),    I1 = n (1 + e_m(T)) I2
-        vtap = VBE1(I1, T) + I1 Rtap(code, T),    Rtap = R_poly(code, T) + R_diffusion(code, T)
-        vref = G (vtap + Vos_buf(T))
+        I2    = (VBE1(I1 - L, T) - VBE2(I2, T) - Vos_ea(T)) / R2(T),    I1 = n (1 + e_m(T)) I2
+        v(t0) = VBE1(I1 - L, T) + sum over R1's units of R_u (I1 - L + L_u)
+        J     = sum_j R_j (I1 - S_j) / (R_s + sum_j R_j),    S_j = sum_(i > j) L_i
+        v(tk) = v(t0) + sum_(j < k) R_j (I1 - J - S_j)
+        vref  = G (v(t_code) + Vos_buf(T))
 
-    with the selector's and the diffusion junctions' leakage taken out of R1 on its way
-    down to Q1. Every quantity may be an array over parts."""
+    I1 enters the ladder at vt1 (tap 31) and divides between the poly chain, whose unit j
+    (R_j) joins tap j to tap j + 1, and the shunt, the n+ string of R_s from vt1 to t0,
+    which carries J. L_i leaves at tap i: the selector's leakage, and at t0 and vt1 half
+    the shunt's junction leakage each, taken at the mean of the two levels. R1's diffusion
+    units leak half at either end at their own mid level, and L_u is what leaks below
+    unit u. L is the sum of every leakage, which Q1 does not receive. Every quantity may
+    be an array over parts."""
 
     def __init__(self, pnp, units, ratio):
         missing = [kind for kind in KINDS if kind not in units]
@@ -297,7 +310,7 @@ class Core:
         for kind in KINDS:
             if units[kind].body.shape != (count,):
                 raise ModelError(f"the {kind} unit tables and the PNP tables hold different temperatures")
-        for kind in ("diffusion", "step"):
+        for kind in ("diffusion", "shunt"):
             if not isinstance(units[kind], Diffusion):
                 raise ModelError(f"the {kind} unit is not a diffusion unit")
 
@@ -347,17 +360,21 @@ class Core:
         r2 = self.units["core"].string(part.r2, index)
         r1 = self.units["core"].string(part.r1, index)
         diffusion = self.units["diffusion"].string(part.diffusion, index)
-        steps = self.units["ladder"].string(part.ladder, index) + self.units["step"].string(part.steps, index)
+        steps = self.units["ladder"].string(part.ladder, index)
+        shunt = self.units["shunt"].string(part.shunt, index)
+        chain = steps.sum(axis=-1)
         gain = 1.0 + self.units["divider"].string(part.top, index) / self.units["divider"].string(part.bottom, index)
+        edges = np.zeros(TAPS)
+        edges[[0, -1]] = 0.5
 
         unit_leak = np.zeros(diffusion.shape)
-        step_leak = np.zeros(steps.shape)
+        shunt_leak = np.zeros(np.shape(shunt))
         for _ in range(LEAK_PASSES):
-            # Leakage at each node: half of a diffusion unit at either end, a step's at its tap
+            # Leakage at each node: half of a diffusion unit at either end, half the shunt's at t0 and vt1
             ends = 0.5 * (np.concatenate([unit_leak, np.zeros(unit_leak.shape[:-1] + (1,))], axis=-1)
                           + np.concatenate([np.zeros(unit_leak.shape[:-1] + (1,)), unit_leak], axis=-1))
-            at_taps = leak_a[..., :LADDER_UNITS] + step_leak
-            total = ends.sum(axis=-1) + at_taps.sum(axis=-1) + leak_a[..., LADDER_UNITS]
+            at_taps = leak_a + np.asarray(shunt_leak)[..., None] * edges
+            total = ends.sum(axis=-1) + at_taps.sum(axis=-1)
 
             # Branch currents
             current2 = self._branch(index, part, share, vos_ea, r2, total)
@@ -370,26 +387,34 @@ class Core:
             drops = (current_q1[..., None] + below[..., :-1]) * diffusion
             nodes = vbe1[..., None] + np.concatenate([np.zeros(drops.shape[:-1] + (1,)), np.cumsum(drops, axis=-1)],
                                                      axis=-1)
-            poly_current = current_q1 + below[..., -1]
-            base = nodes[..., -1] + poly_current * r1
-            step_drops = (poly_current[..., None] + np.cumsum(at_taps, axis=-1)) * steps
+            base = nodes[..., -1] + (current_q1 + below[..., -1]) * r1
+
+            # Split I1 between the chain and the shunt, so that both drop the same from vt1 to t0
+            above = np.cumsum(at_taps[..., ::-1], axis=-1)[..., ::-1][..., 1:]
+            carried = current1[..., None] - above
+            through = np.sum(steps * carried, axis=-1) / (shunt + chain)
+            step_drops = steps * (carried - through[..., None])
             taps = base[..., None] + np.concatenate([np.zeros(step_drops.shape[:-1] + (1,)),
                                                      np.cumsum(step_drops, axis=-1)], axis=-1)
 
             # Diffusion leakage at these levels, for the next pass
             unit_leak = self.units["diffusion"].leakage(index, 0.5 * (nodes[..., :-1] + nodes[..., 1:]))
-            step_leak = self.units["step"].leakage(index, taps[..., :LADDER_UNITS])
+            shunt_leak = part.shunt_units * self.units["shunt"].leakage(index, 0.5 * (taps[..., 0] + taps[..., -1]))
 
         picked = np.broadcast_to(code, taps.shape[:-1])[..., None]
         vtap = np.take_along_axis(taps, picked, axis=-1)[..., 0]
-        below_tap = np.arange(LADDER_UNITS) < picked
         vref = gain * (vtap + vos_buf)
+
+        # Take the resistance from vt1's current to the tap, leakage aside
+        reach = np.concatenate([np.zeros(np.shape(chain) + (1,)), np.cumsum(steps, axis=-1)], axis=-1)
+        reach = np.take_along_axis(np.broadcast_to(reach, taps.shape), picked, axis=-1)[..., 0]
+        section = diffusion.sum(axis=-1)
         return {"i1": current1, "i2": current2, "va": vbe1, "vb": vbe1 - vos_ea,
                 "vbe2": self.pnp.vbe_q2(index, current2, part.q2), "vtap": vtap, "taps": taps,
-                "vt1": taps[..., -1], "vref": vref, "gain": gain, "r2": r2, "r1": r1,
-                "diffusion": diffusion.sum(axis=-1), "rtap": r1 + diffusion.sum(axis=-1) + np.sum(steps * below_tap,
-                                                                                                 axis=-1),
-                "ladder": np.sum(steps, axis=-1), "leak": total}
+                "vt1": taps[..., -1], "vref": vref, "gain": gain, "r2": r2, "r1": r1, "diffusion": section,
+                "rtap": r1 + section + shunt * reach / (shunt + chain), "steps": steps, "shunt": shunt,
+                "chain": chain, "ladder": chain * shunt / (chain + shunt), "shunt_share": chain / (chain + shunt),
+                "shunt_current": through, "leak": total}
 
     def curve(self, code, part, loop, offsets=None):
         """Return the operating points over the loop's temperatures at one code, as a dict

@@ -121,11 +121,10 @@ def same_units(devices, label):
     return devices[0]
 
 
-def string(devices, start, end):
-    """Return the resistors of a series string from node start to node end, in order.
+def strings(devices, start, end):
+    """Return every series string of resistors from node start to node end, each in order.
 
-    Every node inside the string joins exactly two of its resistors and nothing else, so
-    exactly one such path may lead from start to end."""
+    Every node inside a string joins exactly two of its resistors and nothing else."""
     resistors = [device for device in devices
                  if is_resistor(device) and device.nodes[0] != device.nodes[1]]
     users = {}
@@ -148,6 +147,12 @@ def string(devices, start, end):
             node = other(device, node)
         if node == end:
             paths.append(chain)
+    return paths
+
+
+def string(devices, start, end):
+    """Return the resistors of the one series string from node start to node end, in order."""
+    paths = strings(devices, start, end)
     if len(paths) != 1:
         raise NetlistError(f"{len(paths)} resistor strings lead from {start} to {end}")
     return paths[0]
@@ -178,23 +183,48 @@ class Array:
         if self.r1[:len(self.diffusion)] != self.diffusion:
             raise NetlistError("isotrim_array: R1's diffusion units must all sit next to va")
 
-        # Ladder steps, each of diffusion and poly units
-        taps = [f"t{index}" for index in range(LADDER_TAPS)] + ["vt1"]
-        self.ladder = [string(devices, low, high) for low, high in zip(taps, taps[1:])]
-        self.steps = [[device for device in segment if is_diffusion(device)] for segment in self.ladder]
-        self.ladder_poly = [[device for device in segment if not is_diffusion(device)] for segment in self.ladder]
+        # Find the n+ string and the poly chain of the taps, both from t0 to vt1
+        paths = strings(devices, "t0", "vt1")
+        shunts = [path for path in paths if all(is_diffusion(device) for device in path)]
+        chains = [path for path in paths if not any(is_diffusion(device) for device in path)]
+        mixed = len(paths) - len(shunts) - len(chains)
+        if mixed:
+            raise NetlistError(f"isotrim_array: {mixed} string from t0 to vt1 mixes n+ and poly units")
+        if len(shunts) != 1:
+            raise NetlistError(f"isotrim_array: {len(shunts)} n+ strings lie across the ladder from t0 to vt1, not 1")
+        if len(chains) != 1:
+            raise NetlistError(f"isotrim_array: {len(chains)} poly chains lead from t0 to vt1, not 1")
+        self.shunt = shunts[0]
+        self.ladder = self._steps(chains[0])
 
         # One unit of each kind, which the block tables stand for
         self.units = {"core": same_units(self.r2 + self.r1_poly, "R2 and R1's poly units"),
-                      "ladder": same_units(sum(self.ladder_poly, []), "the ladder's poly units"),
+                      "ladder": same_units(sum(self.ladder, []), "the ladder's poly units"),
+                      "shunt": same_units(self.shunt, "the ladder's n+ string"),
                       "r1p": same_units(self.r1p, "R1'")}
         if self.diffusion:
             self.units["diffusion"] = same_units(self.diffusion, "R1's diffusion units")
-        if any(self.steps):
-            self.units["step"] = same_units(sum(self.steps, []), "the ladder's diffusion units")
-        if len({len(segment) for segment in self.steps}) != 1 or \
-                len({len(segment) for segment in self.ladder_poly}) != 1:
+
+    @staticmethod
+    def _steps(chain):
+        """Split the poly chain from t0 to vt1 at the taps, which it must pass in order."""
+        taps = [f"t{index}" for index in range(1, LADDER_TAPS)] + ["vt1"]
+        steps, current, node = [], [], "t0"
+        for device in chain:
+            node = device.nodes[1] if device.nodes[0] == node else device.nodes[0]
+            current.append(device)
+            if (node.startswith("t") and node[1:].isdigit()) or node == "vt1":
+                expected = taps[len(steps)] if len(steps) < len(taps) else None
+                if node != expected:
+                    raise NetlistError(f"isotrim_array: the ladder's poly chain reaches {node} where {expected}"
+                                       " should come next")
+                steps.append(current)
+                current = []
+        if len(steps) != LADDER_TAPS:
+            raise NetlistError(f"isotrim_array: the ladder's poly chain holds {len(steps)} steps, not {LADDER_TAPS}")
+        if len({len(step) for step in steps}) != 1:
             raise NetlistError("isotrim_array: the ladder steps differ in their unit counts")
+        return steps
 
 
 class Divider:

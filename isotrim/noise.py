@@ -13,7 +13,7 @@ BENCH_BAND = (10.0, 100e3)
 ENVIRONMENT = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP")
 NMOS = "msky130_fd_pr__nfet_g5v0d10v5"
 SELECTOR_LEVELS = 5
-# a poly string must make at least this share of 4kTR
+# a resistor network must make at least this share of 4kTR
 THERMAL_FLOOR = 0.95
 # relative current step of the PNP slopes
 SLOPE_STEP = 0.02
@@ -25,7 +25,7 @@ VSG_SEED = 1.2
 # sources referred to vtap; the filter resistor's noise is taken at vfilt and the
 # buffer's own noise at vref
 SOURCES = ("q1", "q2", "r2", "rtap", "mp1", "mp2", "ea", "selector")
-LABELS = {"q1": "Q1 VBE", "q2": "Q2 group VBE", "r2": "R2 string", "rtap": "R1 and ladder below the tap",
+LABELS = {"q1": "Q1 VBE", "q2": "Q2 group VBE", "r2": "R2 string", "rtap": "R1 and the ladder at the tap",
           "mp1": "MP1 drain current", "mp2": "MP2 drain current", "ea": "error amplifier, input-referred",
           "selector": "selector switches as 4kT Ron", "filter": "filter resistor", "buffer": "buffer and divider"}
 # the bypass gate must rest this close to ground in the macro, or the filter is not in
@@ -303,11 +303,15 @@ iq1 0 e1 dc {i1:.9g} ac 1
 {q2}
 iq2 0 e2 dc {i2:.9g} ac 1
 
-* R2 and the string below the tap, each carrying its branch current
+* R2 carrying its branch current
 {r2}
 ir2 0 r2_0 dc {i2:.9g} ac 1
-{rtap}
-irtap 0 rtap_0 dc {i1:.9g} ac 1
+
+* R1 from Q1's emitter at ground, and the ladder, fed at vt1 as the mirror feeds it
+{r1}
+{ladder}
+{shunt}
+irtap 0 n_vt1 dc {i1:.9g} ac 1
 """
 
 LOOP = """\
@@ -402,6 +406,26 @@ def _chain(prefix, devices):
     return "\n".join(lines)
 
 
+def _network(devices):
+    """Instance lines of array resistors on their own nodes, with va and the body at ground."""
+    lines = []
+    for device in devices:
+        ends = ["0" if node in ("va", "vssa") else f"n_{node}" for node in device.nodes[:2]]
+        lines.append(f"{device.name} {ends[0]} {ends[1]} 0 {device.call()}")
+    return "\n".join(lines)
+
+
+def tap_resistance(below, steps, shunt, code):
+    """Resistance that the network shows at tap code, vt1 fed by a current source: the part
+    of R1 below t0 in series with the chain below the tap, which the chain above the tap
+    and the shunt lie across."""
+    steps = np.asarray(steps, dtype=float)
+    if steps.ndim != 1 or not 0 <= code < steps.size + 1:
+        raise NoiseError(f"tap {code} lies outside a ladder of {steps.size} steps")
+    lower, upper = float(steps[:code].sum()), float(steps[code:].sum()) + _scalar(shunt, "shunt", True)
+    return _scalar(below, "R1", True) + lower * upper / (lower + upper)
+
+
 def _noise_runs(runs, sweep):
     """Control lines of noise runs given as (output, input source, file, vectors)."""
     lines = []
@@ -464,8 +488,8 @@ class Estimate:
                  f"model core loop: unity gain {where}",
                  f"model selector: the {SELECTOR_LEVELS} switches on the path count as resistors of their"
                  f" operating-point on-resistance with 4kTR thermal noise, {point['r_on'] / 1e3:.3f} kohm in all",
-                 f"model poly strings make {point['r2_thermal']:.3f} (R2) and {point['rtap_thermal']:.3f}"
-                 " (below the tap) of their 4kTR noise",
+                 f"model resistors make {point['r2_thermal']:.3f} (R2) and {point['rtap_thermal']:.3f}"
+                 f" (R1 and the ladder, {point['rtap_noise'] / 1e3:.3f} kohm at the tap) of their 4kTR noise",
                  f"model filter: {point['filter_resistance'] / 1e6:.3f} Mohm from its DC probe, corner"
                  f" {point['filter_corner']:.1f} Hz from its .ac run, so {point['filter_capacitance'] * 1e12:.3f} pF"
                  f" in all, and its resistor makes {point['filter_thermal']:.3f} of its 4kTR noise"]
@@ -512,30 +536,34 @@ def _estimate(env, code, sweep):
     core = model.Core(pnp, units, mirror.ratio)
     part = model.nominal_part(pnp, model.unit_counts(array, divider))
     solved = core.solve(0, code, part, 0.0, 0.0, 0.0, np.zeros(model.TAPS))
-    point = {key: float(np.ravel(solved[key])[0]) for key in ("i1", "i2", "va", "r2", "rtap", "gain", "vtap")}
+    point = {key: float(np.ravel(solved[key])[0])
+             for key in ("i1", "i2", "va", "r2", "r1", "diffusion", "rtap", "shunt", "gain", "vtap")}
     taps = np.ravel(solved["taps"])
+    point["rtap_noise"] = tap_resistance(point["r1"] + point["diffusion"], np.ravel(solved["steps"]), point["shunt"],
+                                         code)
     r1p = float(units["r1p"].string(np.array([len(array.r1p), len(array.r1p)], dtype=float), 0))
     point["r_e1"] = slope(lambda current: pnp.vbe_q1(0, current, part.q1), point["i1"])
     point["r_e2"] = slope(lambda current: pnp.vbe_q2(0, current, part.q2), point["i2"])
 
     # Run the array devices alone at the branch currents
     print("noise: model array devices", flush=True)
-    below = list(array.r1) + [device for segment in array.ladder[:code] for device in segment]
+    tap = "n_vt1" if code == model.LADDER_UNITS else f"n_t{code}"
     deck = ARRAY.format(header=blocks.nominal_header(env), pnp=array.q1[0].call(), i1=point["i1"], i2=point["i2"],
                         q2="\n".join(f"xq2_{index} 0 0 e2 {array.q1[0].call()}" for index in range(model.Q2_UNITS)),
-                        r2=_chain("r2", array.r2), rtap=_chain("rtap", below))
+                        r2=_chain("r2", array.r2), r1=_network(array.r1), ladder=_network(sum(array.ladder, [])),
+                        shunt=_network(array.shunt))
     runs = [(f"v({node})", source, f"noise_model_{name}.dat", "onoise_spectrum")
             for node, source, name in (("e1", "iq1", "q1"), ("e2", "iq2", "q2"), ("r2_0", "ir2", "r2"),
-                                       ("rtap_0", "irtap", "rtap"))]
+                                       (tap, "irtap", "rtap"))]
     _run(folder, "noise_model_array", deck + blocks.control("\n".join(_noise_runs(runs, sweep))))
     sources = {name: _spectrum(folder, f"noise_model_{name}.dat", grid, 1)[:, 0] for name in ("q1", "q2", "r2", "rtap")}
 
-    # Check that the poly strings make their thermal noise
-    for name in ("r2", "rtap"):
-        share = float(np.min(sources[name])) / thermal_density(point[name], temp)
+    # Check that R2 and the network at the tap make their thermal noise
+    for name, resistance in (("r2", point["r2"]), ("rtap", point["rtap_noise"])):
+        share = float(np.min(sources[name])) / thermal_density(resistance, temp)
         point[f"{name}_thermal"] = share
         if share < THERMAL_FLOOR:
-            raise NoiseError(f"the {LABELS[name]} makes {share:.3f} of its 4kTR noise; the kit's poly resistors"
+            raise NoiseError(f"the {LABELS[name]} makes {share:.3f} of its 4kTR noise; the kit's resistors"
                              " must make thermal noise")
 
     # Run the mirror, amplifier, selector and buffer at the core's levels

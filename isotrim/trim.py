@@ -11,22 +11,23 @@ TARGET_V = 1.200
 VAIM_V = TARGET_V
 # The corners move V0 against the reading: a part reading high at code 16 has a high K and a
 # low V0, so its trimmed curve rises towards 125 C, where the rounding residue also grows
-# most. The aim falls by 14 uV for each mV that the reading lies above it, which balances
-# the two ends of the trimmed curve at ss_cold and ff_hot (trim bench, schematic: worst
-# half-step deviation 0.350 to 0.305% at ss_cold and 0.401 to 0.335% at ff_hot).
-AIM_SLOPE = 0.014
+# most. The aim falls by 30 uV for each mV that the reading lies above it, which balances
+# the two ends of the trimmed curve at ss_cold and ff_hot (trim bench, extracted array:
+# worst half-step deviation 0.273 to 0.217% at ss_cold and 0.391 to 0.271% at ff_hot
+# against no slope).
+AIM_SLOPE = 0.03
 
 # Step scaling
-# Each ladder step is built like R1 below it, so a step is a fixed share of the PTAT part of
+# The ladder is built like R1 below it, so a step is a fixed share of the PTAT part of
 # vref, and a part whose PTAT part reads high has larger steps. BASE_V is the rest of vref,
-# G times VBE1 at 27 C on the typical part (trim bench, tt, schematic). Across the corners
+# G times VBE1 at 27 C on the typical part (trim bench, tt, extracted array: 0.7688 V). Across the corners
 # the step moves from -7 to +10%, which placed a fast part 1.2 codes off with a fixed step.
 BASE_V = 0.769
 
 # Switch tree
-# The step measured at 27 C on the typical part (trim bench, tt, schematic: 3.181 mV).
+# The step measured at 27 C on the typical part (trim bench, tt, extracted array: 3.182 mV).
 # A step 2% off places a part 15 codes from the centre 0.9 mV off at 27 C.
-STEP_V = 3.181e-3
+STEP_V = 3.182e-3
 NOMINAL_CODE = 16
 CODES = range(32)
 

@@ -3,6 +3,8 @@ import collections
 import pathlib
 import sys
 
+import pytest
+
 PROJECT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(PROJECT / "tools"))
 
@@ -43,12 +45,43 @@ def test_r1_rows_have_odd_counts():
 
 # Ladder and long row
 
-def test_ladder_rows_pair_up_from_the_left():
+def test_ladder_row_climbs_from_t0_at_the_left():
     poly = plan.ladder_row()
-    nplus = plan.ladder_diffusion_row()
-    assert [index for _, index in poly] == [index for _, index in nplus]
     assert poly[1] == ("ladder", 0)
+    assert [index for name, index in poly if name == "ladder"] == list(range(plan.LADDER_UNITS))
     assert poly[0][0] == "dummy" and poly[-1][0] == "dummy"
+
+
+def test_shunt_runs_from_t0_to_vt1_between_dummy_rows():
+    rows = plan.shunt_rows()
+    assert [name for name, _ in rows[0] + rows[2]] == ["dummy"] * 2 * plan.SHUNT_UNITS
+    units = [index for _, index in rows[1]]
+    assert units == list(range(plan.SHUNT_UNITS))
+    assert plan.shunt_net(0) == "t0"
+    assert plan.shunt_top_net(plan.SHUNT_UNITS - 1) == "vt1"
+
+
+# Contacts
+
+def test_head_with_one_row_is_its_licons_in_parallel(monkeypatch):
+    monkeypatch.setattr(plan, "HEAD_ROWS", 1)
+    assert plan.head_resistance(182.0) == pytest.approx(182.0 / plan.HEAD_COLUMNS, rel=1e-12)
+
+
+def test_rows_behind_the_first_count_through_the_sheet():
+    # Three rows of five at 182 ohm with 19.72 ohm of sheet between rows, solved by hand
+    assert plan.head_resistance(182.0) == pytest.approx(19.457, abs=0.01)
+    assert 1 < plan.effective_contacts() < plan.HEAD_COLUMNS * plan.HEAD_ROWS
+
+
+def test_head_resistance_rises_with_the_licon_resistance():
+    assert plan.head_resistance(70.0) < plan.head_resistance(182.0) < plan.head_resistance(296.0)
+
+
+@pytest.mark.parametrize("licon", [0.0, -182.0, float("nan")])
+def test_head_resistance_refuses_a_licon_that_is_not_positive(licon):
+    with pytest.raises(plan.PlanError):
+        plan.head_resistance(licon)
 
 
 def test_long_row_holds_r1_prime_once():
@@ -65,7 +98,7 @@ def test_committed_netlist_is_current():
 
 def test_netlist_lists_every_drawn_dummy():
     slots = [slot for row in plan.short_rows() for slot in row]
-    slots += plan.diffusion_row() + plan.ladder_row() + plan.ladder_diffusion_row() + plan.long_row()
+    slots += plan.diffusion_row() + plan.ladder_row() + sum(plan.shunt_rows(), []) + plan.long_row()
     drawn = sum(name == "dummy" for name, _ in slots)
     listed = sum(line.startswith("xrd") for line in array_netlist.netlist().splitlines())
     assert listed == drawn
@@ -81,7 +114,7 @@ def test_layout_places_every_slot_and_labels_every_port():
     assert placed["isotrim_array_long_unit"] == len(plan.long_row())
     assert placed["isotrim_array_diffusion_unit"] == len(plan.diffusion_row())
     assert placed["isotrim_array_ladder_unit"] == len(plan.ladder_row())
-    assert placed["isotrim_array_ladder_diffusion_unit"] == len(plan.ladder_diffusion_row())
+    assert placed["isotrim_array_shunt_unit"] == sum(len(row) for row in plan.shunt_rows())
     assert placed[array_layout.PNP_CELL] == 3 * 3
 
     ports = {"vt1", "vt2", "va", "vb", "vssa"} | {f"t{k}" for k in range(plan.LADDER_UNITS)}

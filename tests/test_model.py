@@ -14,11 +14,17 @@ SATURATION = 1e-18
 NOMINAL = {"is": SATURATION, "xti": 5.0, "bf": 17.0, "ise": 1e-15}
 RATIO = 3
 # unit resistances (ohm), each kind its own so that a swapped kind shows
-CORE_OHM, DIFFUSION_OHM, LADDER_OHM, STEP_OHM, DIVIDER_OHM = 1000.0, 2000.0, 600.0, 400.0, 1000.0
-COUNTS = {"r2": 25, "r1": 100, "diffusion": 30, "ladder": 1, "step": 1, "top": 1, "bottom": 200}
+CORE_OHM, DIFFUSION_OHM, LADDER_OHM, DIVIDER_OHM = 1000.0, 2000.0, 600.0, 1000.0
+COUNTS = {"r2": 25, "r1": 100, "diffusion": 30, "ladder": 1, "shunt": 1, "top": 1, "bottom": 200}
 R2_OHM = COUNTS["r2"] * CORE_OHM
 BELOW_LADDER_OHM = COUNTS["r1"] * CORE_OHM + COUNTS["diffusion"] * DIFFUSION_OHM
-STEP_TOTAL_OHM = LADDER_OHM + STEP_OHM
+CHAIN_OHM = model.LADDER_UNITS * LADDER_OHM
+# the shunt of half the chain carries two thirds of the ladder current, so a step of the
+# taps is a third of a poly unit
+SHUNT_OHM = CHAIN_OHM / 2
+STEP_OHM = LADDER_OHM / 3
+LADDER_TOTAL_OHM = model.LADDER_UNITS * STEP_OHM
+OPEN_OHM = 1e18
 LEVELS = np.linspace(0.0, 4.0, 41)
 
 
@@ -41,17 +47,17 @@ def diffusion(ohm, leak=0.0):
     return model.Diffusion(np.full(TEMPS.size, ohm), LEVELS, np.full((TEMPS.size, LEVELS.size), leak))
 
 
-def units(unit_leak=0.0, step_leak=0.0):
+def units(unit_leak=0.0, shunt_leak=0.0, shunt_ohm=SHUNT_OHM):
     return {"core": unit(CORE_OHM), "diffusion": diffusion(DIFFUSION_OHM, unit_leak), "ladder": unit(LADDER_OHM),
-            "step": diffusion(STEP_OHM, step_leak), "divider": unit(DIVIDER_OHM)}
+            "shunt": diffusion(shunt_ohm, shunt_leak), "divider": unit(DIVIDER_OHM)}
 
 
 def core(**leaks):
     return model.Core(ideal_pnp(), units(**leaks), RATIO)
 
 
-def part(pnp, q1=None, q2=None):
-    result = model.nominal_part(pnp, COUNTS)
+def part(pnp, q1=None, q2=None, counts=None):
+    result = model.nominal_part(pnp, counts or COUNTS)
     if q1 is not None:
         result.q1 = pnp.draws(q1)
     if q2 is not None:
@@ -59,11 +65,12 @@ def part(pnp, q1=None, q2=None):
     return result
 
 
-def solve(code=16, vos_ea=0.0, mirror_error=0.0, vos_buf=0.0, leak=None, q1=None, q2=None, temp=27.0, **leaks):
+def solve(code=16, vos_ea=0.0, mirror_error=0.0, vos_buf=0.0, leak=None, q1=None, q2=None, temp=27.0,
+          counts=None, **leaks):
     equations = core(**leaks)
     leak = np.zeros(model.TAPS) if leak is None else leak
-    return equations.solve(equations.pnp.index(temp), code, part(equations.pnp, q1, q2), vos_ea, mirror_error,
-                           vos_buf, leak)
+    return equations.solve(equations.pnp.index(temp), code, part(equations.pnp, q1, q2, counts), vos_ea,
+                           mirror_error, vos_buf, leak)
 
 
 def ptat_current(extra_log=0.0, vos=0.0, temp=27.0):
@@ -95,21 +102,56 @@ def test_current_is_ptat_over_temperature():
 
 def test_tap_and_output_follow_the_code():
     point = solve(code=10)
-    vtap = point["va"] + point["i1"] * (BELOW_LADDER_OHM + 10 * STEP_TOTAL_OHM)
+    vtap = point["va"] + point["i1"] * (BELOW_LADDER_OHM + 10 * STEP_OHM)
     assert point["vtap"] == pytest.approx(vtap, rel=1e-9)
     assert point["vref"] == pytest.approx(1.005 * vtap, rel=1e-9)
-    assert point["vt1"] == pytest.approx(point["va"] + point["i1"] * (BELOW_LADDER_OHM + 31 * STEP_TOTAL_OHM),
-                                         rel=1e-9)
+    assert point["vt1"] == pytest.approx(point["va"] + point["i1"] * (BELOW_LADDER_OHM + LADDER_TOTAL_OHM), rel=1e-9)
     assert point["taps"][10] == pytest.approx(vtap, rel=1e-12)
-    assert point["rtap"] == pytest.approx(BELOW_LADDER_OHM + 10 * STEP_TOTAL_OHM, rel=1e-12)
+    assert point["rtap"] == pytest.approx(BELOW_LADDER_OHM + 10 * STEP_OHM, rel=1e-12)
     assert point["diffusion"] == pytest.approx(COUNTS["diffusion"] * DIFFUSION_OHM, rel=1e-12)
+    assert point["ladder"] == pytest.approx(LADDER_TOTAL_OHM, rel=1e-12)
+    assert point["shunt_share"] == pytest.approx(2 / 3, rel=1e-12)
+    assert point["shunt_current"] == pytest.approx(2 / 3 * point["i1"], rel=1e-12)
+
+
+def test_open_shunt_gives_the_poly_ladder():
+    point = solve(code=10, shunt_ohm=OPEN_OHM)
+    print(f"open shunt: tap 10 {point['vtap']:.6f} V, vt1 {point['vt1']:.6f} V")
+    expected = point["va"] + point["i1"] * (BELOW_LADDER_OHM + np.arange(model.TAPS) * LADDER_OHM)
+    assert point["taps"] == pytest.approx(expected, rel=1e-12)
+    assert point["rtap"] == pytest.approx(BELOW_LADDER_OHM + 10 * LADDER_OHM, rel=1e-12)
+
+
+@pytest.mark.parametrize("shunt_ohm", [CHAIN_OHM / 2, 3 * CHAIN_OHM, CHAIN_OHM / 7])
+def test_shunt_across_the_chain_spaces_the_taps_evenly(shunt_ohm):
+    point = solve(code=31, shunt_ohm=shunt_ohm)
+    parallel = shunt_ohm * CHAIN_OHM / (shunt_ohm + CHAIN_OHM)
+    rise = point["taps"] - point["taps"][0]
+    expected = np.arange(model.TAPS) / model.LADDER_UNITS * point["i1"] * parallel
+    assert rise == pytest.approx(expected, rel=1e-12, abs=1e-15)
+    assert point["taps"][0] == pytest.approx(point["va"] + point["i1"] * BELOW_LADDER_OHM, rel=1e-12)
+    assert point["shunt_current"] == pytest.approx(point["i1"] * CHAIN_OHM / (shunt_ohm + CHAIN_OHM), rel=1e-12)
 
 
 def test_codes_may_differ_between_parts():
     equations = core()
     many = model.nominal_part(equations.pnp, COUNTS)
     point = equations.solve(1, np.array([0, 31]), many, 0.0, np.zeros(2), 0.0, np.zeros(model.TAPS))
-    assert point["vtap"][1] - point["vtap"][0] == pytest.approx(point["i1"][0] * 31 * STEP_TOTAL_OHM, rel=1e-9)
+    assert point["vtap"][1] - point["vtap"][0] == pytest.approx(point["i1"][0] * LADDER_TOTAL_OHM, rel=1e-9)
+
+
+def test_parts_solve_together_as_apart():
+    equations = core(shunt_leak=1e-9)
+    many = model.nominal_part(equations.pnp, COUNTS)
+    many.shunt = np.array([0.5, 1.0, 2.0])
+    many.ladder = np.stack([many.ladder * scale for scale in (1.0, 1.01, 0.98)])
+    together = equations.solve(2, np.array([3, 16, 28]), many, 0.0, np.zeros(3), 0.0, np.zeros(model.TAPS))
+    for index, code in enumerate((3, 16, 28)):
+        one = model.nominal_part(equations.pnp, COUNTS)
+        one.shunt, one.ladder = many.shunt[index], many.ladder[index]
+        alone = equations.solve(2, code, one, 0.0, 0.0, 0.0, np.zeros(model.TAPS))
+        assert together["vtap"][index] == pytest.approx(alone["vtap"], rel=1e-12)
+        assert together["taps"][index] == pytest.approx(alone["taps"], rel=1e-12)
 
 
 def test_amplifier_offset_lowers_the_current():
@@ -148,16 +190,37 @@ def test_selector_leakage_leaves_the_ladder_above_q1():
     point = solve(code=5, leak=leak)
     current_q1 = point["i1"] - 10e-9
     # every step above tap 0 carries the leak as well
-    expected = point["va"] + current_q1 * BELOW_LADDER_OHM + point["i1"] * 5 * STEP_TOTAL_OHM
+    expected = point["va"] + current_q1 * BELOW_LADDER_OHM + point["i1"] * 5 * STEP_OHM
     assert point["vtap"] == pytest.approx(expected, rel=1e-9)
     assert point["leak"] == pytest.approx(10e-9)
 
 
+@pytest.mark.parametrize("code", [10, 20, 31])
+def test_tap_leakage_inside_the_ladder_moves_the_taps(code):
+    leaked, where = 20e-9, 10
+    leak = np.zeros(model.TAPS)
+    leak[where] = leaked
+    point = solve(code=code, leak=leak)
+    base = point["va"] + (point["i1"] - leaked) * BELOW_LADDER_OHM
+
+    # The leak returns through t0 by two paths: down the chain below it, and up the chain
+    # and back through the shunt, which carries m r / (N r + Rs) of it
+    units, step = model.LADDER_UNITS, LADDER_OHM
+    around = leaked * where * step / (units * step + SHUNT_OHM)
+    if code <= where:
+        shift = -leaked * code * step * ((units - where) * step + SHUNT_OHM) / (units * step + SHUNT_OHM)
+    else:
+        shift = -around * (SHUNT_OHM + (units - code) * step)
+    print(f"leak of {leaked * 1e9:g} nA at tap {where} moves tap {code} by {shift * 1e6:.3f} uV")
+    assert point["vtap"] - base == pytest.approx(point["i1"] * code * STEP_OHM + shift, rel=1e-10)
+    assert point["taps"][0] == pytest.approx(base, rel=1e-12)
+
+
 def test_diffusion_leakage_splits_each_unit_between_its_ends():
-    unit_leak, step_leak, code = 2e-9, 0.5e-9, 7
-    point = solve(code=code, unit_leak=unit_leak, step_leak=step_leak)
+    unit_leak, shunt_leak, code = 2e-9, 0.5e-9, 7
+    point = solve(code=code, unit_leak=unit_leak, shunt_leak=shunt_leak)
     count = COUNTS["diffusion"]
-    total = count * unit_leak + model.LADDER_UNITS * step_leak
+    total = count * unit_leak + shunt_leak
     current_q1 = point["i1"] - total
     print(f"leakage {point['leak'] * 1e9:.3f} nA of {point['i1'] * 1e6:.3f} uA")
     assert point["leak"] == pytest.approx(total, rel=1e-12)
@@ -165,10 +228,22 @@ def test_diffusion_leakage_splits_each_unit_between_its_ends():
     # Unit j carries Q1's current, half its bottom neighbour's share and all below it
     section = DIFFUSION_OHM * (count * current_q1 + unit_leak * count ** 2 / 2)
     poly = COUNTS["r1"] * CORE_OHM * (current_q1 + count * unit_leak)
-    steps = sum(STEP_TOTAL_OHM * (current_q1 + count * unit_leak + (k + 1) * step_leak) for k in range(code))
-    assert point["vtap"] == pytest.approx(point["va"] + section + poly + steps, rel=1e-10)
+    # Half the shunt's leakage leaves at t0 and half at vt1, so the ladder carries I1 less the half
+    ladder = code * STEP_OHM * (point["i1"] - shunt_leak / 2)
+    assert point["vtap"] == pytest.approx(point["va"] + section + poly + ladder, rel=1e-10)
     assert point["va"] == pytest.approx(float(model.thermal_voltage(27.0)) * math.log(current_q1 / SATURATION),
                                         rel=1e-6)
+
+
+def test_shunt_leakage_scales_with_its_units():
+    # 31 units of a 31st of the resistance each hold the same ladder and leak 31 times over
+    counts = dict(COUNTS, shunt=31)
+    equations = model.Core(ideal_pnp(), dict(units(shunt_leak=1e-9), shunt=diffusion(SHUNT_OHM / 31, 1e-9)), RATIO)
+    point = equations.solve(1, 16, part(equations.pnp, counts=counts), 0.0, 0.0, 0.0, np.zeros(model.TAPS))
+    single = solve(code=16, shunt_leak=1e-9)
+    assert point["leak"] == pytest.approx(31e-9, rel=1e-12)
+    assert single["leak"] == pytest.approx(1e-9, rel=1e-12)
+    assert point["ladder"] == pytest.approx(LADDER_TOTAL_OHM, rel=1e-12)
 
 
 def test_diffusion_table_out_of_range_or_garbled_fails():
@@ -245,8 +320,8 @@ def test_missing_parameters_fail():
     with pytest.raises(model.ModelError, match="not positive"):
         pnp.draws(dict(NOMINAL, bf=-3.0))
     kinds = units()
-    del kinds["step"]
-    with pytest.raises(model.ModelError, match="step"):
+    del kinds["shunt"]
+    with pytest.raises(model.ModelError, match="shunt"):
         model.Core(pnp, kinds, RATIO)
     with pytest.raises(model.ModelError, match="mirror ratio"):
         model.Core(pnp, units(), 2.5)
@@ -262,11 +337,18 @@ def test_out_of_range_inputs_fail():
     with pytest.raises(model.ModelError, match="taps"):
         solve(leak=np.zeros(model.TAPS - 1))
     with pytest.raises(model.ModelError, match="ladder"):
-        model.Part({}, [{}] * 8, np.ones(2), np.ones(2), np.ones(3), np.ones((30, 2)), np.ones(31), np.ones(2),
+        model.Part({}, [{}] * 8, np.ones(2), np.ones(2), np.ones(3), np.ones((30, 2)), 1.0, 1, np.ones(2),
                    np.ones(2))
-    with pytest.raises(model.ModelError, match="diffusion sums"):
-        model.Part({}, [{}] * 8, np.ones(2), np.ones(2), np.ones(3), np.ones((31, 2)), np.ones(30), np.ones(2),
+    with pytest.raises(model.ModelError, match="shunt holds"):
+        model.Part({}, [{}] * 8, np.ones(2), np.ones(2), np.ones(3), np.ones((31, 2)), 1.0, 0, np.ones(2),
                    np.ones(2))
+    with pytest.raises(model.ModelError, match="not positive"):
+        model.Part({}, [{}] * 8, np.ones(2), np.ones(2), np.ones(3), np.ones((31, 2)), 0.0, 1, np.ones(2),
+                   np.ones(2))
+    for shunt, message in (([], "empty"), (np.ones((1, 2)), "one a unit")):
+        with pytest.raises(model.ModelError, match=message):
+            model.Part.read(ideal_pnp(), NOMINAL, [NOMINAL] * 8, np.ones((2, 2)), np.ones((2, 2)), np.ones(3),
+                            [np.ones((1, 2))] * 31, shunt, np.ones((2, 2)), np.ones((2, 2)))
 
 
 def test_no_branch_current_names_the_side():
@@ -284,7 +366,7 @@ def test_tables_survive_a_round_trip(tmp_path):
     tables = model.load(path)
     assert tables.ratio == RATIO
     assert sorted(tables.units) == sorted(model.KINDS)
-    assert isinstance(tables.units["step"], model.Diffusion)
+    assert isinstance(tables.units["shunt"], model.Diffusion)
     assert tables.units["diffusion"].leak == pytest.approx(equations.units["diffusion"].leak)
     assert tables.reading.mirror_gm_id == pytest.approx([2.5])
     again = model.Core(tables.pnp, tables.units, tables.ratio)
@@ -358,40 +440,80 @@ def test_strings_are_traced_through_the_netlist():
         netlist.read(CASES / "string_netlist.spice", "isotrim_array")
 
 
-def test_array_splits_r1_and_the_ladder_steps():
+def test_array_splits_r1_the_ladder_and_the_shunt():
     array = netlist.Array(*netlist.read(CASES / "array_netlist.spice", "demo_array"))
     assert [device.name for device in array.diffusion] == ["xr1_0", "xr1_1"]
     assert [device.name for device in array.r1_poly] == ["xr1_2", "xr1_3"]
-    assert [device.name for device in array.steps[4]] == ["xrln4"]
-    assert [device.name for device in array.ladder_poly[30]] == ["xrl30"]
+    assert [device.name for device in array.ladder[4]] == ["xrl4"]
+    assert [device.name for device in array.ladder[30]] == ["xrl30"]
+    assert [device.name for device in array.shunt] == ["xrls0"]
     assert array.diffusion[0].diffusion_name("xi.xarray") == "r.xi.xarray.xr1_0.r0"
-    assert array.units["step"].call() == "sky130_fd_pr__res_generic_nd w=0.5 l=1.1"
+    assert array.units["shunt"].call() == "sky130_fd_pr__res_generic_nd w=0.5 l=76.68"
+    assert array.units["ladder"].call() == "sky130_fd_pr__res_high_po w=1.41 l=4.59"
     assert len(array.q2) == 8 and array.q1[0].name == "xq1"
     with pytest.raises(netlist.NetlistError, match="no head"):
         array.diffusion[0].resistor_name("xi.xarray")
     with pytest.raises(netlist.NetlistError, match="not a diffusion"):
         array.r1_poly[0].diffusion_name("xi.xarray")
     divider = netlist.Divider(*netlist.read(CASES / "string_netlist.spice", "demo_divider"))
-    assert model.unit_counts(array, divider) == {"r2": 3, "r1": 2, "diffusion": 2, "ladder": 1, "step": 1,
+    assert model.unit_counts(array, divider) == {"r2": 3, "r1": 2, "diffusion": 2, "ladder": 1, "shunt": 1,
                                                  "top": 2, "bottom": 3}
 
 
-@pytest.mark.parametrize("edit, message", [
-    (("xr1_0 va r1n1", "xr1_0 r1n2 r1n3", "xr1_2 r1n2 r1n3", "xr1_2 va r1n1"), "next to va"),
-    (("xrl7 tm7 t8 vssa sky130_fd_pr__res_high_po w=5.73 l=1",
-      "xrl7 tm7 t8 vssa sky130_fd_pr__res_high_po w=5.73 l=1.1"), "differs"),
-    (("xq2_3 vssa vssa e2 sky130_fd_pr__pnp_05v5_W3p40L3p40",
-      "xq2_3 vssa vssa e2 sky130_fd_pr__pnp_05v5_W0p68L0p68"), "8 PNP units"),
-])
-def test_array_with_a_slip_fails(tmp_path, edit, message):
-    text = (CASES / "array_netlist.spice").read_text()
-    for old, new in zip(edit[::2], edit[1::2]):
+def shunt_string(count):
+    """The shunt as a string of count units from t0 to vt1."""
+    nodes = ["t0"] + [f"sn{index}" for index in range(1, count)] + ["vt1"]
+    return "\n".join(f"xrls{index} {low} {high} vssa sky130_fd_pr__res_generic_nd w=0.5 l=76.68"
+                     for index, (low, high) in enumerate(zip(nodes, nodes[1:])))
+
+
+def edited_array(tmp_path, edits, source="array_netlist.spice"):
+    text = (CASES / source).read_text()
+    for old, new in edits:
         assert old in text
         text = text.replace(old, new)
     path = tmp_path / "array.spice"
     path.write_text(text)
+    return netlist.Array(*netlist.read(path, "demo_array"))
+
+
+@pytest.mark.parametrize("count", [2, 31])
+def test_shunt_of_many_units_is_one_string(tmp_path, count):
+    array = edited_array(tmp_path, [(shunt_string(1), shunt_string(count))])
+    print(f"shunt of {count} units: {array.shunt[0].name} to {array.shunt[-1].name}")
+    assert [device.name for device in array.shunt] == [f"xrls{index}" for index in range(count)]
+    assert array.shunt[0].nodes[0] == "t0" and array.shunt[-1].nodes[1] == "vt1"
+    assert [device.name for device in array.ladder[16]] == ["xrl16"]
+
+
+SHUNT = shunt_string(1)
+
+
+@pytest.mark.parametrize("edits, message", [
+    ([("xr1_0 va r1n1", "xr1_0 r1n2 r1n3"), ("xr1_2 r1n2 r1n3", "xr1_2 va r1n1")], "next to va"),
+    ([("xrl7 t7 t8 vssa sky130_fd_pr__res_high_po w=1.41 l=4.59",
+       "xrl7 t7 t8 vssa sky130_fd_pr__res_high_po w=1.41 l=4.6")], "differs"),
+    ([("xq2_3 vssa vssa e2 sky130_fd_pr__pnp_05v5_W3p40L3p40",
+       "xq2_3 vssa vssa e2 sky130_fd_pr__pnp_05v5_W0p68L0p68")], "8 PNP units"),
+    ([(SHUNT, "")], "0 n[+] strings"),
+    ([(SHUNT, SHUNT + "\n" + SHUNT.replace("xrls0", "xrls1"))], "2 n[+] strings"),
+    ([(SHUNT, SHUNT.replace("t0 vt1", "t0 t16"))], "0 n[+] strings"),
+    ([(SHUNT, shunt_string(2).replace("l=76.68", "l=76", 1))], "n[+] string: xrls1 differs"),
+    ([(SHUNT, SHUNT.replace("sky130_fd_pr__res_generic_nd w=0.5", "sky130_fd_pr__res_high_po w=1.41"))],
+     "0 n[+] strings"),
+    ([("xrl7 t7 t8", "xrl7 t7 t9"), ("xrl8 t8 t9", "xrl8 t9 t8"), ("xrl9 t9 t10", "xrl9 t8 t10")],
+     "reaches t9 where t8"),
+    ([("xrl7 t7 t8", "xrl7 t7 t9")], "0 poly chains"),
+])
+def test_array_with_a_slip_fails(tmp_path, edits, message):
     with pytest.raises(netlist.NetlistError, match=message):
-        netlist.Array(*netlist.read(path, "demo_array"))
+        edited_array(tmp_path, edits)
+
+
+def test_array_with_the_earlier_ladder_fails(tmp_path):
+    # each step an n+ unit under a poly unit, in one series string from t0 to vt1
+    with pytest.raises(netlist.NetlistError, match="mixes n[+] and poly"):
+        netlist.Array(*netlist.read(CASES / "array_netlist_steps.spice", "demo_array"))
 
 
 def test_mirror_units_and_legs():

@@ -5,10 +5,11 @@ import pathlib
 import numpy as np
 import pytest
 
-from isotrim import noise
+from isotrim import netlist, noise
 from isotrim.noise import NoiseError
 
 KT_300 = 1.380649e-23 * 300.15
+CASES = pathlib.Path(__file__).resolve().parent / "cases"
 GRID = noise.frequencies((20, 10.0, 100e3))
 # a filter that passes the tap and adds nothing
 NO_FILTER = (1.0, np.zeros(GRID.size))
@@ -286,9 +287,39 @@ def test_estimate_names_missing_environment_and_netlist(tmp_path):
         noise.estimate(env, 16)
 
 
-# Output filter
+# Array network at the tap
 
-CASES = pathlib.Path(__file__).resolve().parent / "cases"
+def test_tap_resistance_of_the_parallel_ladder():
+    steps = np.full(31, 1.29e3)
+    chain = steps.sum()
+    below = 40e3
+    # code 16: 16 units below the tap, across 15 units above it in series with the shunt
+    lower, upper = 16 * 1.29e3, 15 * 1.29e3 + 17.8e3
+    assert noise.tap_resistance(below, steps, 17.8e3, 16) == pytest.approx(below + lower * upper / (lower + upper))
+    assert noise.tap_resistance(below, steps, 17.8e3, 0) == pytest.approx(below)
+    assert noise.tap_resistance(below, steps, 17.8e3, 31) == pytest.approx(below + chain * 17.8e3 / (chain + 17.8e3))
+    # an open shunt leaves the chain below the tap, a shorted one the chain below and above in parallel
+    assert noise.tap_resistance(below, steps, 1e18, 10) == pytest.approx(below + 10 * 1.29e3, rel=1e-9)
+    assert noise.tap_resistance(below, steps, 1e-9, 10) == pytest.approx(below + 10 * 21 / 31 * 1.29e3, rel=1e-9)
+    print(f"code 16: {noise.tap_resistance(below, steps, 17.8e3, 16) / 1e3:.3f} kohm at the tap")
+
+
+@pytest.mark.parametrize("below, shunt, code", [(40e3, 17.8e3, 32), (40e3, 17.8e3, -1), (40e3, 0.0, 16),
+                                                (-1.0, 17.8e3, 16), ("garbled", 17.8e3, 16)])
+def test_tap_resistance_rejects_bad_input(below, shunt, code):
+    with pytest.raises(NoiseError):
+        noise.tap_resistance(below, np.full(31, 1.29e3), shunt, code)
+
+
+def test_network_puts_va_and_the_body_at_ground():
+    array = netlist.Array(*netlist.read(CASES / "array_netlist.spice", "demo_array"))
+    lines = noise._network(array.r1 + array.shunt).splitlines()
+    assert lines[0] == "xr1_0 0 n_r1n1 0 sky130_fd_pr__res_generic_nd w=0.5 l=20.6"
+    assert lines[-1] == "xrls0 n_t0 n_vt1 0 sky130_fd_pr__res_generic_nd w=0.5 l=76.68"
+    assert noise._network(array.ladder[30]) == "xrl30 n_t30 n_vt1 0 sky130_fd_pr__res_high_po w=1.41 l=4.59"
+
+
+# Output filter
 # the tables hold an ideal 24 Mohm and 11 pF at 27 C, two points a decade
 FILTER_GRID = noise.frequencies((2, 10.0, 100e3))
 FILTER_TABLES = {"noise": "noise_filter_noise.txt", "ac": "noise_filter_ac.txt", "dc": "noise_filter_dc.txt"}

@@ -172,12 +172,12 @@ def spreads(**changes):
     values = {f"pnp_{term}": 0.0 for term in model.PNP_TERMS}
     values.update({f"{kind}_{part}": 0.0 for kind in ("core", "ladder", "divider", "degeneration")
                    for part in ("head", "body")})
-    values.update(diffusion_body=0.0, step_body=0.0)
+    values.update(diffusion_body=0.0, shunt_body=0.0)
     values.update(changes)
     return values
 
 
-COUNTS = {"r2": 20, "r1": 9, "diffusion": 7, "ladder": 1, "step": 1, "top": 2, "bottom": 41}
+COUNTS = {"r2": 20, "r1": 9, "diffusion": 2, "ladder": 1, "shunt": 3, "top": 2, "bottom": 41}
 SIGMAS = {"vos_ea": 0.0, "vos_buf": 0.0, "mirror_vth": 0.0}
 PNP = model.Pnp([27.0], [1e-6, 2e-6], np.zeros((1, 2)), np.zeros((1, 2)),
                 {term: np.zeros((1, 2)) for term in model.PNP_TERMS}, {"is": 1e-17, "xti": 5.0, "bf": 17.0, "ise": 1e-15})
@@ -190,7 +190,10 @@ def test_draws_spread_as_their_unit_counts():
     # R2's body sum over 20 units spreads as sqrt(20) units
     assert np.std(part.r2[:, 1]) == pytest.approx(0.01 * math.sqrt(20), rel=0.03)
     assert np.std(part.r1[:, 1]) == pytest.approx(0.01 * math.sqrt(9), rel=0.03)
-    assert np.all(part.diffusion == 1.0) and np.all(part.steps == 1.0)
+    assert np.all(part.diffusion == 1.0) and part.diffusion.shape == (20000, 2)
+    # the kit gives n+ no mismatch, so the shunt's three units sum to 3 in every part
+    assert np.all(part.shunt == 3.0) and part.shunt.shape == (20000,) and part.shunt_units == 3
+    assert part.ladder.shape == (20000, model.LADDER_UNITS, 2)
     # two-unit legs: each ratio spreads as 0.01 / sqrt(2), MP1's mean of three less MP2
     expected = 0.01 / math.sqrt(2) * math.sqrt(1 / 3 + 1)
     assert np.std(offsets["mirror_resistors"]) == pytest.approx(expected, rel=0.03)
@@ -208,6 +211,17 @@ def test_draws_keep_only_the_named_terms():
     # the same parts come back, term by term
     again, _ = draws.part(PNP, set(records.TERMS))
     assert np.array_equal(again.top, part.top)
+
+
+def test_shunt_draw_follows_its_spread_and_count():
+    draws = records.Draws(spreads(shunt_body=0.01), SIGMAS, COUNTS, [2, 2, 2, 2], (0.0, 50e3), 20000,
+                          np.random.default_rng(9))
+    part, _ = draws.part(PNP, {"resistors"})
+    # three units spread as sqrt(3) units about their count
+    assert np.mean(part.shunt) == pytest.approx(3.0, abs=1e-3)
+    assert np.std(part.shunt) == pytest.approx(0.01 * math.sqrt(3), rel=0.03)
+    alone, _ = draws.part(PNP, {"divider"})
+    assert np.all(alone.shunt == 3.0)
 
 
 def test_correlation_text_tells_independent_from_related():

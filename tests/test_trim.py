@@ -36,9 +36,9 @@ def reading_for(steps, aim=VAIM_V, step=STEP_V, base=BASE_V, slope=AIM_SLOPE):
 
 def test_aim_constants():
     assert TARGET_V == 1.200
-    assert STEP_V == 3.181e-3
+    assert STEP_V == 3.182e-3
     assert BASE_V == 0.769
-    assert AIM_SLOPE == 0.014
+    assert AIM_SLOPE == 0.03
     assert NOMINAL_CODE == 16
     assert list(CODES) == list(range(32))
     assert VAIM_V == TARGET_V
@@ -57,9 +57,9 @@ def test_aim_between_codes():
 # Part aim
 
 def test_part_aim_known_answer():
-    # 37.9 mV above the aim lowers it by 0.531 mV
-    assert part_aim(1.2379) == pytest.approx(1.2 - 0.014 * 0.0379, abs=1e-12)
-    assert part_aim(1.2379) == pytest.approx(1.1994694, abs=1e-7)
+    # 37.9 mV above the aim lowers it by 1.137 mV
+    assert part_aim(1.2379) == pytest.approx(1.2 - 0.03 * 0.0379, abs=1e-12)
+    assert part_aim(1.2379) == pytest.approx(1.198863, abs=1e-7)
 
 
 def test_part_aim_moves_against_the_reading():
@@ -221,9 +221,10 @@ def test_command_options():
     assert result.returncode == 0
     assert result.stdout.strip() == "18"
 
+    # 6.6 mV low raises the aim to 1.200198 V, 4.56 steps of 1.4918 mV above the reading
     result = run_trim("1.1934", "--vaim", "1.200", "--step", "0.0015", "--base", "0")
     assert result.returncode == 0
-    assert result.stdout.strip() == "20"
+    assert result.stdout.strip() == "21"
 
 
 @pytest.mark.parametrize("reading", ["abc", "nan", "1.300", "1.000", "0.6"])

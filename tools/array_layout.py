@@ -39,17 +39,19 @@ LABEL = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5), MET4: (71, 5)}
 
 # Pitches
 PITCH = 2.2
-DIFFUSION_PITCH = 1.2
-LADDER_PITCH = 6.52
+# widened n+ heads 0.4 um apart
+DIFFUSION_PITCH = plan.HEAD_W + 0.4
 ROW_GAP = 1.6
 # Cells overlap so that their collector taps merge
 PNP_SIZE = 6.7
 PNP_PITCH = 6.44
 PNP_EMITTER = 3.35
 HEAD = 2.08
-DIFFUSION_HEAD = 1.0
+DIFFUSION_HEAD = plan.HEAD_L
 TRACK = 0.3
 GAP = 3.5
+# n+ units in series along a row stand apart, so that only metal joins them
+SHUNT_GAP = 0.6
 
 
 def rect(cell, layer, x0, y0, x1, y1):
@@ -93,21 +95,32 @@ def unit_cell(name, length, width):
 
 def diffusion_cell(name, length):
     """One n+ diffusion unit on the substrate, body centred on the origin, heads up and down.
-    The contacts sit next to the body, so little unmodelled diffusion lies in series with it."""
+    The heads widen to HEAD_W, and their licon rows start next to the body, so little
+    unmodelled diffusion lies in series with it."""
     cell = gdstk.Cell(name)
     half = length / 2
     edge = plan.DIFFUSION_W / 2
-    rect(cell, DIFF, -edge, -half - DIFFUSION_HEAD, edge, half + DIFFUSION_HEAD)
+    head = plan.HEAD_W / 2
+    rect(cell, DIFF, -edge, -half, edge, half)
     rect(cell, DIFFRES, -edge, -half, edge, half)
+
+    # Licons at the licon pitch, mcons at theirs, both centred across the head
+    licons = plan.HEAD_COLUMNS * 0.17 + (plan.HEAD_COLUMNS - 1) * (plan.LICON_PITCH - 0.17)
+    mcons = plan.HEAD_COLUMNS * 0.17 + (plan.HEAD_COLUMNS - 1) * 0.19
     for side in (1, -1):
-        for row in range(3):
-            y = half + 0.06 + 0.34 * row
-            rect(cell, LICON, -0.085, side * y, 0.085, side * (y + 0.17))
-        rect(cell, LI, -edge, side * half, edge, side * (half + DIFFUSION_HEAD))
+        rect(cell, DIFF, -head, side * half, head, side * (half + plan.HEAD_L))
+        for row in range(plan.HEAD_ROWS):
+            y = half + 0.06 + plan.LICON_PITCH * row
+            for column in range(plan.HEAD_COLUMNS):
+                x = -licons / 2 + plan.LICON_PITCH * column
+                rect(cell, LICON, x, side * y, x + 0.17, side * (y + 0.17))
+        rect(cell, LI, -head, side * half, head, side * (half + plan.HEAD_L))
         for row in range(3):
             y = half + 0.05 + 0.36 * row
-            rect(cell, MCON, -0.085, side * y, 0.085, side * (y + 0.17))
-        rect(cell, MET1, -edge, side * (half + 0.02), edge, side * (half + 0.97))
+            for column in range(plan.HEAD_COLUMNS):
+                x = -mcons / 2 + 0.36 * column
+                rect(cell, MCON, x, side * y, x + 0.17, side * (y + 0.17))
+        rect(cell, MET1, -head, side * (half + 0.02), head, side * (half + plan.HEAD_L - 0.03))
     return cell
 
 
@@ -351,50 +364,57 @@ def tap_strips(cell, sides, metal=True):
                 rect(cell, MCON, px, py, px + 0.17, py + 0.17)
 
 
-def ladder(cell, nplus, poly, x0, y_low, taps):
-    """The trim ladder: each step's n+ unit under its res_high_po unit, step by step from left
-    to right. A step's top returns on metal 2 down the gap to the next step's n+ unit. Returns
-    the fields and the top edge, where the taps end."""
-    nplus_row = [plan.ladder_diffusion_row()]
-    poly_row = [plan.ladder_row()]
-    if [index for _, index in nplus_row[0]] != [index for _, index in poly_row[0]]:
-        raise plan.PlanError("the ladder's n+ and res_high_po rows do not pair up")
-    nplus_field = Field(nplus_row, nplus, plan.LADDER_DIFFUSION_L, DIFFUSION_HEAD, LADDER_PITCH,
-                        x0, y_low + 1.2)
-    # The n+ units lie too far from the ring for latch-up, so a tap strip runs above them
-    poly_field = Field(poly_row, poly, plan.LADDER_L, HEAD, LADDER_PITCH, x0, nplus_field.top() + 3.0)
-    nplus_field.place(cell, NSDM, plan.DIFFUSION_W / 2 + 0.3)
-    poly_field.place(cell, RPM, plan.LADDER_W / 2 + 0.2)
-    edge = poly_field.top() + 4.0
+def ladder(cell, poly, x0, bottom, taps):
+    """The trim ladder's res_high_po chain in one row, t0 at the bottom head of its first
+    unit; each join carries its tap up on metal 3. Returns the field."""
+    rows = [plan.ladder_row()]
+    field = Field(rows, poly, plan.LADDER_L, HEAD, PITCH, x0, bottom)
+    field.place(cell, RPM, plan.LADDER_W / 2 + 0.2)
+    steps = positions_of(rows, "ladder")
+    nets = [plan.r1_top_net(plan.R1_BASE_UNITS + k) for k in range(len(steps))]
+    first, last = string(cell, field, steps, nets, taps, enter=-1)
+    if first[1] != -1 or last[1] != 1:
+        raise plan.PlanError("the ladder must enter at the bottom of its first unit and leave at the top of its last")
+    for k in range(1, plan.LADDER_UNITS):
+        via_stack(cell, *taps[f"t{k}"], 3)
 
-    steps = positions_of(poly_row, "ladder")
-    y_head = poly_field.head(0, 1, 1.0)
-    for k, (_, column) in enumerate(steps):
-        x = poly_field.x(column)
+    # t0 and vt1 at the chain's free heads
+    for name, ((row, column), side) in (("t0", first), ("vt1", last)):
+        taps[name] = (field.x(column), field.head(row, side, 1.0))
+        via_stack(cell, *taps[name], 3)
+    return field
 
-        # n+ unit up into its res_high_po unit
-        wire(cell, MET1, [(x, nplus_field.head(0, 1, 0.5)), (x, poly_field.head(0, -1, 1.0))], TRACK)
 
-        # Up the top of the step to its tap, and back down to the next step's n+ unit
-        tap = plan.r1_top_net(plan.R1_BASE_UNITS + k)
-        via_stack(cell, x + 2.0, y_head, 3)
-        taps[tap] = (x + 2.0, y_head)
-        if k + 1 < len(steps):
-            x_next = poly_field.x(steps[k + 1][1])
-            gap = x + LADDER_PITCH / 2
-            wire(cell, MET2, [(x + 2.0, y_head), (gap, y_head), (gap, y_low), (x_next, y_low)], TRACK)
-            via_stack(cell, x_next, y_low, 2)
-            wire(cell, MET1, [(x_next, y_low), (x_next, nplus_field.head(0, -1, 0.5))], TRACK)
-
-    # Dummies, shorted and tied up to the ring
-    for column, (name, _) in enumerate(poly_row[0]):
-        if name != "dummy":
-            continue
-        x = poly_field.x(column)
-        rect(cell, MET1, x - TRACK / 2, nplus_field.head(0, -1, 0.5), x + TRACK / 2, nplus_field.head(0, 1, 0.5))
-        rect(cell, MET1, x - 0.3, poly_field.head(0, -1, 0.5), x + 0.3, poly_field.head(0, 1, 0.5))
-        wire(cell, MET1, [(x, nplus_field.head(0, 1, 0.5)), (x, edge + 1.5)], TRACK)
-    return nplus_field, poly_field, edge
+def shunt(cell, nplus, x0, y0, dummies_to):
+    """The ladder's n+ string laid along x from t0 at x0, between two dummy rows, the rows
+    DIFFUSION_PITCH apart from y0 up. Each dummy row is shorted on metal 1 and carried to x
+    `dummies_to`. Returns the places of the string's two free heads and the top edge."""
+    length = plan.SHUNT_L + 2 * DIFFUSION_HEAD
+    pitch = length + SHUNT_GAP
+    rows = plan.shunt_rows()
+    ends = {}
+    for row, slots in enumerate(rows):
+        y = y0 + row * DIFFUSION_PITCH
+        for column, (name, index) in enumerate(slots):
+            x = x0 + length / 2 + column * pitch
+            cell.add(gdstk.Reference(nplus, (x, y), rotation=math.pi / 2))
+            left = x - length / 2 + DIFFUSION_HEAD / 2
+            right = x + length / 2 - DIFFUSION_HEAD / 2
+            if name == "dummy":
+                continue
+            if index == 0:
+                ends["t0"] = (left, y)
+            if index == plan.SHUNT_UNITS - 1:
+                ends["vt1"] = (right, y)
+            if index > 0:
+                rect(cell, MET1, left - SHUNT_GAP - DIFFUSION_HEAD, y - plan.HEAD_W / 2 + 0.1, left,
+                     y + plan.HEAD_W / 2 - 0.1)
+        if slots[0][0] == "dummy":
+            wire(cell, MET1, [(x0 + DIFFUSION_HEAD / 2, y), (dummies_to, y)], TRACK)
+    right_edge = x0 + pitch * len(rows[1]) - SHUNT_GAP
+    top = y0 + (len(rows) - 1) * DIFFUSION_PITCH + plan.HEAD_W / 2
+    rect(cell, NSDM, x0 - 0.3, y0 - plan.HEAD_W / 2 - 0.3, right_edge + 0.3, top + 0.3)
+    return ends, top
 
 
 def layout():
@@ -408,10 +428,11 @@ def layout():
     long = unit_cell("isotrim_array_long_unit", plan.LONG_L, plan.UNIT_W)
     step = unit_cell("isotrim_array_ladder_unit", plan.LADDER_L, plan.LADDER_W)
     diffusion = diffusion_cell("isotrim_array_diffusion_unit", plan.DIFFUSION_L)
-    step_diffusion = diffusion_cell("isotrim_array_ladder_diffusion_unit", plan.LADDER_DIFFUSION_L)
+    shunt_unit = diffusion_cell("isotrim_array_shunt_unit", plan.SHUNT_L)
 
     # Floor plan, left to right along one bottom line: PNPs, the diffusion section, the short
-    # units, R1'; the ladder above them all, its taps towards the top edge
+    # units, R1'; the ladder above the short units and R1', its n+ string above the ladder,
+    # the taps towards the top edge
     bottom = 6.0
     pnp_x = 3.0
     rows = plan.short_rows()
@@ -421,23 +442,22 @@ def layout():
                           pnp_x + 2 * PNP_PITCH + PNP_SIZE + GAP, bottom)
     short_field = Field(rows, short, plan.UNIT_L, HEAD, PITCH, section_field.right() + GAP + 0.5, bottom)
     prime_field = Field(prime, long, plan.LONG_L, HEAD, PITCH, short_field.right() + GAP + 0.5, bottom)
-    section_field.place(top, NSDM, plan.DIFFUSION_W / 2 + 0.3)
+    section_field.place(top, NSDM, plan.HEAD_W / 2 + 0.3)
     short_field.place(top, RPM, plan.UNIT_W / 2 + 0.2)
     prime_field.place(top, RPM, plan.UNIT_W / 2 + 0.2)
 
     # Channels below and above the fields
     turn_below = bottom - 1.2
+    y_va = bottom - 1.8
     y_join = bottom - 2.4
     bus_y = bottom - 3.6
     turn_above = short_field.top() + 1.2
-    y_va = section_field.top() + 1.0
     y_t0 = short_field.top() + 2.6
-    y_low = y_t0 + 1.4
 
-    # The diffusion section from va at its top, leaving at its bottom into R1's poly units
+    # The diffusion section from va at its bottom, leaving at its bottom into R1's poly units
     sections_r1 = positions_of(sections, "r1")
     section_nets = [plan.r1_top_net(k) for k in range(len(sections_r1))]
-    section_first, section_last = string(top, section_field, sections_r1, section_nets, {}, enter=1)
+    section_first, section_last = string(top, section_field, sections_r1, section_nets, {}, enter=-1)
     r1 = positions_of(rows, "r1")
     r1_nets = [plan.r1_top_net(plan.DIFFUSION_UNITS + k) for k in range(len(r1))]
     r1_first, r1_end = string(top, short_field, r1, r1_nets, {})
@@ -487,28 +507,42 @@ def layout():
     e2_x, _ = stub(top, short_field, r2_last, bus_y, 3)
     rect(top, MET3, min(x for x, _ in q2) - 0.25, bus_y - 0.25, e2_x + 0.25, bus_y + 0.25)
 
-    # va from Q1's track over to the diffusion section's first unit
+    # va from Q1's track down and across on metal 3 to the diffusion section's first unit
     q1x, q1y = exits["q1"]
     (row, column), side = section_first
     x_va = section_field.x(column)
-    wire(top, MET2, [(q1x, q1y), (x_va, y_va)], TRACK)
-    via_stack(top, x_va, y_va, 2)
+    via_up(top, q1x, q1y, 3)
+    rect(top, MET3, q1x - 0.25, y_va - 0.25, x_va + 0.25, y_va + 0.25)
+    via_stack(top, x_va, y_va, 3)
     wire(top, MET1, [(x_va, y_va), (x_va, section_field.head(row, side, 0.5))], TRACK)
 
-    # The ladder above, t0 joined from R1's last poly unit
+    # The ladder above, its first unit over R1's last poly unit, which brings t0 straight up
     (row, column), side = r1_end
     if side != 1:
         raise plan.PlanError("R1 below the ladder must leave on its top heads")
     x_r1 = short_field.x(column)
-    y_r1 = short_field.head(row, 1, 1.0)
-    via_stack(top, x_r1, y_r1, 2)
     taps = {f"t{k}": None for k in range(plan.LADDER_UNITS)}
-    nplus_field, poly_field, edge = ladder(top, step_diffusion, step, 5.0, y_low, taps)
-    x_t0 = nplus_field.x(positions_of([plan.ladder_diffusion_row()], "ladder_diffusion")[0][1])
-    wire(top, MET2, [(x_r1, y_r1), (x_r1, y_t0), (x_t0, y_t0)], TRACK)
-    via_stack(top, x_t0, y_t0, 3)
-    wire(top, MET1, [(x_t0, y_t0), (x_t0, nplus_field.head(0, -1, 0.5))], TRACK)
-    taps["t0"] = (x_t0, y_t0)
+    ladder_field = ladder(top, step, x_r1 - PITCH, y_t0 + 0.6, taps)
+    via_stack(top, x_r1, short_field.head(row, 1, 1.0), 2)
+    wire(top, MET2, [(x_r1, short_field.head(row, 1, 1.0)), taps["t0"]], TRACK)
+
+    # The ladder's n+ string above it, from beside its left end to beyond its right end
+    x_string = ladder_field.x(0) - 1.8 - DIFFUSION_HEAD / 2
+    y_string = max(ladder_field.top(), section_field.top()) + plan.HEAD_W / 2 + 1.0
+    ring_right = max(prime_field.right() + plan.UNIT_W / 2 + 2.5,
+                     x_string + (plan.SHUNT_L + 2 * DIFFUSION_HEAD + SHUNT_GAP) * plan.SHUNT_UNITS + 2.5)
+    string_ends, string_top = shunt(top, shunt_unit, x_string, y_string, ring_right - 0.3)
+    edge = string_top + 4.0
+
+    # t0 down the left of the ladder to the channel below it; vt1 over the ladder's top
+    x, y = string_ends["t0"]
+    via_stack(top, x, y, 2)
+    wire(top, MET2, [(x, y), (x, y_t0), (x_r1, y_t0)], TRACK)
+    x, y = string_ends["vt1"]
+    via_stack(top, x, y, 2)
+    x_vt1, y_vt1 = taps["vt1"]
+    y_over = ladder_field.top() + 0.8
+    wire(top, MET2, [(x_vt1, y_vt1), (x_vt1, y_over), (x, y_over), (x, y)], TRACK)
 
     # Ladder taps and vt1 on metal 3, up to the top edge
     for name, place in taps.items():
@@ -519,22 +553,21 @@ def layout():
         label(top, MET3, name, x, edge - 0.3)
 
     # Ring, dummies and ports
-    ring = (0.0, bus_y - 2.0, poly_field.right() + plan.LADDER_W / 2 + 2.5, edge + 1.5)
+    ring = (0.0, bus_y - 2.0, ring_right, edge + 1.5)
     tap_ring(top, *ring)
-    strip_y = nplus_field.top() + 1.0
-    # The strip meets the ring on li, under the ladder's metal 1
-    tap_strips(top, [(ring[0], strip_y, ring[2], strip_y + 0.6)], metal=False)
     tie_dummies(top, section_field, [(0, ring[1], section_field.top()),
                                      (len(sections[0]) - 1, ring[1], section_field.top())])
     tie_dummies(top, short_field, [(0, ring[1], short_field.top()),
                                    (len(rows[0]) - 1, ring[1], short_field.top())])
     tie_dummies(top, prime_field, [(0, ring[1], prime_field.top()),
                                    (len(prime[0]) - 1, ring[1], prime_field.top())])
-    label(top, MET2, "va", (q1x + x_va) / 2, y_va)
+    tie_dummies(top, ladder_field, [(0, ladder_field.bottom(), ring[3]),
+                                    (len(ladder_field.rows[0]) - 1, ladder_field.bottom(), ring[3])])
+    label(top, MET3, "va", (q1x + x_va) / 2, y_va)
     label(top, MET2, "vb", (vb_from + vb_to) / 2, y_join)
     label(top, MET3, "vt2", vt2[0], vt2[1])
     label(top, MET1, "vssa", ring[0] + 0.3, ring[1] + 5.0)
-    return top, [short, long, step, diffusion, step_diffusion, pnp]
+    return top, [short, long, step, diffusion, shunt_unit, pnp]
 
 
 def main():

@@ -14,7 +14,7 @@ HEADER = """\
 """
 UNIT = f"w={plan.UNIT_W} l={plan.UNIT_L:g}"
 LADDER_UNIT = f"w={plan.LADDER_W} l={plan.LADDER_L:g}"
-LADDER_DIFFUSION_UNIT = f"w={plan.DIFFUSION_W} l={plan.LADDER_DIFFUSION_L:g}"
+SHUNT_UNIT = f"w={plan.DIFFUSION_W} l={plan.SHUNT_L:g}"
 LONG_UNIT = f"w={plan.UNIT_W} l={plan.LONG_L:g}"
 DIFFUSION_UNIT = f"w={plan.DIFFUSION_W} l={plan.DIFFUSION_L:g}"
 RES = "sky130_fd_pr__res_high_po"
@@ -46,13 +46,13 @@ def netlist():
         lines.append(f"xr1_{k} {plan.r1_net(k)} {plan.r1_top_net(k)} vssa {RES} {UNIT}")
     lines.append("")
 
-    lines.append(f"* trim ladder, {plan.LADDER_UNITS} steps from t0 up to vt1, which is tap 31, each an n+ unit")
-    lines.append("* under a res_high_po unit")
+    lines.append(f"* trim ladder: taps along {plan.LADDER_UNITS} res_high_po units from t0 up to vt1, which is")
+    lines.append("* tap 31, with a long n+ unit in parallel from t0 to vt1")
     for k in range(plan.LADDER_UNITS):
         index = plan.R1_BASE_UNITS + k
-        middle = plan.ladder_mid_net(k)
-        lines.append(f"xrln{k} {plan.r1_net(index)} {middle} vssa {plan.DIFFUSION} {LADDER_DIFFUSION_UNIT}")
-        lines.append(f"xrl{k} {middle} {plan.r1_top_net(index)} vssa {RES} {LADDER_UNIT}")
+        lines.append(f"xrl{k} {plan.r1_net(index)} {plan.r1_top_net(index)} vssa {RES} {LADDER_UNIT}")
+    for k in range(plan.SHUNT_UNITS):
+        lines.append(f"xrls{k} {plan.shunt_net(k)} {plan.shunt_top_net(k)} vssa {plan.DIFFUSION} {SHUNT_UNIT}")
     lines.append("")
 
     lines.append(f"* R1', {plan.R1_PRIME_UNITS} long units, holds vt2 at the level of vt1")
@@ -70,9 +70,9 @@ def netlist():
     ladder = sum(name == "dummy" for name, _ in plan.ladder_row())
     for k in range(ladder):
         lines.append(f"xrdt{k} vssa vssa vssa {RES} {LADDER_UNIT}")
-    ladder = sum(name == "dummy" for name, _ in plan.ladder_diffusion_row())
-    for k in range(ladder):
-        lines.append(f"xrdtn{k} vssa vssa vssa {plan.DIFFUSION} {LADDER_DIFFUSION_UNIT}")
+    shunt = sum(name == "dummy" for row in plan.shunt_rows() for name, _ in row)
+    for k in range(shunt):
+        lines.append(f"xrdtn{k} vssa vssa vssa {plan.DIFFUSION} {SHUNT_UNIT}")
     long = sum(name == "dummy" for name, _ in plan.long_row())
     for k in range(long):
         lines.append(f"xrdl{k} vssa vssa vssa {RES} {LONG_UNIT}")

@@ -7,25 +7,42 @@ UNIT_W = 1.41
 UNIT_L = 6.0
 # 7.4 kohm
 LONG_L = 31.0
-# n+ diffusion, 4.74 kohm at 27 C. It rises three times as fast as res_high_po, which gives K
-# its TC. Narrow units leak least for their resistance at 125 C.
+# n+ diffusion at 0.5 um, 232 ohm a micrometre at 27 C. It rises three times as fast as
+# res_high_po, which gives K its TC. Narrow bodies leak least for their resistance at 125 C:
+# at a fixed resistance the junction area grows as the square of the width.
 DIFFUSION = "sky130_fd_pr__res_generic_nd"
 DIFFUSION_W = 0.5
-DIFFUSION_L = 20.43
-# Each ladder step is an n+ unit of 269 ohm under a wide res_high_po unit of 132 ohm, 401 ohm
-# in all. Its TC, 1.06e-3, stays near that of R1 below the ladder, 1.14e-3, so a code moves
-# K's TC with K and leaves V0 in place. A step of res_high_po alone moved V0 by 0.74 mV a code.
-# The step, 0.26% of vref at tt, keeps the span over 7.5% at ss_cold, where K is lowest.
-LADDER_DIFFUSION_L = 1.16
-LADDER_W = 5.73
-LADDER_L = 1.05
+# R1's section is two long units of 16.6 kohm (143 um in all, as seven short units were), so
+# that only four ends carry licons
+DIFFUSION_L = 71.51
+# The trim ladder: its taps lie along a chain of res_high_po units, 1.34 kohm each, and one
+# long n+ unit of 17.8 kohm lies in parallel across it from t0 to vt1. The unit carries 70%
+# of the ladder current, which gives the ladder R1's TC below it, 1.14e-3 (card, 27 C,
+# -40 to 125 C), so a code moves K's TC with K and leaves V0 in place. The taps stay evenly
+# spaced whatever the n+ unit holds, and its contacts only scale the whole ladder. The
+# ladder holds 12.45 kohm, as before, for a step of 0.26% of vref at tt.
+LADDER_W = 1.41
+LADDER_L = 4.59
+SHUNT_UNITS = 1
+SHUNT_L = 76.68
+
+# n+ heads: widened to 2.0 um over 1.0 um beyond the body, with licons in rows of five at
+# 0.34 um, three rows deep. The kit's res_generic_nd holds no contacts, so their resistance
+# is the contacts bench's alone (sw_rcn a licon, 182 ohm at tt)
+HEAD_W = 2.0
+HEAD_L = 1.0
+HEAD_COLUMNS = 5
+HEAD_ROWS = 3
+LICON_PITCH = 0.34
+# n+ sheet of the head, ohm a square (232 ohm/um at 0.5 um, card, 27 C)
+HEAD_SHEET = 116.0
 
 # Counts
 # 20 units set I2 = dVBE / R2 near 2.5 uA, and I1 = 3 I2 near 7.5 uA. At a third of this
 # current the diffusion's leakage at 125 C bent the curve by 2 mV.
 R2_UNITS = 20
-# The diffusion section is about 60% of R1 at code 16, and 68% with the ladder's share
-DIFFUSION_UNITS = 7
+# The diffusion section is about 60% of R1 at code 16, and 68.7% with the ladder's share
+DIFFUSION_UNITS = 2
 R1_POLY_UNITS = 9
 R1_BASE_UNITS = DIFFUSION_UNITS + R1_POLY_UNITS
 LADDER_UNITS = 31
@@ -114,14 +131,49 @@ def ladder_row():
     return [("dummy", None)] + [("ladder", k) for k in range(LADDER_UNITS)] + [("dummy", None)]
 
 
-def ladder_diffusion_row():
-    """Return the ladder's n+ units as one row, in the order of ladder_row()."""
-    return [("dummy", None)] + [("ladder_diffusion", k) for k in range(LADDER_UNITS)] + [("dummy", None)]
+def shunt_rows():
+    """Return the ladder's n+ string and its dummies as rows laid end to end, bottom first:
+    a dummy row, the string from t0 at the left to vt1, a dummy row."""
+    dummies = [("dummy", None)] * SHUNT_UNITS
+    return [dummies, [("shunt", k) for k in range(SHUNT_UNITS)], dummies]
 
 
-def ladder_mid_net(index):
-    """Net between ladder step `index`'s n+ unit and its res_high_po unit."""
-    return f"tm{index}"
+def shunt_net(index):
+    """Net below unit `index` of the ladder's n+ string."""
+    return "t0" if index == 0 else f"sn{index}"
+
+
+def shunt_top_net(index):
+    return "vt1" if index == SHUNT_UNITS - 1 else shunt_net(index + 1)
+
+
+def head_resistance(licon_ohm):
+    """Resistance of one n+ head from the body's end into its licons (ohm).
+
+    The licons stand in HEAD_ROWS rows of HEAD_COLUMNS across the head, and each row lies
+    LICON_PITCH further from the body through the head's sheet. From the last row forward:
+
+        R_last = rc / C,    R_j = (rc / C) || (r_sheet + R_(j+1)),    r_sheet = rsh p / W_head
+    """
+    if not licon_ohm > 0:
+        raise PlanError(f"licon resistance {licon_ohm!r} must be positive")
+    row = licon_ohm / HEAD_COLUMNS
+    sheet = HEAD_SHEET * LICON_PITCH / HEAD_W
+    total = row
+    for _ in range(HEAD_ROWS - 1):
+        behind = sheet + total
+        total = row * behind / (row + behind)
+    return total
+
+
+# Licon resistance on n+ at tt (the kit's sw_rcn)
+LICON_OHM = 182.0
+
+
+def effective_contacts():
+    """Licons that one n+ head is worth at the kit's nominal licon resistance: the rows behind
+    the first reach the body through the head's sheet, so the fifteen count as about nine."""
+    return LICON_OHM / head_resistance(LICON_OHM)
 
 
 def long_row():

@@ -2,6 +2,7 @@
 """Isotrim curvature runs."""
 import argparse
 import math
+import os
 import pathlib
 import re
 import subprocess
@@ -21,18 +22,26 @@ OUT = ROOT / "build" / "curvature"
 DOC = ROOT / "doc" / "curvature.md"
 CORNERS = ["tt"] + [f"c_{process}_{res}" for process in ("tt", "ss", "ff") for res in ("high", "low")]
 FIGURES = ["code", "vref16_v", "v0_v", "bow_mv", "curvature_mv", "step_mv", "vref_dev_actual_pct"]
-KIT = pathlib.Path("/opt/pdk/sky130A/libs.tech/combined/continuous")
+PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+KIT = pathlib.Path(PDK_ROOT) / "sky130A" / "libs.tech" / "combined" / "continuous"
 UNITS = {
     "diffusion": f"{plan.DIFFUSION} w={plan.DIFFUSION_W} l={plan.DIFFUSION_L}",
     "poly": f"sky130_fd_pr__res_high_po w={plan.UNIT_W} l={plan.UNIT_L}",
-    "ladder_diffusion": f"{plan.DIFFUSION} w={plan.DIFFUSION_W} l={plan.LADDER_DIFFUSION_L}",
+    "shunt": f"{plan.DIFFUSION} w={plan.DIFFUSION_W} l={plan.SHUNT_L}",
     "ladder_poly": f"sky130_fd_pr__res_high_po w={plan.LADDER_W} l={plan.LADDER_L}",
 }
+# Contacts bench at tt with the kit's low and high licon resistance, the sheets typical
+CONTACT_CORNERS = {"c_tt_licon_low": "low", "c_tt_licon_high": "high"}
+CONTACT_FIGURES = ["code", "v0_v", "v0_plain_v", "v0_shift_mv", "step_mv", "step_min_pct", "step_max_pct",
+                   "curvature_mv", "vref_dev_pct", "contact_ohm"]
 TEMPS = (-40, 27, 125)
 CODE = 16
-# Branch 1 near 7.5 uA; va sits near 0.50 V at 125 C
+# Branch 1 near 7.5 uA; va sits near 0.50 V at 125 C and t0 near 0.95 V, and the ladder's
+# n+ string carries 70% of the ladder current
 LEAK_CURRENT_A = 7.5e-6
 LEAK_BOTTOM_V = 0.50
+LEAK_SHUNT_A = 0.7 * LEAK_CURRENT_A
+LEAK_SHUNT_V = 0.95
 SEEDS = range(1, 41)
 # Sheets whose process statistics the kit states as relative sigmas
 SHEETS = {"sw_rdn": "120.0", "sw_sky130_fd_pr__res_high_po_rs": "325.0", "sw_poly_head_res": "1.0"}
@@ -62,22 +71,22 @@ def values(text, names, where):
     return found
 
 
-def run_folder(corner):
-    return OUT / "trim" / corner / "spec" / "trim" / corner
+def run_folder(corner, bench="trim"):
+    return OUT / bench / corner / "spec" / bench / corner
 
 
-def trim_runs(again):
-    for corner in CORNERS:
-        command = ["signoff", "sim", CONFIG, "trim", "--corner", corner, "--schematic", "--samples", "0",
-                   "--out", str(OUT / "trim" / corner)]
+def bench_runs(bench, corners, figures, again):
+    for corner in corners:
+        command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--schematic", "--samples", "0",
+                   "--out", str(OUT / bench / corner)]
         if again:
-            print(f"curvature: trim bench at {corner}", flush=True)
+            print(f"curvature: {bench} bench at {corner}", flush=True)
             if subprocess.run(command, cwd=ROOT, capture_output=True).returncode != 0:
-                sys.exit(f"curvature: trim bench failed at {corner}")
-        log = run_folder(corner) / "command.log"
+                sys.exit(f"curvature: {bench} bench failed at {corner}")
+        log = run_folder(corner, bench) / "command.log"
         if not log.is_file():
             sys.exit(f"curvature: {log} is missing")
-        yield corner, values(log.read_text(), FIGURES, log)
+        yield corner, values(log.read_text(), figures, log)
 
 
 def resistances(corner):
@@ -100,26 +109,32 @@ def resistances(corner):
 
 
 def section_share(units):
-    """Diffusion share of R1 below tap 16 at 27 C, and the TCs of that R1 and of R2."""
-    diffusion = plan.DIFFUSION_UNITS * units["diffusion"] + CODE * units["ladder_diffusion"]
-    r1 = diffusion + plan.R1_POLY_UNITS * units["poly"] + CODE * units["ladder_poly"]
+    """Diffusion share of R1 below tap 16 at 27 C, and the TCs of that R1 and of R2.
+
+    Tap 16 takes 16/31 of the ladder, the poly chain in parallel with the n+ string, and the
+    n+ string's share of it follows the share of the ladder current that it carries."""
+    chain = plan.LADDER_UNITS * units["ladder_poly"]
+    string = plan.SHUNT_UNITS * units["shunt"]
+    ladder = CODE / plan.LADDER_UNITS * chain * string / (chain + string)
+    diffusion = plan.DIFFUSION_UNITS * units["diffusion"] + ladder * chain / (chain + string)
+    r1 = plan.DIFFUSION_UNITS * units["diffusion"] + plan.R1_POLY_UNITS * units["poly"] + ladder
     r2 = plan.R2_UNITS * units["poly"]
     span = TEMPS[-1] - TEMPS[0]
     return {"share": diffusion[1] / r1[1], "tc_r1": (r1[-1] - r1[0]) / r1[1] / span,
             "tc_r2": (r2[-1] - r2[0]) / r2[1] / span, "tc_k": (r1[-1] / r2[-1] - r1[0] / r2[0]) / (r1[1] / r2[1]) / span}
 
 
-def leakage():
-    """Current lost from the diffusion section to the substrate at 125 C, tt."""
+def leakage(units, count, current, bottom):
+    """Current lost to the substrate at 125 C, tt, from a string of n+ units carrying
+    `current` down to `bottom` volts."""
     header = (run_folder("tt") / "header.spice").read_text()
-    lines = ["* diffusion section leakage", header, f"itop 0 n{plan.DIFFUSION_UNITS} {LEAK_CURRENT_A}",
-             f"vbottom n0 0 {LEAK_BOTTOM_V}"]
-    for index in range(plan.DIFFUSION_UNITS):
-        lines.append(f"x{index} n{index} n{index + 1} 0 {UNITS['diffusion']}")
+    lines = ["* diffusion leakage", header, f"itop 0 n{count} {current}", f"vbottom n0 0 {bottom}"]
+    for index in range(count):
+        lines.append(f"x{index} n{index} n{index + 1} 0 {UNITS[units]}")
     lines += [".control", "set num_threads=1", "option temp=125", "op",
-              f"let leak = {LEAK_CURRENT_A} - i(vbottom)", "print leak", ".endc", ".end"]
-    text = ngspice(OUT / "leakage", "leakage", "\n".join(lines) + "\n")
-    return values(text, ["leak"], "the leakage run")["leak"]
+              f"let leak = {current} - i(vbottom)", "print leak", ".endc", ".end"]
+    text = ngspice(OUT / "leakage" / units, "leakage", "\n".join(lines) + "\n")
+    return values(text, ["leak"], f"the leakage run of the {units} units")["leak"]
 
 
 def process_deck(seed, hold_diffusion):
@@ -190,7 +205,26 @@ def reach_pct():
     return [(end / aim - 1.0) * 100.0 for end in ends]
 
 
-def write_doc(results, shares, leak, process, step_mv):
+def contact_lines(results):
+    """Table of the contacts bench runs."""
+    lines = [
+        "The contacts bench at tt, 3.3 V and the sheets typical, with the kit's licon resistance on n+ at its low"
+        " and high values (the corners c_tt_licon_low and c_tt_licon_high of tools/curvature.toml). V0 is the"
+        " part's with the contacts, and its shift is taken from the same part without them.", "",
+        "| Licon resistance | Contact end at 27 C (ohm) | Code | V0 (V) | V0 shift (mV) | Step (mV) |"
+        " Steps over the codes (%) | Trimmed curvature (mV) | Deviation at either half step (%) |",
+        "|---|---|---|---|---|---|---|---|---|",
+    ]
+    for corner, figures in results:
+        lines.append(
+            f"| {CONTACT_CORNERS[corner]} | {figures['contact_ohm']:.2f} | {figures['code']:.0f} |"
+            f" {figures['v0_v']:.4f} | {figures['v0_shift_mv']:+.3f} | {figures['step_mv']:.3f} |"
+            f" {figures['step_min_pct']:.3f} to {figures['step_max_pct']:.3f} | {figures['curvature_mv']:.2f} |"
+            f" {figures['vref_dev_pct']:.3f} |")
+    return lines + [""]
+
+
+def write_doc(results, shares, leak, process, step_mv, contacts):
     span_pct = 31 * step_mv / 12.0
     drawn, held = process[False], process[True]
     nd_part = drawn - held
@@ -203,8 +237,9 @@ def write_doc(results, shares, leak, process, step_mv):
     outside = 0.5 * (math.erfc((high - mean) / sigma / math.sqrt(2)) + math.erfc((mean - low) / sigma / math.sqrt(2)))
     lines = [
         "# Curvature runs", "",
-        "Generated by tools/curvature.py (`make curvature`, outside CI) from trim bench runs on the schematic at",
-        "3.3 V with tools/curvature.toml's corners, unit resistances from the kit's cards, and plain ngspice runs.",
+        "Generated by tools/curvature.py (`make curvature`, outside CI) from trim and contacts bench runs on the",
+        "schematic at 3.3 V with tools/curvature.toml's corners, unit resistances from the kit's cards, and plain",
+        "ngspice runs.",
         "doc/curvature.md explains the design; this file holds its figures.", "",
         "| Corner | Code | vref at code 16 (V) | V0 (V) | Bow at code 16 (mV) | Trimmed curvature (mV) | Step (mV) |"
         " Trimmed deviation (%) | n+ share of R1 at code 16 | TC of R1 (ppm/C) | TC of R2 (ppm/C) | TC of K (ppm/C) |",
@@ -219,8 +254,12 @@ def write_doc(results, shares, leak, process, step_mv):
             f" {share['tc_r2'] * 1e6:.0f} | {share['tc_k'] * 1e6:.0f} |")
     lines += [
         "",
-        f"Leakage of the diffusion section to the substrate at 125 C, tt, with {LEAK_CURRENT_A * 1e6:.1f} uA through it"
-        f" and its bottom at {LEAK_BOTTOM_V} V: {leak * 1e9:.2f} nA ({leak / LEAK_CURRENT_A * 100:.3f}% of branch 1).", "",
+        f"Leakage to the substrate at 125 C, tt: {leak['section'] * 1e9:.2f} nA from R1's n+ section with"
+        f" {LEAK_CURRENT_A * 1e6:.1f} uA through it and its bottom at {LEAK_BOTTOM_V} V, and"
+        f" {leak['string'] * 1e9:.2f} nA from the ladder's n+ string with {LEAK_SHUNT_A * 1e6:.2f} uA through it and"
+        f" its bottom at {LEAK_SHUNT_V} V, together {(leak['section'] + leak['string']) / LEAK_CURRENT_A * 100:.3f}%"
+        " of branch 1.", "",
+        *contact_lines(contacts),
         "The kit writes the sheets' process statistics as GAUSS(0, sigma, 1), which draws nothing in ngspice because"
         " its nominal is zero. The run below draws the n+ sheet, the res_high_po sheet and its heads with those"
         " sigmas taken as relative (2.5%, 3.5% and 2.5%), and every other process parameter as the kit writes it.", "",
@@ -241,14 +280,21 @@ def write_doc(results, shares, leak, process, step_mv):
 
 def main():
     parser = argparse.ArgumentParser(description="Curvature runs of the core at tt, ss and ff with the passives high and low.")
-    parser.add_argument("--reuse", action="store_true", help="read the trim runs already in build/curvature")
+    parser.add_argument("--reuse", action="store_true", help="read the bench runs already in build/curvature")
+    parser.add_argument("--contacts", action="store_true",
+                        help="run the contacts bench alone and print its lines, without writing the document")
     arguments = parser.parse_args()
-    results = list(trim_runs(not arguments.reuse))
+    contacts = list(bench_runs("contacts", CONTACT_CORNERS, CONTACT_FIGURES, not arguments.reuse))
+    if arguments.contacts:
+        print("\n".join(contact_lines(contacts)))
+        return
+    results = list(bench_runs("trim", CORNERS, FIGURES, not arguments.reuse))
     shares = {corner: section_share(resistances(corner)) for corner, _ in results}
-    leak = leakage()
+    leak = {"section": leakage("diffusion", plan.DIFFUSION_UNITS, LEAK_CURRENT_A, LEAK_BOTTOM_V),
+            "string": leakage("shunt", plan.SHUNT_UNITS, LEAK_SHUNT_A, LEAK_SHUNT_V)}
     process = process_runs()
     step_mv = dict(results)["tt"]["step_mv"]
-    write_doc(results, shares, leak, process, step_mv)
+    write_doc(results, shares, leak, process, step_mv, contacts)
 
 
 if __name__ == "__main__":

@@ -232,7 +232,9 @@ def write_doc(date, env, views, result, failure):
         " point, once the filter's bypass gate has fallen. The model's density comes from isotrim/noise.py: each"
         " block's own .noise density at the model's operating point, carried to vref through the linearised core"
         " equations. The core loop's gain T is measured on the amplifier and mirror alone, and the sources inside"
-        " the loop fade as T / (1 + T) above its unity gain. The selector's five switches count as resistors of"
+        " the loop fade as T / (1 + T) above its unity gain. The array's resistors run as the network they form,"
+        " R1 from Q1's emitter at ground and the ladder with its n+ unit across it, fed at vt1 by a current source"
+        " as the mirror feeds it and read at the tap. The selector's five switches count as resistors of"
         " their operating-point on-resistance with 4kTR thermal noise, because the kit gives a fully-on"
         " nfet_g5v0d10v5 negative or low channel noise.",
         "",

@@ -40,7 +40,7 @@ TERMS = {"pnp_is": "PNP IS", "pnp_xti": "PNP XTI", "pnp_bf": "PNP BF (with ISE, 
          "vos_buf": "buf offset", "divider": "buf divider", "resistors": "resistor ratios of R1, R2 and the ladder"}
 # resistor kinds that the replication deck measures: poly with heads, diffusion without
 POLY_KINDS = ("core", "ladder", "divider", "degeneration")
-DIFFUSION_KINDS = ("diffusion", "step")
+DIFFUSION_KINDS = ("diffusion", "shunt")
 
 
 class RecordError(RuntimeError):
@@ -266,7 +266,7 @@ class Draws:
             "r2": string("core", counts["r2"]), "r1": string("core", counts["r1"]),
             "diffusion": normal(spreads["diffusion_body"], counts["diffusion"]),
             "ladder": np.stack([string("ladder", counts["ladder"]) for _ in range(model.LADDER_UNITS)], axis=1),
-            "steps": normal(spreads["step_body"], model.LADDER_UNITS, counts["step"]).sum(axis=2),
+            "shunt": normal(spreads["shunt_body"], counts["shunt"]).sum(axis=1),
             "top": string("divider", counts["top"]), "bottom": string("divider", counts["bottom"])}
         self.offsets = {name: normal(sigma) for name, sigma in sigmas.items()}
 
@@ -289,7 +289,7 @@ class Draws:
         strings = {key: getattr(nominal, key) + pick("divider" if key in ("top", "bottom") else "resistors", values)
                    for key, values in self.strings.items()}
         part = model.Part(q1, q2, strings["r2"], strings["r1"], strings["diffusion"], strings["ladder"],
-                          strings["steps"], strings["top"], strings["bottom"])
+                          strings["shunt"], nominal.shunt_units, strings["top"], strings["bottom"])
         offsets = {name: pick("mirror" if name.startswith("mirror") else name, values)
                    for name, values in self.offsets.items()}
         return part, offsets
@@ -431,7 +431,7 @@ def write_doc(path, record):
               f"| mirror threshold mismatch, MP1's mean less MP2 | {sigmas['mirror_vth'] * 1e3:.3f} mV |",
               f"| buffer offset | {sigmas['vos_buf'] * 1e3:.3f} mV |", "",
               "The kit gives the n+ diffusion resistor no mismatch term, so its units read the same in every"
-              " copy (the diffusion and step rows above) and its share of the ratio error is not simulated,"
+              " copy (the diffusion and shunt rows above) and its share of the ratio error is not simulated,"
               " here or in the transistor samples.", "",
               correlation_text(spreads["pnp_is_xti_correlation"]), "",
               f"As a check of the drawn spreads, the untrimmed reading at code 16 has a sigma of"

@@ -1,0 +1,7 @@
+* tt
+.param MC_PR_SWITCH=0
+.param corner_factor=1
+.param process_mc_factor=1
+.include parameters_res_high.spice
+.include models_resistors.spice
+.temp 27

@@ -79,36 +79,36 @@ The sixteen crossings of the specification's ranges are recorded in doc/crossing
 
 ## Use
 
-You need the SKY130 kit under PDK_ROOT, Python 3.11 and `signoff`, the sign-off tool that this project needs and does not ship. Only SIGNOFF PASS, the last line of `signoff run`, means signed off. Both commands below first run tools/setup.sh, which installs ngspice, NumPy, pytest, gdstk and matplotlib where they are missing, and then draw the core array.
+You need the SKY130 kit under PDK_ROOT, Python 3.11 or later and `signoff`, the sign-off tool that this project needs and does not ship. Only SIGNOFF PASS, the last line of `signoff run`, means signed off. Both commands below first run tools/setup.sh, which installs ngspice, NumPy, pytest, gdstk and matplotlib where they are missing, and then draw the core array. Where the system's Python refuses pip (an externally managed Debian Python), set-up makes a virtual environment in build/venv that also sees the system's packages, and installs the missing ones there. The Makefile puts build/venv/bin first on the path, so every make target, and every bench that signoff starts from one, runs on that environment's python3.
 
 | Command | What it does |
 |---|---|
 | `make typical` | trims the whole circuit at the typical corner through `signoff sim` (about a minute) and prints the code and the trimmed output against temperature |
 | `make test` | runs the unit tests, then `signoff run` on every configuration in signoff/ |
-| `make bench BENCH=settle CORNER=ss_cold` | runs one bench at one corner while designing |
+| `make bench BENCH=settle CORNER=ss_cold` | runs one bench at one corner while designing, without mismatch samples unless SAMPLES=N is given |
 | `make crossings` | runs the trim, stability, psrr and settle benches at the sixteen crossings and writes doc/crossings.md (about 4 minutes) |
 | `make noise-spectrum` | runs .noise on the transistors and the error model's noise at typical from 0.1 Hz to 1 MHz and writes doc/noise_spectrum.md (about 45 s) |
 | `make layout`, `make picture` | draws the core array into build/gds, and its picture into doc/array_layout.png |
 | `make plots` | runs the benches and draws the datasheet's curves into doc/ (about 7 minutes) |
 | `make records` | runs the model bench at every corner and over 30 samples and the trim bench over 30 samples, then trims 10,000 model parts at each corner and writes doc/records.md (13 minutes as `python3 tools/records.py --jobs 8`) |
-| `make curvature` | runs the trim bench at tt, ss and ff with the passives high and low, the n+ section's leakage at 125 C and 40 draws of the kit's process statistics, and writes doc/curvature_runs.md (about 6 minutes) |
+| `make curvature` | runs the trim bench at tt, ss and ff with the passives high and low, the contacts bench at tt with the licons at the kit's low and high resistance, the n+ leakage at 125 C and 40 draws of the kit's process statistics, and writes doc/curvature_runs.md (about 25 minutes) |
 
-The production procedure is `python3 -m isotrim.trim VREF`, which takes the reading at code 16, 27 C and 3.3 V and prints the code n = 16 + round((A - VREF) / s). The step s is the typical step of 3.181 mV (trim bench, tt, schematic) scaled by the reading's PTAT part, (VREF - 0.769 V) / (1.200 V - 0.769 V), because a ladder step is built like R1 below it and follows K, which the kit's corners move by about 7% (doc/curvature.md). The aim A is 1.200 V less 0.014 times (VREF - 1.200 V), because a part that reads high sits at a corner with a low V0, whose trimmed curve rises towards 125 C. The procedure stops with an error that names the reading when the reading is not a finite number, lies below 0.769 V or needs a code outside 0 to 31.
+The production procedure is `python3 -m isotrim.trim VREF`, which takes the reading at code 16, 27 C and 3.3 V and prints the code n = 16 + round((A - VREF) / s). The step s is the typical step of 3.182 mV (trim bench, tt, extracted array) scaled by the reading's PTAT part, (VREF - 0.769 V) / (1.200 V - 0.769 V), because the ladder is built like R1 below it and its step follows K, which the kit's corners move by about 7% (doc/curvature.md). The aim A is 1.200 V less 0.03 times (VREF - 1.200 V), because a part that reads high sits at a corner with a low V0, whose trimmed curve rises towards 125 C. The procedure stops with an error that names the reading when the reading is not a finite number, lies below 0.769 V or needs a code outside 0 to 31.
 
 ## Layout
 
-The core array is the first drawn block. tools/array_layout.py draws it with gdstk into build/gds/isotrim_array.gds, which is built in CI and never committed, and doc/array_layout.png (written by tools/array_picture.py) shows it. The array measures about 219 by 85 um (the drawn GDS of this revision).
+The core array is the first drawn block. tools/array_layout.py draws it with gdstk into build/gds/isotrim_array.gds, which is built in CI and never committed, and doc/array_layout.png (written by tools/array_picture.py) shows it. The array measures about 128 by 93 um (the drawn GDS of this revision).
 
 | Part | Arrangement |
 |---|---|
 | Q1, Q2 | the kit's drawn pnp_05v5 W3p40L3p40 cell in a 3 by 3 block, Q1 at the centre; the cells overlap so their collector taps merge, and each emitter leaves on its own metal 2 track; Q2's eight join on metal 3 below the block |
-| n+ section of R1 | its own row of 7 res_generic_nd units (w 0.5, l 20.43) from va up, a dummy at each end |
+| n+ section of R1 | its own row of 2 res_generic_nd units (w 0.5, l 71.51) from va up, a dummy at each end; every n+ head is widened to 2.0 um and holds fifteen licons |
 | R1 below the ladder, R2 | five rows of res_high_po units (w 1.41, l 6) at a 2.2 um pitch: 9 of R1 and 20 of R2 in four columns, placed so that R1 and R2 share a centroid, and a dummy at each end |
-| ladder | 31 steps, each an n+ unit (w 0.5, l 1.16) under a wide res_high_po unit (w 5.73, l 1.05), in two rows of their own with a dummy at each end and a substrate tap strip between them |
+| ladder | a row of 31 res_high_po units (w 1.41, l 4.59) from t0 to vt1 above R1 and R1', a dummy at each end, with each join's tap on metal 3; above it one n+ unit (w 0.5, l 76.68) laid along x from t0 to vt1 between two dummy n+ rows |
 | R1' | a row of 24 long units (w 1.41, l 31) with a dummy at each end |
 | ring | a substrate tap ring on vssa around the whole array |
 
-Every port is labelled on metal in the top cell, and the taps t0 to t30 and vt1 leave on metal 3 through the top edge, which faces the trim selector. tools/array_plan.py holds the unit sizes, counts and order, and both tools/array_netlist.py and tools/array_layout.py read it, so the schematic lists every drawn dummy. signoff/isotrim_array.toml judges the array alone: DRC (KLayout and Magic), LVS (Magic and Netgen), capacitance extraction, and the array bench (dVBE at the current that balances the two branches with branch 1 at three times branch 2, row dvbe_27c). signoff/isotrim.toml gives the array its layout, so every bench of the macro simulates the extracted array. The extraction takes each n+ unit's length from its resistor marker and leaves out the contacts' resistance, so the step and BASE_V must be measured again on the first silicon.
+Every port is labelled on metal in the top cell, and the taps t0 to t30 and vt1 leave on metal 3 through the top edge, which faces the trim selector. tools/array_plan.py holds the unit sizes, counts and order, and both tools/array_netlist.py and tools/array_layout.py read it, so the schematic lists every drawn dummy. signoff/isotrim_array.toml judges the array alone: DRC (KLayout and Magic), LVS (Magic and Netgen), capacitance extraction, and the array bench (dVBE at the current that balances the two branches with branch 1 at three times branch 2, row dvbe_27c). signoff/isotrim.toml gives the array its layout, so every bench of the macro simulates the extracted array. The kit's n+ card and the capacitance-only extraction hold no contacts, so the contacts bench adds them (see Benches), and the step and BASE_V must be measured again on the first silicon.
 
 ## Blocks
 
@@ -141,13 +141,14 @@ Each bench loads vref with 4 pF in parallel with 1 Mohm and feeds the code pins 
 | offset | deck: the amplifier alone at the core's common mode | 30 | 0.2 s |
 | noise | command: .noise from a solved point, then the error model's noise from the blocks' own .noise runs and the filter's own .ac and .noise | 5 | 11 s |
 | model | command: the transistors trimmed as in trim, block runs, the error model at the transistors' code | 10 (5 corners and 5 samples) | 94 s |
+| contacts | command: the array netlist copied with the kit's n+ contact resistance at each end of every n+ unit, the part trimmed with and without them, and all 32 codes at 27 C with them | 5 | CONTACTS_TIME |
 | array | deck: the extracted array alone, branch 1 fed three times branch 2's current | 3 | about 1 s |
 
 The times per run are median wall times inside the run (from its files' times), with eight runs in parallel. The whole CI (`.ci/run` on a fresh clone: set-up, unit tests, layout, both configurations and their planted faults) took 26.2 minutes on this 8-core machine, against the aim of 30 minutes, and 167 CPU-minutes (user and system time).
 
 ## Error model
 
-isotrim/model.py computes the trimmed output from the core's equations: I2 = (VBE1 - VBE2 - Vos_ea) / R2 with I1 = n (1 + e_m) I2, vtap = VBE1 + I1 Rtap with Rtap of its res_high_po and n+ parts, and vref = G (vtap + Vos_buf), with the selector's leakage. isotrim/blocks.py makes its tables at the corner: the PNP units alone with forced emitter currents and their sensitivity to each mismatch term, the resistor units over temperature with the n+ units' junction leakage, and the mirror, amplifiers and selector at the model's own operating point. The model bench trims the transistors as the trim bench does, reads the part's own unit draws from that run, evaluates the model at the transistors' code, and prints max_error_mv with every parameter it used. At a mismatch sample the amplifier and buffer offsets and the mirror's error come from the sample's own 27 C reading, and the mirror's error is split into its degeneration and threshold parts, each weighed over temperature by the block's own run.
+isotrim/model.py computes the trimmed output from the core's equations: I2 = (VBE1 - VBE2 - Vos_ea) / R2 with I1 = n (1 + e_m) I2, vtap = VBE1 + I1 Rtap, where Rtap holds R1 below t0 and, above it, the tap's share of the ladder, whose current divides between the res_high_po chain and the n+ string across it, and vref = G (vtap + Vos_buf), with the selector's and the n+ junctions' leakage. The model leaves out the n+ contacts, as the kit's card and the transistor benches do. isotrim/blocks.py makes its tables at the corner: the PNP units alone with forced emitter currents and their sensitivity to each mismatch term, the resistor units over temperature with the n+ units' junction leakage, and the mirror, amplifiers and selector at the model's own operating point. The model bench trims the transistors as the trim bench does, reads the part's own unit draws from that run, evaluates the model at the transistors' code, and prints max_error_mv with every parameter it used. At a mismatch sample the amplifier and buffer offsets and the mirror's error come from the sample's own 27 C reading, and the mirror's error is split into its degeneration and threshold parts, each weighed over temperature by the block's own run.
 
 The long records use the model: `make records` trims 10,000 parts at each locked corner, judges each part on its own trimmed curve and writes doc/records.md. In that record (model figures, extracted array) the yield inside ±0.5% from -40 to 125 C is 99.98% at tt, 99.73% at ss_cold, 99.63% at ff_hot, 99.99% at ss_hot and 100% at ff_cold, against the design aim of 99.9%. The 30 transistor samples at tt in the same record all stay inside the window (worst 0.301%), and the model's 0.02% outside at tt lies inside their binomial interval of 0 to 11.6%.
 
@@ -159,11 +160,12 @@ The long records use the model: `make records` trims 10,000 parts at each locked
 | one unit of the buffer divider's top leg is drawn at half length, so G is about 1 + 2.5/61; the model bench reads the same units | tests/faults/buf_divider_top.patch | function_corners (0.636% at ff_hot) |
 | a layout join that skips one unit is drawn as an adjacent bar, shorting R1 to R2 | tests/faults/array_skip_short.patch | lvs of isotrim_array |
 | the gates of the selector's code 16 and 17 switch pair take trim0 and its complement swapped | tests/faults/trimsel_decode.patch | trim_step_min (-0.25 to -0.29% at every corner) |
-| R1's n+ section is netlisted and drawn as res_high_po units of the same resistance at 27 C, so K loses its TC | tests/faults/array_poly_section.patch | curvature (3.44 to 3.65 mV at every corner) |
+| R1's n+ section is netlisted and drawn as res_high_po units of the same resistance at 27 C, so K loses its TC | tests/faults/array_poly_section.patch | curvature (POLY_FIGURE) |
+| the ladder's n+ unit is split into 31 short units in series, so it carries 62 contact ends | tests/faults/array_shunt_short_units.patch | contacts_v0_shift (SHUNT_FIGURE) |
 | the sequencer's bypass delay is reset by run instead of the supply monitor, so the filter stays bypassed | tests/faults/sequencer_bypass_reset.patch | noise_filtered (83.2 uVrms at tt) |
 
 The figures are those of the patched copies in the sign-off run. Each patch begins with a line that says it is a deliberate test bug. signoff applies it to a copy of the project; the product has no switch for it.
 
 ## Documents
 
-doc/datasheet.md is the macro's datasheet for integration. doc/records.md holds the long records of the error model, and doc/noise_spectrum.md compares the output noise of the transistors with that of the error model (isotrim/noise.py), which the noise bench also prints as model_vn_uvrms. doc/curvature.md explains the curvature correction, and doc/curvature_runs.md holds its runs at tt, ss and ff with the passives high and low, the n+ section's leakage and the process statistics. doc/design_review.rst holds the reviews of the plan, of the first circuit and of the curvature-corrected core, and the run that covers each fault. doc/failures.md records each design failure with its cause and fix. doc/crossings.md holds the crossings run.
+doc/datasheet.md is the macro's datasheet for integration. doc/records.md holds the long records of the error model, and doc/noise_spectrum.md compares the output noise of the transistors with that of the error model (isotrim/noise.py), which the noise bench also prints as model_vn_uvrms. doc/curvature.md explains the curvature correction and the n+ contacts, and doc/curvature_runs.md holds its runs at tt, ss and ff with the passives high and low, the contacts at their low and high resistance, the n+ leakage and the process statistics. doc/design_review.rst holds the reviews of the plan, of the first circuit, of the curvature-corrected core and of its contacts, and the run that covers each fault. doc/failures.md records each design failure with its cause and fix. doc/crossings.md holds the crossings run.

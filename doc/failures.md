@@ -188,3 +188,23 @@ The noise bench first exited with an error when the filter's bypass gate stood h
 ## Settle bench lost the filter's nodes
 
 Once the DC solution moved after the transient, the settle bench's save list, which held only the transient's vectors, left vtap and vfilt out of the operating point, and every run stopped on "no such vector". The save list now names both nodes.
+
+## Set-up on a Python that refuses pip
+
+On a fresh Debian machine tools/setup.sh stopped at its pip install, because Debian marks its system Python as externally managed (PEP 668) and pip refuses to install into it. That Python carried NumPy but not pytest, gdstk or matplotlib. Where the packages are missing and pip is refused or absent, set-up now makes a virtual environment in build/venv with the system's site packages visible, installs python3-venv first where venv cannot bootstrap pip, and installs the packages there. The Makefile puts build/venv/bin first on the path, so the make targets and the benches that signoff starts as `python3 benches/...` run on the environment's interpreter.
+
+## Ladder contacts as large as a step
+
+The kit's n+ card holds no contacts, and neither does the capacitance-only extraction, so the ladder of 31 steps, each an n+ unit of 1.16 um under a wide res_high_po unit, signed off on a card that left out about 87 ohm of licons at each end of every n+ unit. With them added to the schematic the step grew to 0.379% at tt (0.424% at ff_hot), V0 rose by 7 mV, and the typical part trimmed 1.75% off. The contacts were about 40% of each step's n+ and carried the contacts' low TC into every code. The ladder's taps now lie along a chain of 31 res_high_po units, with one long n+ unit in parallel across the whole ladder, so no contact that carries current lies between two taps. R1's n+ section is two long units in place of seven, and every n+ head is widened to hold fifteen licons. The contacts bench (benches/contacts.py) adds them back, and the V0 shift reads +0.18 mV at tt (schematic).
+
+## Array off the drawing grid
+
+The first long section units were 71.505 um, which put their centres and heads 2.5 nm off the 5 nm grid. KLayout's DRC then reported off-grid vertices on every layer of the section and, from the rounding, licon spacings and metal 1 enclosures a hair under their rules. The units are 71.51 um, and the array is clean.
+
+## Aim slope on the parallel ladder
+
+With the aim's slope of 0.014 carried over from the stepped ladder, the ff_hot part trimmed to code 4 (schematic) and its curve rose from -0.03% at -40 C to +0.26% at 125 C, 0.326% at either half step, while ss_cold stayed flat at 0.228%. The new ladder's TC equals R1's, where the stepped ladder's sat 7% below it, so V0 follows the code differently at the ends of the trim range. Re-judging the five corners' trimmed curves with other slopes (ss_cold and ff_hot from schematic runs, the other corners from the extracted array) puts the best balance at 0.03, with a worst half step of 0.271% at ff_hot. isotrim/trim.py now uses it, and the ff_hot part then trims to code 3 and reads 0.264% at either half step (trim bench, extracted array).
+
+## Settle bench's DC solution at ss_hot, sample 282
+
+A run of 483 mismatch samples at ss_hot (10 us ramp, schematic) lost sample 282. Its DC solution at reltol 1e-4 failed gmin and source stepping and fell back on the unstarted core, and the retry at 1e-5 failed outright, so ngspice voided the run before the retry at 1e-3. Only 84 of the 483 points had converged from the nodesets themselves, and the rest needed stepping. With the old nodesets sample 6 at ss_cold fails in the same way on the present array. Newton did not converge because the folded-cascode nodes inside the amplifier and the buffer and the ladder taps started far from their solution, and because va and vb were set to their 125 C value of 0.56 V, which is 0.28 V off at -40 C. benches/started_core.spice now sets those inner nodes and the taps and leaves va and vb free. Every one of the 483 samples at ss_hot then converges directly from the nodesets, sample 282 at 1.19485 V. At the five corners with 20 samples and both ramps every point converges at the first tolerance (directly at tt, ss_hot and half of the ff_hot points, by gmin or source stepping elsewhere), and the settling times at ss_cold are unchanged within 0.1 ns.
