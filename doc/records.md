@@ -1,6 +1,6 @@
 # Long records from the error model
 
-These records trim many parts of the Python error model (isotrim/model.py) at each locked corner, with the model's tables taken from the model bench at that corner, and set the model's share of parts outside the window beside that of the transistor samples. They take too long for CI. You rerun them with `make records`, which rewrites this file. This record was written on 2026-12-26 from revision f8a1d9c-dirty by `python3 tools/records.py`, with the core array as its extracted layout and every other block as its schematic. Every figure is the model's except where a section names the transistors.
+These records trim many parts of the Python error model (isotrim/model.py) at each locked corner, with the model's tables taken from the model bench at that corner, and set the model's share of parts outside the window beside that of the transistor samples. They take too long for CI. You rerun them with `make records`, which rewrites this file. This record was written on 2026-12-26 from revision 09fcc1a by `python3 tools/records.py --no-run`, with the core array as its extracted layout and every other block as its schematic. Every figure is the model's except where a section names the transistors.
 
 | Run | Command |
 |---|---|
