@@ -385,7 +385,7 @@ are not built yet and stand in signoff/pending.
        parallel from t0 to vt1, so no contact that carries current lies between two
        taps. R1's section is two long units, and every n+ head is widened to fifteen
        licons. With the contacts the step is 0.245 to 0.291% over the corners and the
-       typical part trims to 0.203% (contacts bench, schematic).
+       typical part trims to 0.203% (contacts bench, sign-off run, extracted array).
      - bench contacts, rows contacts_step_min, contacts_step_max, contacts_deviation;
        the contacts table of ``make curvature``
    * - 24
@@ -396,8 +396,9 @@ are not built yet and stand in signoff/pending.
        -1.5 mV at ff_hot.
      - The contacts are 0.23% of R1's section and 0.22% of the ladder's string, so V0
        moves by +0.069 mV with the licons at 70 ohm and +0.291 mV at 296 ohm (tt,
-       ``make curvature``), and by +0.278 mV at ss_cold with the corner's own licons.
-       The ladder's short n+ units in series, planted as a fault, move V0 by +1.04 mV.
+       ``make curvature``), and by +0.07 to +0.28 mV at the five corners with their own
+       licons (sign-off run). The ladder's n+ string planted as 31 short units in series
+       moves V0 by +0.41 to +1.64 mV.
      - row contacts_v0_shift; tests/faults/array_shunt_short_units.patch
    * - 25
      - Wider n+ units raise the leakage at 125 C

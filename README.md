@@ -1,6 +1,6 @@
 # Isotrim
 
-Isotrim is a trimmed 1.2 V bandgap reference hard macro in SKY130 for an automotive sensor-interface chip. It runs from 3.0 to 3.6 V on g5v0d10v5 devices and drives 4 pF in parallel with 1 Mohm. A single production trim at 27 C selects a tap on the PTAT resistor, so one code corrects the output level and the PTAT slope together. The trimmed output then holds 1.200 V within ±0.5% from -40 to 125 C at every locked corner, and on its own trimmed curve for each of the 30 mismatch samples at tt (worst 0.278%, sign-off run, extracted array). The error model puts 99.63 to 100% of parts inside that window at the five locked corners (model figures, `make records`, doc/records.md), so the window is a measured fraction of parts, not a promise for every part.
+Isotrim is a trimmed 1.2 V bandgap reference hard macro in SKY130 for an automotive sensor-interface chip. It runs from 3.0 to 3.6 V on g5v0d10v5 devices and drives 4 pF in parallel with 1 Mohm. A single production trim at 27 C selects a tap on the PTAT resistor, so one code corrects the output level and the PTAT slope together. The trimmed output then holds 1.200 V within ±0.5% from -40 to 125 C at every locked corner, and on its own trimmed curve for each of the 30 mismatch samples at tt (worst 0.336%, sign-off run, extracted array). The error model puts 99.95 to 100% of parts inside that window at the five locked corners (model figures, `make records`, doc/records.md), so the window is a measured fraction of parts, not a promise for every part.
 
 The core is an amplifier-forced loop around two W3p40L3p40 PNP units at 1:8. The mirror runs at a ratio of 3, with 7.5 uA in branch 1 and 2.5 uA in branch 2, and degenerated sources so that its ratio follows resistor matching. An n+ diffusion section in R1 gives K a positive temperature coefficient, which cancels the bow of VBE (doc/curvature.md). The error amplifier drives the mirror, a 5-bit NMOS tree picks the tap, an RC low-pass of about 20 Mohm and 13 pF filters it, and a buffer with a gain of 1 + 3/61 carries it to vref. A sequencer keeps the buffer's output off while the start-up acts and bypasses the filter until the core has settled.
 
@@ -23,31 +23,34 @@ The core is an amplifier-forced loop around two W3p40L3p40 PNP units at 1:8. The
 
 ## Results
 
-Every figure below comes from the sign-off run `signoff run signoff/isotrim.toml` of this revision (2026-12-26, `.ci/run` on a clean clone, 26.2 minutes in all). The core array is simulated as its extracted layout (capacitance only); every other block is its schematic. A row with samples is the worst of its mismatch run.
+Every figure below comes from the sign-off run `signoff run signoff/isotrim.toml` of this revision (2026-12-26, `.ci/run` on a clean clone with an empty HOME and the system's Python, 39.5 minutes in all). The core array is simulated as its extracted layout (capacitance only); every other block is its schematic. A row with samples is the worst of its mismatch run.
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
-| function_tt, deviation after trim, -40 to 125 C | 0.5% | 0.194% | tt |
-| function_corners | 0.5% | 0.330% | ff_hot |
-| function_half_step, rounding at either half step | 0.5% | 0.330% | ff_hot |
-| samples_window, each sample's own trimmed curve, 30 samples (project row) | 0.5% | 0.278% | tt, sample 7 |
-| curvature, trimmed residue once its line is removed (project row) | 1.0 mV | 0.699 mV | ff_hot (0.458 mV at tt) |
-| output_27c, 30 samples a corner | ±0.5% | -0.169% | ff_hot, sample 8 |
-| tc_box | 50 ppm/C | 21.3 ppm/C | ss_cold |
-| tc_mismatch, 30 samples | 90 ppm/C | 21.7 ppm/C | tt, sample 1 |
-| trim_span at 27 C | at least 7.5% | 7.65% | ss_cold |
-| trim_step_min at 27 C | at least 0.2% | 0.246% | ss_cold |
+| function_tt, deviation after trim, -40 to 125 C | 0.5% | 0.207% | tt |
+| function_corners | 0.5% | 0.264% | ff_hot |
+| function_half_step, rounding at either half step | 0.5% | 0.264% | ff_hot |
+| samples_window, each sample's own trimmed curve, 30 samples (project row) | 0.5% | 0.336% | tt, sample 16 |
+| curvature, trimmed residue once its line is removed (project row) | 1.0 mV | 0.645 mV | ff_hot (0.506 mV at tt) |
+| output_27c, 30 samples a corner | ±0.5% | -0.236% | ff_hot, sample 5 |
+| tc_box | 50 ppm/C | 15.4 ppm/C | ff_hot |
+| tc_mismatch, 30 samples | 90 ppm/C | 26.7 ppm/C | tt, sample 16 |
+| trim_span at 27 C | at least 7.5% | 7.60% | ss_cold |
+| trim_step_min at 27 C | at least 0.2% | 0.245% | ss_cold |
 | trim_step_max at 27 C | 0.3% | 0.291% | ff_hot |
+| contacts_step_min and contacts_step_max, with the n+ contacts (project rows) | 0.2 to 0.3% | 0.245 to 0.291% | ss_cold, ff_hot |
+| contacts_deviation, trimmed with the n+ contacts (project row) | 0.5% | 0.265% | ff_hot (0.203% at tt) |
+| contacts_v0_shift, V0 with the n+ contacts less V0 without (project row) | ±0.4 mV | +0.278 mV | ss_cold |
 | psrr_dc | at least 50 dB | 80.3 dB | ss_hot |
-| settling, 10 us and 1 ms ramps, 20 samples, five corners | 50 us | 40.3 us | ss_cold, 10 us ramp, sample 14 |
-| settle_end_error against the DC solution | 0.1% | 0.016% | ff_cold, 1 ms ramp, sample 8 |
+| settling, 10 us and 1 ms ramps, 20 samples, five corners | 50 us | 40.6 us | ss_cold, 10 us ramp, sample 7 |
+| settle_end_error against the DC solution | 0.1% | 0.016% | ff_cold, 1 ms ramp, sample 4 |
 | settle_peak, highest vref during power-up (project row) | 1.32 V | 1.262 V | ff_hot, 1 ms ramp |
-| bypass_open, the filter's bypass opening after vdda passes 3.0 V, 20 samples (project row) | 200 us | 87.2 us | ff_cold, 10 us ramp, sample 3 |
-| bypass_step, vref step as the bypass opens, 20 samples (project row) | 0.1% | 0.0071% | ff_hot, 10 us ramp, sample 10 |
+| bypass_open, the filter's bypass opening after vdda passes 3.0 V, 20 samples (project row) | 200 us | 86.9 us | ff_cold, 10 us ramp, sample 12 |
+| bypass_step, vref step as the bypass opens, 20 samples (project row) | 0.1% | 0.0087% | ff_hot, 10 us ramp, sample 4 |
 | filter_offset, DC offset across the filter (project row) | ±0.01% | -0.0071% | ff_hot |
-| brownout_recovery, after 40 us at 0 V, from vdda's return through 3.0 V (project row) | 50 us | 17.8 us | ss_cold |
-| brownout_kick, the start-up acting again (project row) | at least 1.5 V | 1.72 V | ss_hot |
-| brownout_bypass, the bypass opening after the return (project row) | 200 us | 73.1 us | ff_cold |
+| brownout_recovery, after 40 us at 0 V, from vdda's return through 3.0 V (project row) | 50 us | 18.0 us | ss_cold |
+| brownout_kick, the start-up acting again (project row) | at least 1.5 V | 1.79 V | ss_hot |
+| brownout_bypass, the bypass opening after the return (project row) | 200 us | 73.2 us | ff_cold |
 | brownout_end_error (project row) | 0.1% | 0.0018% | ff_cold |
 | brownout_peak (project row) | 1.32 V | 1.262 V | ff_hot |
 | phase_margin, core loop and buffer | at least 50 deg | 66.9 deg (core loop) | ss_hot |
@@ -55,18 +58,18 @@ Every figure below comes from the sign-off run `signoff run signoff/isotrim.toml
 | startup_off | 10 nA | 0.021 nA | ff_hot |
 | offset_sigma, 30 samples | 1.0 mV | 0.31 mV | tt, the amplifier and bias alone (schematic) |
 | model_match, the error model against the transistors | 2.0 mV | 0.111 mV | ss_cold |
-| model_match_mismatch, 5 samples | 2.0 mV | 0.184 mV | tt, sample 2 |
-| noise (stretch), 10 Hz to 100 kHz | 60 uVrms | 44.6 uVrms (the error model's own figure 44.5 uVrms) | tt |
+| model_match_mismatch, 5 samples | 2.0 mV | 0.198 mV | tt, sample 4 |
+| noise (stretch), 10 Hz to 100 kHz | 60 uVrms | 44.6 uVrms | tt |
 | noise_filtered, the same figure as a binding project row | 50 uVrms | 44.6 uVrms | tt |
 | noise_corners (stretch) | 60 uVrms | 50.6 uVrms | ff_hot |
 | noise_model_match, the error model's noise against the transistors' .noise (project row) | ±5% | -0.22% | ss_hot |
 | dvbe_27c, the array alone (signoff/isotrim_array.toml) | 83.35 to 83.65 mV | 83.43 to 83.57 mV | ff_high (ff, res high) at 27 C |
 
-The trimmed output at the five corners is drawn in doc/vref_corners.png (`make plots`). The untrimmed zero-TC voltage V0 is 1.1445 V at tt, 1.1399 V at ff_hot and 1.1483 V at ss_cold, and the sixteen crossings span 1.1399 to 1.1484 V.
+The trimmed output at the five corners is drawn in doc/vref_corners.png (`make plots`). The untrimmed zero-TC voltage V0 is 1.1437 V at tt, 1.1398 V at ff_hot and 1.1469 V at ss_cold.
 
-Both noise rows of the specification are met, and noise_filtered holds the filtered output at tt as a binding row, because the stretch rows gate nothing. The buffer's output is held off until the core's loop is up, so vref stays within 3% of its final value during a power-up at every corner. Every binding row is met and all six planted faults are caught, so both configurations end SIGNOFF PASS. signoff/pending holds notes on statements of the plan that the design or the kit does not follow, the process spread that the trim cannot reach, and the model's yield below its aim at two corners.
+Both noise rows of the specification are met, and noise_filtered holds the filtered output at tt as a binding row, because the stretch rows gate nothing. The buffer's output is held off until the core's loop is up, so vref stays within 3% of its final value during a power-up at every corner. Every binding row is met and all seven planted faults are caught, so both configurations end SIGNOFF PASS. signoff/pending holds the plan's statement of the error model that the model does not follow, the process spread that the trim cannot reach, and three design aims that are missed: the step of 0.25% within 2% at every corner, settling within 40 us, and CI within 30 minutes.
 
-The sixteen crossings of the specification's ranges are recorded in doc/crossings.md (`make crossings`, outside CI, schematic blocks around the extracted array): every binding row holds at each of them, with a worst deviation of 0.330%, a worst phase margin of 66.8 deg in the core loop and a worst filter offset of -0.0097% (ff, 125 C, passives high). The deviation exceeds its 0.30% aim at the eight crossings with ff and the passives low or ss and the passives high, where K sits at the ends of its corner spread (doc/curvature.md). Settling stays within 39.3 us, inside its 40 us aim.
+The sixteen crossings of the specification's ranges are recorded in doc/crossings.md (`make crossings`, outside CI, schematic blocks around the extracted array, no mismatch): every binding row holds at each of them, with a worst deviation of 0.264% (ff with the passives low), a worst phase margin of 66.7 deg in the core loop and a worst filter offset of -0.0097% (ff, 125 C, passives high). Every crossing meets the deviation's 0.30% aim, and settling stays within 39.6 us, inside its 40 us aim. V0 spans 1.1398 to 1.1469 V over the crossings.
 
 ## Pins
 
@@ -132,37 +135,37 @@ Each bench loads vref with 4 pF in parallel with 1 Mohm and feeds the code pins 
 
 | Bench | Kind | Runs in CI | Time per run |
 |---|---|---|---|
-| trim | command: reading, production trim, -40 to 125 C at the corner supply | 95 (5 corners and 90 samples) | 67 s |
-| trimsweep | command: all 32 codes at 27 C | 5 | 39 s |
-| settle | deck: vdda ramped from 0 V, run until 250 us after the ramp ends, past the bypass opening | 210 (2 ramps, 5 corners, 20 samples, and the plain runs) | 6.3 s |
-| brownout | deck: vdda up in 10 us, down to 0 V for 40 us and back, run until 250 us after the return | 5 | 5.5 s |
-| psrr | deck: AC on vdda | 5 | 3.7 s |
-| stability | deck: each loop broken in turn with its bias path inside | 5 | 7.8 s |
+| trim | command: reading, production trim, -40 to 125 C at the corner supply | 95 (5 corners and 90 samples) | 61 s |
+| trimsweep | command: all 32 codes at 27 C | 5 | 31 s |
+| settle | deck: vdda ramped from 0 V, run until 250 us after the ramp ends, past the bypass opening | 210 (2 ramps, 5 corners, 20 samples, and the plain runs) | 6 s |
+| brownout | deck: vdda up in 10 us, down to 0 V for 40 us and back, run until 250 us after the return | 5 | 4 s |
+| psrr | deck: AC on vdda | 5 | 3 s |
+| stability | deck: each loop broken in turn with its bias path inside | 5 | 9 s |
 | offset | deck: the amplifier alone at the core's common mode | 30 | 0.2 s |
-| noise | command: .noise from a solved point, then the error model's noise from the blocks' own .noise runs and the filter's own .ac and .noise | 5 | 11 s |
-| model | command: the transistors trimmed as in trim, block runs, the error model at the transistors' code | 10 (5 corners and 5 samples) | 94 s |
-| contacts | command: the array netlist copied with the kit's n+ contact resistance at each end of every n+ unit, the part trimmed with and without them, and all 32 codes at 27 C with them | 5 | CONTACTS_TIME |
+| noise | command: .noise from a solved point, then the error model's noise from the blocks' own .noise runs and the filter's own .ac and .noise | 5 | 12 s |
+| model | command: the transistors trimmed as in trim, block runs, the error model at the transistors' code | 10 (5 corners and 5 samples) | 107 s |
+| contacts | command: the array netlist copied with the kit's n+ contact resistance at each end of every n+ unit, the part trimmed with and without them, and all 32 codes at 27 C with them | 5 | 169 s |
 | array | deck: the extracted array alone, branch 1 fed three times branch 2's current | 3 | about 1 s |
 
-The times per run are median wall times inside the run (from its files' times), with eight runs in parallel. The whole CI (`.ci/run` on a fresh clone: set-up, unit tests, layout, both configurations and their planted faults) took 26.2 minutes on this 8-core machine, against the aim of 30 minutes, and 167 CPU-minutes (user and system time).
+The times per run are median wall times inside the run (from its files' times), with eight runs in parallel. The whole CI (`.ci/run` on a fresh clone: set-up, unit tests, layout, both configurations and their planted faults) took 39.5 minutes on this 8-core machine, against the aim of 30 minutes, and 193 CPU-minutes (user and system time). The planted fault of the ladder's n+ string alone took 18 minutes of it, because its faulted array runs the contacts bench at five corners beside the other faults (signoff/pending).
 
 ## Error model
 
 isotrim/model.py computes the trimmed output from the core's equations: I2 = (VBE1 - VBE2 - Vos_ea) / R2 with I1 = n (1 + e_m) I2, vtap = VBE1 + I1 Rtap, where Rtap holds R1 below t0 and, above it, the tap's share of the ladder, whose current divides between the res_high_po chain and the n+ string across it, and vref = G (vtap + Vos_buf), with the selector's and the n+ junctions' leakage. The model leaves out the n+ contacts, as the kit's card and the transistor benches do. isotrim/blocks.py makes its tables at the corner: the PNP units alone with forced emitter currents and their sensitivity to each mismatch term, the resistor units over temperature with the n+ units' junction leakage, and the mirror, amplifiers and selector at the model's own operating point. The model bench trims the transistors as the trim bench does, reads the part's own unit draws from that run, evaluates the model at the transistors' code, and prints max_error_mv with every parameter it used. At a mismatch sample the amplifier and buffer offsets and the mirror's error come from the sample's own 27 C reading, and the mirror's error is split into its degeneration and threshold parts, each weighed over temperature by the block's own run.
 
-The long records use the model: `make records` trims 10,000 parts at each locked corner, judges each part on its own trimmed curve and writes doc/records.md. In that record (model figures, extracted array) the yield inside ±0.5% from -40 to 125 C is 99.98% at tt, 99.73% at ss_cold, 99.63% at ff_hot, 99.99% at ss_hot and 100% at ff_cold, against the design aim of 99.9%. The 30 transistor samples at tt in the same record all stay inside the window (worst 0.301%), and the model's 0.02% outside at tt lies inside their binomial interval of 0 to 11.6%.
+The long records use the model: `make records` trims 10,000 parts at each locked corner, judges each part on its own trimmed curve and writes doc/records.md. In that record (model figures, extracted array) the yield inside ±0.5% from -40 to 125 C is 99.99% at tt, 99.98% at ss_cold, 99.95% at ff_hot, 99.99% at ss_hot and 100% at ff_cold, against the design aim of 99.9%. The 30 transistor samples at tt in the same record all stay inside the window (worst 0.336%), and the model's 0.01% outside at tt lies inside their binomial interval of 0 to 11.6%. The record draws mismatch only, so the kit's process statistics, which move the reading itself, are not in it (doc/curvature.md).
 
 ## Planted faults
 
 | Fault | Patch | Caught by |
 |---|---|---|
-| the amplifier's Miller capacitors bypass the nulling resistor | tests/faults/ea_miller_bypass.patch | phase_margin (34.3 deg at ss_hot) |
-| one unit of the buffer divider's top leg is drawn at half length, so G is about 1 + 2.5/61; the model bench reads the same units | tests/faults/buf_divider_top.patch | function_corners (0.636% at ff_hot) |
+| the amplifier's Miller capacitors bypass the nulling resistor | tests/faults/ea_miller_bypass.patch | phase_margin (34.2 deg at ss_hot) |
+| one unit of the buffer divider's top leg is drawn at half length, so G is about 1 + 2.5/61; the model bench reads the same units | tests/faults/buf_divider_top.patch | function_corners (0.569% at ss_hot) |
 | a layout join that skips one unit is drawn as an adjacent bar, shorting R1 to R2 | tests/faults/array_skip_short.patch | lvs of isotrim_array |
 | the gates of the selector's code 16 and 17 switch pair take trim0 and its complement swapped | tests/faults/trimsel_decode.patch | trim_step_min (-0.25 to -0.29% at every corner) |
-| R1's n+ section is netlisted and drawn as res_high_po units of the same resistance at 27 C, so K loses its TC | tests/faults/array_poly_section.patch | curvature (POLY_FIGURE) |
-| the ladder's n+ unit is split into 31 short units in series, so it carries 62 contact ends | tests/faults/array_shunt_short_units.patch | contacts_v0_shift (SHUNT_FIGURE) |
-| the sequencer's bypass delay is reset by run instead of the supply monitor, so the filter stays bypassed | tests/faults/sequencer_bypass_reset.patch | noise_filtered (83.2 uVrms at tt) |
+| R1's n+ section is netlisted and drawn as res_high_po units of the same resistance at 27 C, so K loses its TC | tests/faults/array_poly_section.patch | curvature (3.23 to 3.52 mV at every corner) |
+| the ladder's n+ unit is split into 31 short units in series, so it carries 62 contact ends | tests/faults/array_shunt_short_units.patch | contacts_v0_shift (+0.41 to +1.64 mV at every corner) |
+| the sequencer's bypass delay is reset by run instead of the supply monitor, so the filter stays bypassed | tests/faults/sequencer_bypass_reset.patch | noise_filtered (82.8 uVrms at tt) |
 
 The figures are those of the patched copies in the sign-off run. Each patch begins with a line that says it is a deliberate test bug. signoff applies it to a copy of the project; the product has no switch for it.
 
