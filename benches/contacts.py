@@ -2,16 +2,12 @@
 """Isotrim contacts bench."""
 import os
 import pathlib
-import subprocess
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from isotrim import contacts, continuation, fixture, measure, transistors  # noqa: E402
-
-SWEEP = ROOT / "benches" / "trimsweep.py"
-SWEEP_FIGURES = ["span_pct", "step_min_pct", "step_max_pct"]
 
 
 def trimmed(folder, env, title):
@@ -22,20 +18,15 @@ def trimmed(folder, env, title):
 
 
 def code_sweep(folder, env):
-    """Run the trim sweep bench on the deck with contacts at 27 C and return its figures."""
+    """Sweep the codes at 27 C and the corner's supply on one deck, in a folder of its own."""
     folder.mkdir(exist_ok=True)
-    settings = os.environ | env | {"SIGNOFF_DIR": str(folder), "SIGNOFF_TEMP": f"{transistors.READING_TEMP}"}
-    result = subprocess.run([sys.executable, str(SWEEP)], env=settings, cwd=ROOT, capture_output=True, text=True)
-    (folder / "trimsweep.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        sys.exit(f"contacts: the code sweep failed: {result.stderr.strip() or result.returncode}")
-    for line in result.stdout.splitlines():
-        if line.startswith("trimsweep: code"):
-            print(f"contacts: {line.partition(': ')[2]}")
-    try:
-        return contacts.printed(result.stdout, SWEEP_FIGURES, "trimsweep")
-    except contacts.ContactError as error:
-        sys.exit(f"contacts: {error}")
+    macro = continuation.Macro(folder, fixture.deck("Isotrim contacts bench, code sweep", env),
+                               transistors.SWEEP_PROBES)
+    vref, steps = transistors.code_sweep(macro, float(env["SIGNOFF_VDD"]), transistors.READING_TEMP,
+                                         float(env["SIGNOFF_VTARGET"]), "contacts")
+    for code, volt in vref.items():
+        print(f"contacts: code {code:2d} vref {volt:.6f} V")
+    return steps
 
 
 def main():
@@ -63,11 +54,11 @@ def main():
         print(f"contacts: {end_ohm:.3f} ohm a contact end at 27 C", flush=True)
         plain = trimmed(folder / "plain", env, "Isotrim contacts bench, plain")
         part = trimmed(folder / "contacts", with_contacts, "Isotrim contacts bench, with contacts")
+
+        # Sweep the codes with them
+        steps = code_sweep(folder / "sweep", with_contacts)
     except continuation.SolveError as error:
         sys.exit(f"contacts: {error}")
-
-    # Sweep the codes with them
-    steps = code_sweep(folder / "sweep", with_contacts)
 
     try:
         figures = contacts.figures(plain, part, steps, end_ohm, float(env["SIGNOFF_VTARGET"]))

@@ -8,7 +8,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from isotrim import continuation, fixture, measure, transistors, trim  # noqa: E402
+from isotrim import continuation, fixture, measure, transistors  # noqa: E402
 
 
 def main():
@@ -25,9 +25,7 @@ def main():
     reading, zero_tc, vref16, vref27 = part.reading, part.zero_tc, part.vref16, part.vref27
     mirror_error = (reading["mp1"][0] / (fixture.MIRROR_RATIO * reading["mp2"][0]) - 1.0) * 100.0
 
-    # Judge the part as landed and at either side of the rounding
-    half_steps = measure.rounding_curves(temps, vref, vref27, trim.part_aim(vref16), step)
-    curves = [vref, *half_steps]
+    judged = part.judged(target)
     print(f"code = {code}")
     print(f"vref16_v = {vref16:.6f}")
     print(f"v0_v = {zero_tc['v0_v']:.6f}")
@@ -37,11 +35,10 @@ def main():
     print(f"mirror_error_pct = {mirror_error:.5f}")
     print(f"step_mv = {step * 1e3:.4f}")
     print(f"error_27c_pct = {measure.error_pct(vref27, target):.5f}")
-    print(f"vref_dev_actual_pct = {measure.deviation_pct(vref, target):.5f}")
-    print(f"vref_dev_half_step_pct = {measure.worst_deviation_pct(half_steps, target):.5f}")
-    print(f"vref_dev_pct = {measure.worst_deviation_pct(curves, target):.5f}")
-    print(f"curvature_mv = {measure.curvature_v(temps, vref) * 1e3:.4f}")
-    print(f"tc_box_ppm = {max(measure.box_tc_ppm(temps, c) for c in curves):.4f}")
+    for name in ("vref_dev_actual_pct", "vref_dev_half_step_pct", "vref_dev_pct"):
+        print(f"{name} = {judged[name]:.5f}")
+    print(f"curvature_mv = {judged['curvature_mv']:.4f}")
+    print(f"tc_box_ppm = {judged['tc_box_ppm']:.4f}")
     np.savetxt(folder / "curve.csv", np.column_stack([temps, vref]), delimiter=",",
                header="temp_c,vref_v", comments="", fmt="%.6f")
 

@@ -395,7 +395,7 @@ are not built yet and stand in signoff/pending.
        the TC of K. At 2% of the section the shift of V0 would be +1.2 mV at ss_cold and
        -1.5 mV at ff_hot.
      - The contacts are 0.23% of R1's section and 0.22% of the ladder's string, so V0
-       moves by +0.069 mV with the licons at 70 ohm and +0.291 mV at 296 ohm (tt,
+       moves by +0.040 mV with the licons at 70 ohm and +0.262 mV at 296 ohm (tt,
        ``make curvature``), and by +0.07 to +0.28 mV at the five corners with their own
        licons (sign-off run). The ladder's n+ string planted as 31 short units in series
        moves V0 by +0.41 to +1.64 mV.
@@ -409,4 +409,5 @@ are not built yet and stand in signoff/pending.
      - The bodies stay at 0.5 um and only the heads widen. The section and the string
        leak 4.86 and 2.61 nA at 125 C and tt, 0.100% of branch 1, and the trimmed
        residue is 0.48 mV at ss_hot and 0.64 mV at ff_hot (trim bench, extracted array).
-     - row curvature at ss_hot and ff_hot; the leakage line of ``make curvature``
+     - row curvature at ss_hot and ff_hot; the contacts bench, which adds each widened
+       head's junction; the leakage line of ``make curvature``

@@ -4,7 +4,7 @@ import pathlib
 import re
 import sys
 
-from isotrim import continuation, measure, trim
+from isotrim import continuation
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "tools"))
 import array_plan as plan  # noqa: E402
@@ -18,6 +18,11 @@ MODEL = "isotrim_licon_n"
 # card here sets the same reference temperature as tnom
 MODEL_CARD = f".model {MODEL} r tc1={{tc1rcn}} tc2={{tc2rcn}} tnom=30"
 RESISTOR_CORNERS = ("nom", "low", "high")
+# Each head widens from the body to its licons: the step's spreading as more of the body's
+# n+ (the kit's rndiff at the body's width), and the head's own junction to the body
+SPREAD = (f"rndiff w={plan.DIFFUSION_W} l={plan.HEAD_SPREAD_SQUARES * plan.DIFFUSION_W:.6g}")
+JUNCTION = (f"sky130_fd_pr__diode_pw2nd_05v5 area={plan.HEAD_W * plan.HEAD_L:.6g}"
+            f" perim={2 * (plan.HEAD_W + plan.HEAD_L) - plan.DIFFUSION_W:.6g}")
 _NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 _RCN = re.compile(rf"\{{\s*({_NUMBER})\s*\+\s*corner_factor\s*\*\s*({_NUMBER})\s*\}}")
 
@@ -105,16 +110,22 @@ def with_contacts(text, licon="sw_rcn", label="cells"):
             written.append(line)
             continue
         _unit(tokens, where)
-        name, bottom, top = tokens[:3]
+        name, bottom, top, body = tokens[:4]
         heads = [f"{name}_head_{side}" for side in "ab"]
+        ends = [f"{name}_end_{side}" for side in "ab"]
         resistors = [f"r{head}" for head in heads]
-        clash = taken.intersection(heads + resistors)
+        spreads = [f"r{name}_spread_{side}" for side in "ab"]
+        junctions = [f"x{name}_junction_{side}" for side in "ab"]
+        clash = taken.intersection(heads + ends + resistors + spreads + junctions)
         if clash:
             raise ContactError(f"{where}: {sorted(clash)} already stand in {CELL}")
         units.append(name)
-        written.append(" ".join([name, *heads, *tokens[3:]]))
-        written.append(f"{resistors[0]} {bottom} {heads[0]} {MODEL} r={resistance(licon)}")
-        written.append(f"{resistors[1]} {heads[1]} {top} {MODEL} r={resistance(licon)}")
+        written.append(" ".join([name, *ends, *tokens[3:]]))
+        for outer, head, inner, resistor, spread, junction in zip((bottom, top), heads, ends, resistors, spreads,
+                                                                   junctions):
+            written.append(f"{resistor} {outer} {head} {MODEL} r={resistance(licon)}")
+            written.append(f"{spread} {head} {inner} {SPREAD}")
+            written.append(f"{junction} {body} {head} {JUNCTION}")
     if not units:
         raise ContactError(f"{label}: no {plan.DIFFUSION} instance in {CELL}")
 
@@ -213,31 +224,11 @@ def end_resistance(folder, header, licon_ohm, temp=27.0):
     return values[0]
 
 
-def printed(text, names, label):
-    """Return the figures printed as 'name = number' under the given names."""
-    found = {}
-    for line in text.splitlines():
-        match = re.fullmatch(r"(\w+) = (\S+)", line.strip())
-        if match and match[1] in names:
-            if match[1] in found:
-                raise ContactError(f"{label}: {match[1]} is printed twice")
-            try:
-                found[match[1]] = measure._scalar(match[2], f"{label}: {match[1]}")
-            except measure.MeasureError as error:
-                raise ContactError(str(error)) from None
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise ContactError(f"{label}: {', '.join(missing)} not printed")
-    return found
-
-
 def figures(plain, part, steps, end_ohm, target_v):
     """Return the figures of a part trimmed with contacts, against the same part without.
 
     plain and part are trimmed parts, steps the code sweep's figures."""
-    half_steps = measure.rounding_curves(part.temps, part.vref, part.vref27, trim.part_aim(part.vref16),
-                                         part.step)
-    curves = [part.vref, *half_steps]
+    judged = part.judged(target_v)
     return {
         "code": part.code,
         "code_plain": plain.code,
@@ -250,8 +241,8 @@ def figures(plain, part, steps, end_ohm, target_v):
         "step_min_pct": steps["step_min_pct"],
         "step_max_pct": steps["step_max_pct"],
         "span_pct": steps["span_pct"],
-        "vref_dev_pct": measure.worst_deviation_pct(curves, target_v),
-        "tc_box_ppm": max(measure.box_tc_ppm(part.temps, curve) for curve in curves),
-        "curvature_mv": measure.curvature_v(part.temps, part.vref) * 1e3,
+        "vref_dev_pct": judged["vref_dev_pct"],
+        "tc_box_ppm": judged["tc_box_ppm"],
+        "curvature_mv": judged["curvature_mv"],
         "contact_ohm": end_ohm,
     }

@@ -10,6 +10,8 @@ READING_TEMP = 27.0
 TEMPS = (-40, 125, 5)
 NAMES = ["vref", "vtap", "va", "vb", "mp1a", "mp1b", "mp1c", "mp2"]
 PROBES = ["v(vref)", "v(xi.vtap)", "v(xi.va)", "v(xi.vb)", *fixture.MP1, fixture.MP2]
+# probes of a code sweep
+SWEEP_PROBES = ["v(vref)", fixture.MP2]
 
 
 class Part:
@@ -17,6 +19,20 @@ class Part:
 
     def __init__(self, **fields):
         self.__dict__.update(fields)
+
+    def judged(self, target):
+        """Judge the trimmed curve as landed and at either side of the rounding.
+
+        Returns the deviations in %, the residue once its line is removed in mV and the
+        worst box TC in ppm/C."""
+        half_steps = measure.rounding_curves(self.temps, self.vref, self.vref27, trim.part_aim(self.vref16),
+                                             self.step)
+        curves = [self.vref, *half_steps]
+        return {"vref_dev_actual_pct": measure.deviation_pct(self.vref, target),
+                "vref_dev_half_step_pct": measure.worst_deviation_pct(half_steps, target),
+                "vref_dev_pct": measure.worst_deviation_pct(curves, target),
+                "curvature_mv": measure.curvature_v(self.temps, self.vref) * 1e3,
+                "tc_box_ppm": max(measure.box_tc_ppm(self.temps, curve) for curve in curves)}
 
 
 def columns(values):
@@ -93,3 +109,29 @@ def trim_part(macro, vdd, bench):
 
     return Part(reading=reading, reading_seed=seed, vref16=vref16, code=code, zero_tc=zero_tc,
                 temps=temps, curve=curve, vref=curve["vref"], vref27=vref27, step=max(steps))
+
+
+def code_sweep(macro, vdd, temp, target, bench):
+    """Solve all 32 codes at one temperature and return vref by code, with the step figures.
+
+    The walk goes from code 16 up to 31 and down to 0, each code seeded by its neighbour
+    without the code nodes, because a dc sweep of the code restarts Newton where switches
+    flip. macro's probes are SWEEP_PROBES. Raises
+    continuation.SolveError where ngspice fails."""
+    seed, values = macro.first(f"code{trim.NOMINAL_CODE:02d}", temp,
+                               fixture.supply_and_code(trim.NOMINAL_CODE, vdd),
+                               fixture.power_up(trim.NOMINAL_CODE, vdd))
+    solutions = {trim.NOMINAL_CODE: (seed, values)}
+    for walk in (range(trim.NOMINAL_CODE + 1, len(trim.CODES)), range(trim.NOMINAL_CODE - 1, -1, -1)):
+        previous = trim.NOMINAL_CODE
+        for code in walk:
+            solutions[code] = macro.solve(f"code{code:02d}", temp, fixture.supply_and_code(code, vdd),
+                                          seed=continuation.without(solutions[previous][0], fixture.CODE_NODES))
+            previous = code
+
+    vref = {}
+    for code, (_, values) in sorted(solutions.items()):
+        started(values[1], f"code {code}", bench)
+        vref[code] = values[0]
+    codes = np.array(sorted(vref))
+    return vref, measure.code_steps(codes, np.array([vref[code] for code in codes]), target)

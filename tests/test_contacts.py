@@ -1,12 +1,11 @@
 """n+ contact tests."""
 import pathlib
 import re
-import types
 
 import numpy as np
 import pytest
 
-from isotrim import contacts
+from isotrim import contacts, transistors
 from isotrim.contacts import ContactError
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -38,12 +37,16 @@ def test_schematic_units_gain_a_contact_at_each_end():
     text, units = contacts.with_contacts(SCHEMATIC)
     assert units == ["xr1_0", "xr1_1", "xrls0", "xrdn0"]
     assert cards(text, "xr1_0") == [
-        "xr1_0 xr1_0_head_a xr1_0_head_b vssa sky130_fd_pr__res_generic_nd w=0.5 l=71.51",
+        "xr1_0 xr1_0_end_a xr1_0_end_b vssa sky130_fd_pr__res_generic_nd w=0.5 l=71.51",
         "rxr1_0_head_a va xr1_0_head_a isotrim_licon_n r={sw_rcn/9.354150}",
-        "rxr1_0_head_b xr1_0_head_b r1n1 isotrim_licon_n r={sw_rcn/9.354150}",
+        "rxr1_0_spread_a xr1_0_head_a xr1_0_end_a rndiff w=0.5 l=0.1635",
+        "xxr1_0_junction_a vssa xr1_0_head_a sky130_fd_pr__diode_pw2nd_05v5 area=2 perim=5.5",
+        "rxr1_0_head_b r1n1 xr1_0_head_b isotrim_licon_n r={sw_rcn/9.354150}",
+        "rxr1_0_spread_b xr1_0_head_b xr1_0_end_b rndiff w=0.5 l=0.1635",
+        "xxr1_0_junction_b vssa xr1_0_head_b sky130_fd_pr__diode_pw2nd_05v5 area=2 perim=5.5",
     ]
     assert cards(text, "xrls0")[1].split()[1:3] == ["t0", "xrls0_head_a"]
-    assert cards(text, "xrls0")[2].split()[1:3] == ["xrls0_head_b", "vt1"]
+    assert cards(text, "xrls0")[4].split()[1:3] == ["vt1", "xrls0_head_b"]
 
 
 def test_continued_unit_is_joined():
@@ -63,9 +66,10 @@ def test_other_cells_and_devices_stay():
 def test_extracted_units_gain_contacts():
     text, units = contacts.with_contacts(EXTRACTED)
     assert units == ["X1", "X2", "X3", "X6"]
-    assert cards(text, "X6")[1:] == [
-        "rX6_head_a vt1 X6_head_a isotrim_licon_n r={sw_rcn/9.354150}",
-        "rX6_head_b X6_head_b t0 isotrim_licon_n r={sw_rcn/9.354150}",
+    assert [card.split()[:3] for card in cards(text, "X6")[1:]] == [
+        ["rX6_head_a", "vt1", "X6_head_a"], ["rX6_spread_a", "X6_head_a", "X6_end_a"],
+        ["xX6_junction_a", "vssa", "X6_head_a"], ["rX6_head_b", "t0", "X6_head_b"],
+        ["rX6_spread_b", "X6_head_b", "X6_end_b"], ["xX6_junction_b", "vssa", "X6_head_b"],
     ]
     assert "Cw1 t0 vssa 1.60536e-15" in text
 
@@ -180,26 +184,6 @@ def test_end_resistance_of_a_chosen_value(tmp_path):
     assert ohm == pytest.approx(70.0 / 182.0 * END_182_OHM * SCALE_27C, rel=2e-4)
 
 
-# Printed figures
-
-def test_printed_sweep_figures():
-    found = contacts.printed((CASES / "contacts_sweep_log.txt").read_text(),
-                             ["span_pct", "step_min_pct", "step_max_pct"], "sweep")
-    assert found == {"span_pct": 8.22156, "step_min_pct": 0.26494, "step_max_pct": 0.2656}
-
-
-@pytest.mark.parametrize("text, message", [
-    ((CASES / "contacts_sweep_log_garbled.txt").read_text(), "step_max_pct '0.26q60' is not a number"),
-    ((CASES / "contacts_sweep_log.txt").read_text().replace("span_pct = 8.22156\n", ""), "span_pct not printed"),
-    ((CASES / "contacts_sweep_log.txt").read_text() + "step_min_pct = 0.3\n", "printed twice"),
-    ((CASES / "contacts_sweep_log.txt").read_text().replace("8.22156", "nan"), "span_pct 'nan' is not finite"),
-    ("", "not printed"),
-])
-def test_bad_sweep_figures_fail(text, message):
-    with pytest.raises(ContactError, match=message):
-        contacts.printed(text, ["span_pct", "step_min_pct", "step_max_pct"], "sweep")
-
-
 # Figures of the bench
 
 TEMPS = np.array([-40.0, 27.0, 125.0])
@@ -208,8 +192,8 @@ STEPS = {"span_pct": 8.2, "step_min_pct": 0.26, "step_max_pct": 0.27}
 
 def part(v0_v, vref=(1.1990, 1.2000, 1.1985)):
     vref = np.array(vref)
-    return types.SimpleNamespace(code=16, vref16=1.2000, zero_tc={"v0_v": v0_v}, temps=TEMPS, vref=vref,
-                                 vref27=vref[1], step=3.2e-3)
+    return transistors.Part(code=16, vref16=1.2000, zero_tc={"v0_v": v0_v}, temps=TEMPS, vref=vref,
+                            vref27=vref[1], step=3.2e-3)
 
 
 @pytest.mark.parametrize("contacts_v0, plain_v0, shift_mv", [(1.1445, 1.1440, 0.5), (1.1440, 1.1445, -0.5)])

@@ -36,6 +36,9 @@ HEAD_ROWS = 3
 LICON_PITCH = 0.34
 # n+ sheet of the head, ohm a square (232 ohm/um at 0.5 um, card, 27 C)
 HEAD_SHEET = 116.0
+# The step from the 0.5 um body to the 2.0 um head adds 0.327 squares of spreading
+# (tools/head_spreading.py 0.5 2.0), which the extracted body leaves out
+HEAD_SPREAD_SQUARES = 0.327
 
 # Counts
 # 20 units set I2 = dVBE / R2 near 2.5 uA, and I1 = 3 I2 near 7.5 uA. At a third of this

@@ -111,7 +111,7 @@ The core array is the first drawn block. tools/array_layout.py draws it with gds
 | R1' | a row of 24 long units (w 1.41, l 31) with a dummy at each end |
 | ring | a substrate tap ring on vssa around the whole array |
 
-Every port is labelled on metal in the top cell, and the taps t0 to t30 and vt1 leave on metal 3 through the top edge, which faces the trim selector. tools/array_plan.py holds the unit sizes, counts and order, and both tools/array_netlist.py and tools/array_layout.py read it, so the schematic lists every drawn dummy. signoff/isotrim_array.toml judges the array alone: DRC (KLayout and Magic), LVS (Magic and Netgen), capacitance extraction, and the array bench (dVBE at the current that balances the two branches with branch 1 at three times branch 2, row dvbe_27c). signoff/isotrim.toml gives the array its layout, so every bench of the macro simulates the extracted array. The kit's n+ card and the capacitance-only extraction hold no contacts, so the contacts bench adds them (see Benches), and the step and BASE_V must be measured again on the first silicon.
+Every port is labelled on metal in the top cell, and the taps t0 to t30 and vt1 leave on metal 3 through the top edge, which faces the trim selector. tools/array_plan.py holds the unit sizes, counts and order, and both tools/array_netlist.py and tools/array_layout.py read it, so the schematic lists every drawn dummy. signoff/isotrim_array.toml judges the array alone: DRC (KLayout and Magic), LVS (Magic and Netgen), capacitance extraction, and the array bench (dVBE at the current that balances the two branches with branch 1 at three times branch 2, row dvbe_27c). signoff/isotrim.toml gives the array its layout, so every bench of the macro simulates the extracted array. The kit's n+ card and the capacitance-only extraction hold neither the contacts nor the widened heads, so the contacts bench adds the licons' resistance, the heads' spreading and the heads' junctions (see Benches), and the step and BASE_V must be measured again on the first silicon.
 
 ## Blocks
 
@@ -144,7 +144,7 @@ Each bench loads vref with 4 pF in parallel with 1 Mohm and feeds the code pins 
 | offset | deck: the amplifier alone at the core's common mode | 30 | 0.2 s |
 | noise | command: .noise from a solved point, then the error model's noise from the blocks' own .noise runs and the filter's own .ac and .noise | 5 | 12 s |
 | model | command: the transistors trimmed as in trim, block runs, the error model at the transistors' code | 10 (5 corners and 5 samples) | 107 s |
-| contacts | command: the array netlist copied with the kit's n+ contact resistance at each end of every n+ unit, the part trimmed with and without them, and all 32 codes at 27 C with them | 5 | 169 s |
+| contacts | command: the array netlist copied with the kit's n+ contact resistance, each head's spreading and each head's junction at each end of every n+ unit, the part trimmed with and without them, and all 32 codes at 27 C with them | 5 | 169 s |
 | array | deck: the extracted array alone, branch 1 fed three times branch 2's current | 3 | about 1 s |
 
 The times per run are median wall times inside the run (from its files' times), with eight runs in parallel. The whole CI (`.ci/run` on a fresh clone: set-up, unit tests, layout, both configurations and their planted faults) took 39.5 minutes on this 8-core machine, against the aim of 30 minutes, and 193 CPU-minutes (user and system time). The planted fault of the ladder's n+ string alone took 18 minutes of it, because its faulted array runs the contacts bench at five corners beside the other faults (signoff/pending).

@@ -45,13 +45,15 @@ The n+ junctions to the substrate leak 4.86 nA from R1's section and 2.61 nA fro
 
 The kit's n+ card holds no contacts, and the capacitance-only extraction adds none. The kit gives 182 ohm a licon on n+ (sw_rcn, 70 ohm with the passives low and 296 ohm high), with a tc1 of 2.25e-4 and a tc2 of -1.04e-6. A head's fifteen licons stand in three rows, and the rows behind the first reach the body through the head's own sheet, so the head is worth 9.35 licons at 182 ohm (tools/array_plan.py, head_resistance). The contacts bench (benches/contacts.py) writes its own copy of the array netlist with sw_rcn / 9.35 at each end of every n+ unit, 19.4 ohm at tt and 27 C. The contacts are then 0.23% of R1's section and 0.22% of the ladder's string. The bench counts 9.35 licons at every corner, which overstates a head by about 12% where the licons are 296 ohm.
 
+The card and the extraction also leave out the heads themselves. The step from the 0.5 um body into the 2.0 um head adds 0.327 squares of spreading (tools/head_spreading.py, a finite-volume solution of the step), about 38 ohm a head at tt, which the bench adds as more of the kit's n+ at the body's width. Each head's 2.0 um2 of junction to the substrate, with its 5.5 um of edge, goes in as the kit's pw2nd diode, as the card's own junctions do for the body.
+
 | Licon resistance | Code | V0 shift (mV) | Step (mV) | Trimmed residue (mV) |
 |---|---|---|---|---|
-| low, 70 ohm | 16 | +0.069 | 3.184 | 0.51 |
-| nominal, 182 ohm | 16 | +0.179 | 3.187 | 0.51 |
-| high, 296 ohm | 15 | +0.291 | 3.187 | 0.50 |
+| low, 70 ohm | 15 | +0.040 | 3.190 | 0.52 |
+| nominal, 182 ohm | 15 | +0.150 | 3.193 | 0.53 |
+| high, 296 ohm | 15 | +0.262 | 3.196 | 0.53 |
 
-The rows use tt with the sheets typical and the licon resistance set alone (`make curvature`, schematic; the nominal row is the contacts bench at tt). The V0 shift is the part's V0 with the contacts less its V0 without them. The contacts only scale the whole ladder, so the step and the residue hardly move. The contacts bench's rows hold the shift within ±0.4 mV, the step within 0.2 to 0.3% and the deviation within 0.5% at the five locked corners.
+The rows use tt with the sheets typical and the licon resistance set alone (`make curvature`, schematic; the nominal row is the contacts bench at tt on the extracted array). The V0 shift is the part's V0 with the contacts and heads less its V0 without them. The contacts only scale the whole ladder, so the step and the residue hardly move, and the heads' spreading, which has the n+ sheet's own TC, takes back a little of the contacts' shift. The contacts bench's rows hold the shift within ±0.4 mV, the step within 0.2 to 0.3% and the deviation within 0.5% at the five locked corners.
 
 ## Process statistics
 
@@ -59,4 +61,4 @@ signoff's samples draw mismatch only. The kit writes its sheets' process statist
 
 ## Limits of the simulation
 
-The kit gives n+ diffusion no mismatch term, so the n+ share of the ratio error is not simulated. The extraction of the drawn array takes each n+ unit's length from its resistor marker, which ends 0.06 um from the first row of licons, and the spreading from the 0.5 um body into the 2.0 um head is not modelled either. Both behave as a little more n+ sheet in series with each unit, and the licons' own resistance is counted only by the contacts bench. The measured step and BASE_V must therefore be taken from the first silicon's typical trimmed curve.
+The kit gives n+ diffusion no mismatch term, so the n+ share of the ratio error is not simulated. The extraction of the drawn array takes each n+ unit's length from its resistor marker, which ends 0.06 um from the first row of licons, so the licons, the heads' spreading and the heads' junctions are counted only by the contacts bench, and the bench's spreading is a two-dimensional estimate of the step alone. The measured step and BASE_V must therefore be taken from the first silicon's typical trimmed curve.

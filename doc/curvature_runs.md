@@ -21,8 +21,8 @@ The contacts bench at tt, 3.3 V and the sheets typical, with the kit's licon res
 
 | Licon resistance | Contact end at 27 C (ohm) | Code | V0 (V) | V0 shift (mV) | Step (mV) | Steps over the codes (%) | Trimmed curvature (mV) | Deviation at either half step (%) |
 |---|---|---|---|---|---|---|---|---|
-| low | 7.48 | 16 | 1.1438 | +0.069 | 3.184 | 0.265 to 0.265 | 0.51 | 0.206 |
-| high | 31.62 | 15 | 1.1440 | +0.291 | 3.187 | 0.265 to 0.266 | 0.50 | 0.197 |
+| low | 7.48 | 15 | 1.1438 | +0.040 | 3.190 | 0.265 to 0.266 | 0.52 | 0.194 |
+| high | 31.62 | 15 | 1.1440 | +0.262 | 3.196 | 0.266 to 0.267 | 0.53 | 0.192 |
 
 The kit writes the sheets' process statistics as GAUSS(0, sigma, 1), which draws nothing in ngspice because its nominal is zero. The run below draws the n+ sheet, the res_high_po sheet and its heads with those sigmas taken as relative (2.5%, 3.5% and 2.5%), and every other process parameter as the kit writes it.
 

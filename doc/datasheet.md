@@ -76,7 +76,7 @@ The step of 3.182 mV is the typical step measured at code 16 and 27 C (trim benc
 
 ## Curvature correction
 
-The trimmed curve keeps a residue of 0.48 to 0.64 mV from end to end once its straight line is removed, at every locked corner (curvature row, signoff run, extracted array). The kit's n+ resistor card holds no contacts, so the contacts bench adds the kit's licon resistance at each end of every n+ unit. No contact that carries current lies between two taps, and the contacts make up about 0.2% of each n+ path, so with them the step, the trimmed deviation and V0 move by little (rows in the table above, and doc/curvature.md for the licons at their low and high resistance). doc/curvature.md gives the design, and doc/curvature_runs.md the runs at tt, ss and ff with the passives high and low. Over the kit's process statistics (`make curvature` outside CI, schematic, with the resistor sheets drawn at the kit's stated sigmas) the untrimmed output at code 16 has a sigma of 1.58% over 40 draws, and about 1.4% of parts would need a code outside 0 to 31 (doc/curvature_runs.md). Such parts cannot be trimmed into the window and are rejected at test.
+The trimmed curve keeps a residue of 0.48 to 0.64 mV from end to end once its straight line is removed, at every locked corner (curvature row, signoff run, extracted array). The kit's n+ resistor card holds no contacts and no heads, so the contacts bench adds the kit's licon resistance, the spreading into the widened head and the head's junction at each end of every n+ unit. No contact that carries current lies between two taps, and the contacts make up about 0.2% of each n+ path, so with them the step, the trimmed deviation and V0 move by little (rows in the table above, and doc/curvature.md for the licons at their low and high resistance). doc/curvature.md gives the design, and doc/curvature_runs.md the runs at tt, ss and ff with the passives high and low. Over the kit's process statistics (`make curvature` outside CI, schematic, with the resistor sheets drawn at the kit's stated sigmas) the untrimmed output at code 16 has a sigma of 1.58% over 40 draws, and about 1.4% of parts would need a code outside 0 to 31 (doc/curvature_runs.md). Such parts cannot be trimmed into the window and are rejected at test.
 
 ## Power-up
 

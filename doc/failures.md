@@ -208,3 +208,7 @@ With the aim's slope of 0.014 carried over from the stepped ladder, the ff_hot p
 ## Settle bench's DC solution at ss_hot, sample 282
 
 A run of 483 mismatch samples at ss_hot (10 us ramp, schematic) lost sample 282. Its DC solution at reltol 1e-4 failed gmin and source stepping and fell back on the unstarted core, and the retry at 1e-5 failed outright, so ngspice voided the run before the retry at 1e-3. Only 84 of the 483 points had converged from the nodesets themselves, and the rest needed stepping. With the old nodesets sample 6 at ss_cold fails in the same way on the present array. Newton did not converge because the folded-cascode nodes inside the amplifier and the buffer and the ladder taps started far from their solution, and because va and vb were set to their 125 C value of 0.56 V, which is 0.28 V off at -40 C. benches/started_core.spice now sets those inner nodes and the taps and leaves va and vb free. Every one of the 483 samples at ss_hot then converges directly from the nodesets, sample 282 at 1.19485 V. At the five corners with 20 samples and both ramps every point converges at the first tolerance (directly at tt, ss_hot and half of the ff_hot points, by gmin or source stepping elsewhere), and the settling times at ss_cold are unchanged within 0.1 ns.
+
+## Contacts bench without the heads
+
+The first contacts bench added only the licons' resistance at each end of every n+ unit. The widened heads are left out of the card as well, with their spreading from the 0.5 um body into the 2.0 um head and their own junctions, and the bench did not count them. It now adds 0.327 squares of n+ a head (tools/head_spreading.py) and each head's junction as the kit's pw2nd diode. At tt the V0 shift moves from +0.179 to +0.150 mV and the reading at code 16 rises by 2.1 mV, so the part trims one code lower. The step at ff_hot rises from 0.291 to 0.292% (contacts bench, extracted array).
