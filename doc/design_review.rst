@@ -384,8 +384,9 @@ are not built yet and stand in signoff/pending.
      - The ladder's taps lie along 31 res_high_po units, with one long n+ unit in
        parallel from t0 to vt1, so no contact that carries current lies between two
        taps. R1's section is two long units, and every n+ head is widened to fifteen
-       licons. With the contacts the step is 0.245 to 0.291% over the corners and the
-       typical part trims to 0.203% (contacts bench, sign-off run, extracted array).
+       licons. With the contacts and the heads the step is 0.246 to 0.292% over the
+       corners and the typical part trims to 0.191% (contacts bench, sign-off run,
+       extracted array).
      - bench contacts, rows contacts_step_min, contacts_step_max, contacts_deviation;
        the contacts table of ``make curvature``
    * - 24
@@ -396,9 +397,9 @@ are not built yet and stand in signoff/pending.
        -1.5 mV at ff_hot.
      - The contacts are 0.23% of R1's section and 0.22% of the ladder's string, so V0
        moves by +0.040 mV with the licons at 70 ohm and +0.262 mV at 296 ohm (tt,
-       ``make curvature``), and by +0.07 to +0.28 mV at the five corners with their own
+       ``make curvature``), and by +0.04 to +0.25 mV at the five corners with their own
        licons (sign-off run). The ladder's n+ string planted as 31 short units in series
-       moves V0 by +0.41 to +1.64 mV.
+       moves V0 by +1.36 to +2.64 mV.
      - row contacts_v0_shift; tests/faults/array_shunt_short_units.patch
    * - 25
      - Wider n+ units raise the leakage at 125 C

@@ -23,7 +23,7 @@ The core is an amplifier-forced loop around two W3p40L3p40 PNP units at 1:8. The
 
 ## Results
 
-Every figure below comes from the sign-off run `signoff run signoff/isotrim.toml` of this revision (2026-12-26, `.ci/run` on a clean clone with an empty HOME and the system's Python, 39.5 minutes in all). The core array is simulated as its extracted layout (capacitance only); every other block is its schematic. A row with samples is the worst of its mismatch run.
+Every figure below comes from the sign-off run `signoff run signoff/isotrim.toml` of this revision (2026-12-26, `.ci/run` on a clean clone with an empty HOME, 49.5 minutes in all). The core array is simulated as its extracted layout (capacitance only); every other block is its schematic. A row with samples is the worst of its mismatch run.
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
@@ -38,9 +38,9 @@ Every figure below comes from the sign-off run `signoff run signoff/isotrim.toml
 | trim_span at 27 C | at least 7.5% | 7.60% | ss_cold |
 | trim_step_min at 27 C | at least 0.2% | 0.245% | ss_cold |
 | trim_step_max at 27 C | 0.3% | 0.291% | ff_hot |
-| contacts_step_min and contacts_step_max, with the n+ contacts (project rows) | 0.2 to 0.3% | 0.245 to 0.291% | ss_cold, ff_hot |
-| contacts_deviation, trimmed with the n+ contacts (project row) | 0.5% | 0.265% | ff_hot (0.203% at tt) |
-| contacts_v0_shift, V0 with the n+ contacts less V0 without (project row) | ±0.4 mV | +0.278 mV | ss_cold |
+| contacts_step_min and contacts_step_max, with the n+ contacts and heads (project rows) | 0.2 to 0.3% | 0.246 to 0.292% | ss_cold, ff_hot |
+| contacts_deviation, trimmed with the n+ contacts and heads (project row) | 0.5% | 0.272% | ff_hot (0.191% at tt) |
+| contacts_v0_shift, V0 with the n+ contacts and heads less V0 without (project row) | ±0.4 mV | +0.250 mV | ss_cold |
 | psrr_dc | at least 50 dB | 80.3 dB | ss_hot |
 | settling, 10 us and 1 ms ramps, 20 samples, five corners | 50 us | 40.6 us | ss_cold, 10 us ramp, sample 7 |
 | settle_end_error against the DC solution | 0.1% | 0.016% | ff_cold, 1 ms ramp, sample 4 |
@@ -135,19 +135,19 @@ Each bench loads vref with 4 pF in parallel with 1 Mohm and feeds the code pins 
 
 | Bench | Kind | Runs in CI | Time per run |
 |---|---|---|---|
-| trim | command: reading, production trim, -40 to 125 C at the corner supply | 95 (5 corners and 90 samples) | 61 s |
-| trimsweep | command: all 32 codes at 27 C | 5 | 31 s |
-| settle | deck: vdda ramped from 0 V, run until 250 us after the ramp ends, past the bypass opening | 210 (2 ramps, 5 corners, 20 samples, and the plain runs) | 6 s |
-| brownout | deck: vdda up in 10 us, down to 0 V for 40 us and back, run until 250 us after the return | 5 | 4 s |
-| psrr | deck: AC on vdda | 5 | 3 s |
-| stability | deck: each loop broken in turn with its bias path inside | 5 | 9 s |
-| offset | deck: the amplifier alone at the core's common mode | 30 | 0.2 s |
-| noise | command: .noise from a solved point, then the error model's noise from the blocks' own .noise runs and the filter's own .ac and .noise | 5 | 12 s |
-| model | command: the transistors trimmed as in trim, block runs, the error model at the transistors' code | 10 (5 corners and 5 samples) | 107 s |
-| contacts | command: the array netlist copied with the kit's n+ contact resistance, each head's spreading and each head's junction at each end of every n+ unit, the part trimmed with and without them, and all 32 codes at 27 C with them | 5 | 169 s |
+| trim | command: reading, production trim, -40 to 125 C at the corner supply | 95 (5 corners and 90 samples) | 65 s |
+| trimsweep | command: all 32 codes at 27 C | 5 | 35 s |
+| settle | deck: vdda ramped from 0 V, run until 250 us after the ramp ends, past the bypass opening | 210 (2 ramps, 5 corners, 20 samples, and the plain runs) | 7 s |
+| brownout | deck: vdda up in 10 us, down to 0 V for 40 us and back, run until 250 us after the return | 5 | 6 s |
+| psrr | deck: AC on vdda | 5 | 4 s |
+| stability | deck: each loop broken in turn with its bias path inside | 5 | 11 s |
+| offset | deck: the amplifier alone at the core's common mode | 30 | 0.4 s |
+| noise | command: .noise from a solved point, then the error model's noise from the blocks' own .noise runs and the filter's own .ac and .noise | 5 | 15 s |
+| model | command: the transistors trimmed as in trim, block runs, the error model at the transistors' code | 10 (5 corners and 5 samples) | 123 s |
+| contacts | command: the array netlist copied with the kit's n+ contact resistance, each head's spreading and each head's junction at each end of every n+ unit, the part trimmed with and without them, and all 32 codes at 27 C with them | 5 | 197 s |
 | array | deck: the extracted array alone, branch 1 fed three times branch 2's current | 3 | about 1 s |
 
-The times per run are median wall times inside the run (from its files' times), with eight runs in parallel. The whole CI (`.ci/run` on a fresh clone: set-up, unit tests, layout, both configurations and their planted faults) took 39.5 minutes on this 8-core machine, against the aim of 30 minutes, and 193 CPU-minutes (user and system time). The planted fault of the ladder's n+ string alone took 18 minutes of it, because its faulted array runs the contacts bench at five corners beside the other faults (signoff/pending).
+The times per run are median wall times inside the run (from its files' times), with eight runs in parallel. The whole CI (`.ci/run` on a fresh clone: set-up, unit tests, layout, both configurations and their planted faults) took 49.5 minutes on this 8-core machine, against the aim of 30 minutes, and 222 CPU-minutes (user and system time). The planted fault of the ladder's n+ string alone took 25.6 minutes of it, because its faulted array runs the contacts bench at five corners beside the other faults (signoff/pending).
 
 ## Error model
 
@@ -164,7 +164,7 @@ The long records use the model: `make records` trims 10,000 parts at each locked
 | a layout join that skips one unit is drawn as an adjacent bar, shorting R1 to R2 | tests/faults/array_skip_short.patch | lvs of isotrim_array |
 | the gates of the selector's code 16 and 17 switch pair take trim0 and its complement swapped | tests/faults/trimsel_decode.patch | trim_step_min (-0.25 to -0.29% at every corner) |
 | R1's n+ section is netlisted and drawn as res_high_po units of the same resistance at 27 C, so K loses its TC | tests/faults/array_poly_section.patch | curvature (3.23 to 3.52 mV at every corner) |
-| the ladder's n+ unit is split into 31 short units in series, so it carries 62 contact ends | tests/faults/array_shunt_short_units.patch | contacts_v0_shift (+0.41 to +1.64 mV at every corner) |
+| the ladder's n+ unit is split into 31 short units in series, so it carries 62 contact ends | tests/faults/array_shunt_short_units.patch | contacts_v0_shift (+1.36 to +2.64 mV at every corner) |
 | the sequencer's bypass delay is reset by run instead of the supply monitor, so the filter stays bypassed | tests/faults/sequencer_bypass_reset.patch | noise_filtered (82.8 uVrms at tt) |
 
 The figures are those of the patched copies in the sign-off run. Each patch begins with a line that says it is a deliberate test bug. signoff applies it to a copy of the project; the product has no switch for it.

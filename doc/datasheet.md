@@ -40,9 +40,9 @@ Figures are after trim unless marked otherwise. The limit is the specification's
 | Box temperature coefficient | 30 samples at tt | 90 ppm/C | 26.7 ppm/C | tt, sample 16 | signoff run, extracted array |
 | Trim span, code 0 to 31 | 27 C | at least 7.5% | 7.60% | ss_cold | signoff run, extracted array |
 | Trim step | 27 C | 0.2 to 0.3% | 0.245 to 0.291% | ss_cold, ff_hot | signoff run, extracted array |
-| Trim step with the n+ contacts | 27 C | 0.2 to 0.3% (project) | 0.245 to 0.291% | ss_cold, ff_hot | signoff run, contacts bench, extracted array with the kit's n+ contact resistance |
-| Output deviation with the n+ contacts, at either half step | -40 to 125 C, every corner | ±0.5% (project) | 0.265% | ff_hot | signoff run, contacts bench |
-| Shift of V0 by the n+ contacts | every corner | ±0.4 mV (project) | +0.278 mV | ss_cold | signoff run, contacts bench |
+| Trim step with the n+ contacts and heads | 27 C | 0.2 to 0.3% (project) | 0.246 to 0.292% | ss_cold, ff_hot | signoff run, contacts bench, extracted array with the n+ contacts and heads added |
+| Output deviation with the n+ contacts and heads, at either half step | -40 to 125 C, every corner | ±0.5% (project) | 0.272% | ff_hot | signoff run, contacts bench |
+| Shift of V0 by the n+ contacts and heads | every corner | ±0.4 mV (project) | +0.250 mV | ss_cold | signoff run, contacts bench |
 | PSRR at DC | every corner | at least 50 dB | 80.3 dB | ss_hot | signoff run, extracted array |
 | Settling to 0.1% after vdda passes 3.0 V | 10 us and 1 ms ramps, 20 samples, five corners | 50 us | 40.6 us | ss_cold, 10 us ramp, sample 7 | signoff run, extracted array |
 | Highest vref during power-up | 10 us and 1 ms ramps, five corners | 1.32 V (project) | 1.262 V | ff_hot, 1 ms ramp | signoff run, extracted array |
