@@ -332,9 +332,11 @@ names another run.
      - A dip to 0.5 V for 40 us (0.2 V at 125 C) left the bias alive, so the start-up
        kick did not fire and the supply monitor's output stayed low. The bypass delay
        kept 0.54 V and the bypass opened again 21 us after the return at ss_hot, while
-       vref had settled in 14 us (scratch runs).
+       vref had settled in 14 us (scratch runs). The buffer was not held either, and
+       vref rose well above 1.32 V as the supply returned from 1 to 2 V.
      - Open. The brown-out bench drops the supply to 0 V, where the kick fires at every
-       corner, and the datasheet states the early opening after a shallow dip.
+       corner. The datasheet says such a dip leaves the buffer unheld and vref unusable
+       until it settles again.
      - bench brownout, rows brownout_kick and brownout_recovery
    * - 33
      - The filter's leakage offset missed its bound where the passives are high

@@ -68,7 +68,7 @@ Over mismatch the one-point trim scales only the PTAT term, so the parts of the 
 ## Trim procedure
 
 1. Power the part at 3.3 V and 27 C with code 16 on trim4 to trim0.
-2. Read vref once it has settled (50 us after the supply passes 3.0 V is enough).
+2. Read vref once it has settled. On a supply ramp of 10 us or of 1 ms, 50 us after the supply passes 3.0 V is enough. Other ramps can take longer (Power-up).
 3. Run `python3 -m isotrim.trim VREF`, with VREF in volts. It returns n = 16 + round((A - VREF) / s), with the aim A = 1.200 V - 0.03 (VREF - 1.200 V) and the step s = 3.182 mV (VREF - 0.769 V) / (1.200 V - 0.769 V).
 4. Store n and apply it to trim4 to trim0 in every later power-up.
 
@@ -80,7 +80,7 @@ The trimmed curve keeps a residue of 0.48 to 0.64 mV from end to end once its st
 
 ## Power-up
 
-During a power-up the start-up circuit pulls the mirror gate low until the core's loop is up, and the buffer's output device is held off while that happens. The core settles with the filter bypassed, and the bypass then opens. The output reaches 0.1% of its final value within 40.6 us of vdda passing 3.0 V at every corner and sample, for supply ramps of 10 us and 1 ms, and never rises more than 3% above its final value (1.262 V at ff_hot, signoff run, extracted array). doc/power_up.png shows a power-up at tt with the bypass gate.
+During a power-up the start-up circuit pulls the mirror gate low until the core's loop is up, and the buffer's output device is held off while that happens. The core settles with the filter bypassed, and the bypass then opens. The output reaches 0.1% of its final value within 40.6 us of vdda passing 3.0 V at every corner and sample, for supply ramps of 10 us and 1 ms, and never rises more than 3% above its final value (1.262 V at ff_hot, signoff run, extracted array). Ramps between 10 us and 1 ms are not covered by these figures. On a ramp that still rises when the bypass opens, a ramp of a few hundred microseconds at the fast corners, the filter keeps the small error that the rising supply puts on the tap and lets it decay with its own time constant, so such a power-up takes longer than 50 us to settle. doc/power_up.png shows a power-up at tt with the bypass gate.
 
 | Event | Time | Set by | Source |
 |---|---|---|---|
@@ -89,7 +89,7 @@ During a power-up the start-up circuit pulls the mirror gate low until the core'
 
 On a 1 ms ramp it opens up to 98 us before vdda reaches 3.0 V, once the supply has passed the monitor's trip of 2.54 to 2.80 V. As the switch opens, its charge moves vref by at most 0.0087%, and the filter's output then carries the leakage of the switch's junction through 20 Mohm, at most 0.0071% of vref at ff_hot (both signoff run, extracted array) and 0.0097% at ff, 125 C with the passives high (`make crossings`). Note that the filter's time constant is about 0.26 ms, so that offset builds up over the first millisecond after the opening.
 
-A supply dip restarts the sequence. The supply monitor compares vdda / 2.2 with the core's vt1 and, while the supply stands below its trip, holds the bypass delay in reset, and the start-up kick resets both delays whenever the core has to be restarted. In the brown-out bench vdda falls to 0 V for 40 us and returns in 10 us. The kick fires again, the bypass is closed during the return, and vref is back within 0.1% 14.6 to 18.0 us after vdda passes 3.0 V at the five corners, with the bypass opening again 38.6 to 73.2 us after that (signoff run, extracted array). A shallower dip that leaves the bias alive (to 0.2 V for 40 us at 125 C, scratch runs) does not fire the kick and may leave the bypass delay partly charged, so the bypass then opens again as early as 21 us after the return, while vref had settled in 14 us.
+A dip to 0 V restarts the sequence. The supply monitor compares vdda / 2.2 with the core's vt1 and, while the supply stands below its trip, holds the bypass delay in reset, and the start-up kick resets both delays whenever the core has to be restarted. In the brown-out bench vdda falls to 0 V in 2 us, stays there for 40 us and returns in 10 us. The kick fires again, the bypass is closed during the return, and vref is back within 0.1% 14.6 to 18.0 us after vdda passes 3.0 V at the five corners, with the bypass opening again 38.6 to 73.2 us after that (signoff run, extracted array). A slower fall to 0 V lengthens the recovery. A shallower dip that leaves the bias alive fires no kick and restarts neither delay, so the buffer's output device is not held while the supply returns. On dips to 1 to 2 V vref then rises well above 1.32 V for some microseconds as the supply returns, before it settles. After any dip, vref must not be used until it has settled again.
 
 ## Layout
 
