@@ -332,8 +332,8 @@ names another run.
      - A dip to 0.5 V for 40 us (0.2 V at 125 C) left the bias alive, so the start-up
        kick did not fire and the supply monitor's output stayed low. The bypass delay
        kept 0.54 V and the bypass opened again 21 us after the return at ss_hot, while
-       vref had settled in 14 us (scratch runs). The buffer was not held either, and
-       vref rose well above 1.32 V as the supply returned from 1 to 2 V.
+       vref had settled in 14 us (scratch runs). The buffer was not held either: after
+       a dip to 1.5 V vref peaked at 2.09 V at ff_cold (scratch run).
      - Open. The brown-out bench drops the supply to 0 V, where the kick fires at every
        corner. The datasheet says such a dip leaves the buffer unheld and vref unusable
        until it settles again.

@@ -67,7 +67,7 @@ Every figure below comes from the sign-off run `signoff run signoff/isotrim.toml
 
 The trimmed output at the five corners is drawn in doc/vref_corners.png (`make plots`). The untrimmed zero-TC voltage V0 is 1.1437 V at tt, 1.1398 V at ff_hot and 1.1469 V at ss_cold.
 
-Both noise rows of the specification are met, and noise_filtered holds the filtered output at tt as a binding row, because the stretch rows gate nothing. The buffer's output is held off until the core's loop is up, so vref stays within 3% of its final value during a power-up from 0 V at every corner. A supply dip that leaves the bias alive does not hold the buffer, so as the supply returns vref overshoots far above its final value before it settles again (doc/datasheet.md, Power-up). Every binding row is met and all seven planted faults are caught, so both configurations end SIGNOFF PASS. signoff/pending holds the plan's statement of the error model that the model does not follow, the process spread that the trim cannot reach, and three design aims that are missed: the step of 0.25% within 2% at every corner, settling within 40 us, and CI within 30 minutes.
+Both noise rows of the specification are met, and noise_filtered holds the filtered output at tt as a binding row, because the stretch rows gate nothing. The buffer's output is held off until the core's loop is up, so vref stays within 3% of its final value during a power-up from 0 V at every corner. A supply dip that leaves the bias alive does not hold the buffer, so as the supply returns vref overshoots far above its final value before it settles again (2.09 V after a dip to 1.5 V at ff_cold, scratch run of the brown-out bench, schematic blocks around the extracted array; doc/datasheet.md, Power-up). Every binding row is met and all seven planted faults are caught, so both configurations end SIGNOFF PASS. signoff/pending holds the plan's statement of the error model that the model does not follow, the process spread that the trim cannot reach, and three design aims that are missed: the step of 0.25% within 2% at every corner, settling within 40 us, and CI within 30 minutes.
 
 The sixteen crossings of the specification's ranges are recorded in doc/crossings.md (`make crossings`, outside CI, schematic blocks around the extracted array, no mismatch): every binding row holds at each of them, with a worst deviation of 0.264% (ff with the passives low), a worst phase margin of 66.7 deg in the core loop and a worst filter offset of -0.0097% (ff, 125 C, passives high). Every crossing meets the deviation's 0.30% aim, and settling stays within 39.6 us, inside its 40 us aim. V0 spans 1.1398 to 1.1469 V over the crossings.
 

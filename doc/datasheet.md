@@ -80,7 +80,7 @@ The trimmed curve keeps a residue of 0.48 to 0.64 mV from end to end once its st
 
 ## Power-up
 
-During a power-up the start-up circuit pulls the mirror gate low until the core's loop is up, and the buffer's output device is held off while that happens. The core settles with the filter bypassed, and the bypass then opens. The output reaches 0.1% of its final value within 40.6 us of vdda passing 3.0 V at every corner and sample, for supply ramps of 10 us and 1 ms, and never rises more than 3% above its final value (1.262 V at ff_hot, signoff run, extracted array). Ramps between 10 us and 1 ms are not covered by these figures. On a ramp that still rises when the bypass opens, a ramp of a few hundred microseconds at the fast corners, the filter keeps the small error that the rising supply puts on the tap and lets it decay with its own time constant, so such a power-up takes longer than 50 us to settle. doc/power_up.png shows a power-up at tt with the bypass gate.
+During a power-up the start-up circuit pulls the mirror gate low until the core's loop is up, and the buffer's output device is held off while that happens. The core settles with the filter bypassed, and the bypass then opens. The output reaches 0.1% of its final value within 40.6 us of vdda passing 3.0 V at every corner and sample, for supply ramps of 10 us and 1 ms, and never rises more than 3% above its final value (1.262 V at ff_hot, signoff run, extracted array). Ramps between 10 us and 1 ms are not covered by these figures. On a ramp that still rises when the bypass opens, a ramp of a few hundred microseconds at the fast corners, the filter keeps the error that the rising supply puts on the tap and lets it decay with its own time constant, so such a power-up takes longer than 50 us to settle: 166.8 us at ff_cold on a 300 us ramp (settle bench with its ramp set to 300 us, code 16, scratch run outside CI, schematic blocks around the extracted array). doc/power_up.png shows a power-up at tt with the bypass gate.
 
 | Event | Time | Set by | Source |
 |---|---|---|---|
@@ -89,7 +89,7 @@ During a power-up the start-up circuit pulls the mirror gate low until the core'
 
 On a 1 ms ramp it opens up to 98 us before vdda reaches 3.0 V, once the supply has passed the monitor's trip of 2.54 to 2.80 V. As the switch opens, its charge moves vref by at most 0.0087%, and the filter's output then carries the leakage of the switch's junction through 20 Mohm, at most 0.0071% of vref at ff_hot (both signoff run, extracted array) and 0.0097% at ff, 125 C with the passives high (`make crossings`). Note that the filter's time constant is about 0.26 ms, so that offset builds up over the first millisecond after the opening.
 
-A dip to 0 V restarts the sequence. The supply monitor compares vdda / 2.2 with the core's vt1 and, while the supply stands below its trip, holds the bypass delay in reset, and the start-up kick resets both delays whenever the core has to be restarted. In the brown-out bench vdda falls to 0 V in 2 us, stays there for 40 us and returns in 10 us. The kick fires again, the bypass is closed during the return, and vref is back within 0.1% 14.6 to 18.0 us after vdda passes 3.0 V at the five corners, with the bypass opening again 38.6 to 73.2 us after that (signoff run, extracted array). A slower fall to 0 V lengthens the recovery. A shallower dip that leaves the bias alive fires no kick and restarts neither delay, so the buffer's output device is not held while the supply returns. On dips to 1 to 2 V vref then rises well above 1.32 V for some microseconds as the supply returns, before it settles. After any dip, vref must not be used until it has settled again.
+A dip to 0 V restarts the sequence. The supply monitor compares vdda / 2.2 with the core's vt1 and, while the supply stands below its trip, holds the bypass delay in reset, and the start-up kick resets both delays whenever the core has to be restarted. In the brown-out bench vdda falls to 0 V in 2 us, stays there for 40 us and returns in 10 us. The kick fires again, the bypass is closed during the return, and vref is back within 0.1% 14.6 to 18.0 us after vdda passes 3.0 V at the five corners, with the bypass opening again 38.6 to 73.2 us after that (signoff run, extracted array). A slower fall lengthens the recovery. A shallower dip that leaves the bias alive fires no kick, so the hold delay is not restarted and the buffer's output device is not held as the supply returns. The brown-out bench was run at ff_cold with its fall set to 10 us and its dip set to 0, 1.0, 1.5 and 2.0 V (code 16, scratch runs outside CI, schematic blocks around the extracted array). After the 10 us fall to 0 V vref is back within 0.1% 26.3 us after vdda passes 3.0 V, against 15.5 us after the bench's 2 us fall (signoff run). On the dips to 1.0, 1.5 and 2.0 V the kick node stays below 13 mV, and vref peaks at 2.08, 2.09 and 1.37 V, stands above 1.32 V for up to 15 us, and is back within 0.1% 26.5, 25.0 and 12.2 us after vdda passes 3.0 V. On those dips the supply monitor still closed the bypass, which opened again after the return, but a dip to 0.5 V can leave the monitor idle as well (design review, finding 32). After any dip, vref must not be used until it has settled again.
 
 ## Layout
 

@@ -181,6 +181,10 @@ With 26 resistor units (about 24 Mohm) the filter_offset row read -0.0123% at ss
 
 The first brown-out bench dropped the supply to 0.5 V for 40 us. The bias stayed alive, the core came back on its own stored charge and the start-up kick never fired (kick node 0.30 V at tt, 0.06 V at ff_hot and ss_hot, scratch runs), so the bench did not test a restart. The dip now goes to 0 V, where the kick fires at every corner, and the row brownout_kick holds the kick node above 1.5 V. Shallow dips stay open in the design review.
 
+## Power-up claims wider than the benches
+
+The README and the datasheet said that any supply dip restarts the sequence and that 50 us after the supply passes 3.0 V is enough to settle, while the brown-out bench drops the supply to 0 V only, with a 2 us fall, and the settle bench runs only the 10 us and 1 ms ramps. A dip that leaves the bias alive fires no kick, so the hold delay is not restarted and the buffer's output device is not held: after a dip to 1.5 V vref peaked at 2.09 V at ff_cold. A 300 us ramp settled in 166.8 us at ff_cold, because the bypass opens while the supply still rises and the filter keeps the tap's error (scratch runs of the brown-out and settle benches, code 16, schematic blocks around the extracted array). The documents now limit each claim to the dips and ramps that the benches run and state these two cases. The unheld buffer stays open as design review finding 32.
+
 ## Noise bench stopped on a closed bypass
 
 The noise bench first exited with an error when the filter's bypass gate stood high at the operating point. A sequencer fault that never opens the bypass then left the noise rows unmeasured instead of failed, so the planted fault would not have been caught. The bench now reports the closed bypass and measures the noise, and noise_filtered catches the fault at 83.2 uVrms.
